@@ -1,0 +1,395 @@
+"""Figures of the Autora benches, from the raw files that their decks write.
+
+python3 -m autora.measure BENCH [FOLDER] prints 'name = number' lines for signoff.
+FOLDER defaults to $SIGNOFF_DIR; the supply comes from $SIGNOFF_VDD.
+"""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import raw
+
+F_LO = 2.440e9
+F_RF = 2.442e9
+F_IF = F_RF - F_LO
+R_SOURCE = 50.0
+LO_AVAILABLE_W = 1e-3
+BOLTZMANN = 1.380649e-23
+EDGE = 1e-12
+
+
+class MeasureError(ValueError):
+    """A figure that can't be measured from the data given."""
+
+
+@dataclass
+class Tone:
+    freq: float
+    amplitude: float
+    offset: float
+    slope: float
+    residual_rms: float
+
+    @property
+    def snr_db(self):
+        return 10 * math.log10((self.amplitude ** 2 / 2) / max(self.residual_rms ** 2, 1e-300))
+
+
+def window(t, y, t0, t1, step):
+    """y on a uniform grid over [t0, t1), by linear interpolation."""
+    t, y = np.asarray(t, float), np.asarray(y)
+    if t0 < t[0] - EDGE or t1 > t[-1] + EDGE or t1 <= t0:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the data {t[0]:.4g}..{t[-1]:.4g} s")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time does not increase")
+    count = int(round((t1 - t0) / step))
+    grid = t0 + step * np.arange(count)
+    return grid, np.interp(grid, t, y)
+
+
+def lo_average(t, y, t0, t1, f_lo=F_LO, points=16):
+    """y averaged over one LO period at every point, which removes the LO and its harmonics."""
+    grid, values = window(t, y, t0, t1, 1 / (f_lo * points))
+    kernel = np.ones(points) / points
+    smooth = np.convolve(values, kernel, mode="valid")
+    return grid[: len(smooth)] + (points - 1) / (2 * f_lo * points), smooth
+
+
+def _fit_at(t, y, freq):
+    middle = 0.5 * (t[0] + t[-1])
+    omega = 2 * math.pi * freq
+    basis = np.column_stack([np.ones_like(t), t - middle, np.cos(omega * t), np.sin(omega * t)])
+    coeffs, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = y - basis @ coeffs
+    return coeffs, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fit_tone(t, y, fmin=0.2e6, fmax=20e6, min_periods=2.0, min_snr_db=20.0, min_amplitude=1e-6):
+    """The sine that best fits y after removing a straight line, its frequency searched in [fmin, fmax].
+
+    Fails unless the data span at least min_periods of the tone, and the tone is at least min_amplitude
+    and stands min_snr_db over the residual.
+    """
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if len(t) < 16:
+        raise MeasureError("too few points for a tone fit")
+    span = t[-1] - t[0]
+    candidates = np.geomspace(fmin, fmax, 600)
+    errors = [_fit_at(t, y, freq)[1] for freq in candidates]
+    best = int(np.argmin(errors))
+    low, high = candidates[max(best - 1, 0)], candidates[min(best + 1, len(candidates) - 1)]
+    for _ in range(60):
+        one, two = low + 0.382 * (high - low), low + 0.618 * (high - low)
+        if _fit_at(t, y, one)[1] < _fit_at(t, y, two)[1]:
+            high = two
+        else:
+            low = one
+    freq = 0.5 * (low + high)
+    coeffs, residual = _fit_at(t, y, freq)
+    tone = Tone(freq, float(math.hypot(coeffs[2], coeffs[3])), float(coeffs[0]), float(coeffs[1]), residual)
+    if span * freq < min_periods * 0.999:
+        raise MeasureError(f"no tone: the fit found {freq / 1e6:.4g} MHz, but the data span only {span * freq:.2f} of its periods")
+    if tone.amplitude < min_amplitude:
+        raise MeasureError(f"no tone: the best sine is only {tone.amplitude:.3g} in amplitude")
+    if tone.snr_db < min_snr_db:
+        raise MeasureError(f"no tone: the best sine ({freq / 1e6:.4g} MHz, {tone.amplitude:.3g}) stands only "
+                           f"{tone.snr_db:.1f} dB over the residual, under {min_snr_db:g} dB")
+    return tone
+
+
+def check_settled(t, y, freq, amplitude_tol=0.03, offset_tol=0.1):
+    """Fails if the tone's amplitude or mean level moves between the two halves of the window."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    half = len(t) // 2
+    first, _ = _fit_at(t[:half], y[:half], freq)
+    second, _ = _fit_at(t[half:], y[half:], freq)
+    one, two = math.hypot(first[2], first[3]), math.hypot(second[2], second[3])
+    scale = max(one, two, 1e-30)
+    if abs(one - two) > amplitude_tol * scale:
+        raise MeasureError(f"not settled: tone amplitude {one:.4g} then {two:.4g}")
+    if abs(first[0] - second[0]) > offset_tol * scale:
+        raise MeasureError(f"not settled: mean level {first[0]:.4g} then {second[0]:.4g} against a tone of {scale:.3g}")
+    return one, two
+
+
+def amplitude_at(t, y, freq, t0, periods, points=32):
+    """Complex peak amplitude of y at freq, by a DFT over a whole number of its periods from t0."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("a DFT at an exact bin needs a whole number of periods")
+    grid, values = window(t, y, t0, t0 + periods / freq, 1 / (freq * points))
+    return 2 * np.mean(values * np.exp(-2j * math.pi * freq * grid))
+
+
+def average(t, y, t0, t1):
+    """Time average of y over [t0, t1] by the trapezoid rule on the simulator's own points."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t0 < t[0] - EDGE or t1 > t[-1] + EDGE or t1 <= t0:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the data {t[0]:.4g}..{t[-1]:.4g} s")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate([[t0], t[inside], [t1]])
+    values = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (t1 - t0))
+
+
+def isolation_db(port_volts_peak, available_w=LO_AVAILABLE_W, resistance=R_SOURCE):
+    """Available LO power over the LO power that reaches the 50 ohm RF source."""
+    power = abs(port_volts_peak) ** 2 / (2 * resistance)
+    if power <= 0:
+        raise MeasureError("no LO at the RF port at all: the run is suspect")
+    return 10 * math.log10(available_w / power)
+
+
+def worst(values, lowest_is_worst=True):
+    """The worst of several figures of one kind."""
+    values = [float(value) for value in values]
+    if not values or any(math.isnan(value) for value in values):
+        raise MeasureError(f"cannot pick a worst of {values}")
+    return min(values) if lowest_is_worst else max(values)
+
+
+def loop_gain(vx, vy, ix, injected=1.0):
+    """Return ratio T from a double injection at one break (Middlebrook, in Tian's two-run form).
+
+    Run 1 injects a voltage in series from x (forward side) to y (feedback side): vx and vy.
+    Run 2 injects a current into y: ix is the current from x into the break, injected the source's current.
+    """
+    vx, vy, ix = (np.asarray(value, complex) for value in (vx, vy, ix))
+    voltage = -vx / vy
+    current = -ix / (ix + injected)
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees at the first unity crossing of |T|, with the phase unwrapped from the lowest frequency."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {freq[0]:.3g} Hz, under 1: no crossing to judge")
+    below = np.nonzero(magnitude <= 1)[0]
+    if not len(below):
+        raise MeasureError(f"loop gain stays above 1 up to {freq[-1]:.3g} Hz")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+    angle = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(angle - 2 * math.pi * round(phase[0] / (2 * math.pi))), crossing
+
+
+def settle_time(t, y, start, tolerance=0.01, final_span=None, floor=1e-3):
+    """Time from start until y stays within tolerance of its final value (the mean of its last final_span).
+
+    The band is never narrower than floor volts, for a node that settles near 0 V.
+    """
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    final_span = final_span or 0.05 * (t[-1] - start)
+    final = float(np.mean(y[t >= t[-1] - final_span]))
+    band = max(tolerance * abs(final), floor)
+    outside = np.nonzero((t >= start) & (np.abs(y - final) > band))[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if t[last] >= t[-1] - final_span:
+        raise MeasureError(f"not settled within {tolerance:.0%} by the end of the run ({t[-1]:.3g} s)")
+    return float(t[last + 1] - start)
+
+
+def noise_figure_db(total, from_source):
+    """Noise figure from the output noise density and the part of it that the source resistors make."""
+    total, from_source = float(total), float(from_source)
+    if not (total > 0 and from_source > 0) or from_source > total * (1 + 1e-9):
+        raise MeasureError(f"noise densities {total:.3g} (all) and {from_source:.3g} (source) make no noise figure")
+    return 10 * math.log10(total / from_source)
+
+
+def flicker_corner(freq, density, white_from=None):
+    """Frequency where the output noise density falls to twice its white floor (power), the floor taken at the top decade."""
+    freq, density = np.asarray(freq, float), np.asarray(density, float)
+    white_from = white_from or freq[-1] / 10
+    floor = float(np.median(density[freq >= white_from]))
+    above = np.nonzero(density > 2 * floor)[0]
+    if not len(above):
+        return float(freq[0])
+    k = above[-1]
+    if k + 1 >= len(freq):
+        raise MeasureError("the noise never falls to its floor")
+    x0, x1 = math.log(freq[k]), math.log(freq[k + 1])
+    y0, y1 = math.log(density[k] / (2 * floor)), math.log(density[k + 1] / (2 * floor))
+    return float(math.exp(x0 + (x1 - x0) * y0 / (y0 - y1)))
+
+
+# the benches
+
+def _last_window(t, periods=2.0):
+    end = float(t[-1])
+    start = end - periods / F_IF
+    if start <= t[0]:
+        raise MeasureError(f"the run ({t[-1]:.3g} s) is shorter than {periods} IF periods")
+    return start, end
+
+
+FIT_PERIODS = 2.2
+
+
+def tone_gain(t, out, port, end):
+    """IF tone fitted over FIT_PERIODS before end, and its gain over the RF port voltage's DFT over the last two IF periods."""
+    grid, smooth = lo_average(t, out, end - FIT_PERIODS / F_IF, end)
+    tone = fit_tone(grid, smooth)
+    check_settled(grid, smooth, tone.freq)
+    start = end - 2 / F_IF
+    amplitude = abs(amplitude_at(t, port, F_RF, start, round(2 * F_RF / F_IF)))
+    if amplitude <= 0:
+        raise MeasureError("no RF at the port")
+    return tone, 20 * math.log10(tone.amplitude / amplitude), amplitude
+
+
+def conv(folder, vdd):
+    """Gain, IF frequency, power and offset from conv.raw."""
+    plot = raw.read(folder / "conv.raw")[0]
+    t = plot["time"]
+    end = float(t[-1])
+    tone, gain, port = tone_gain(t, plot["v(ifout)"], plot["v(rfport)"], end)
+    start = end - 2 / F_IF
+    figures = {"if_mhz": tone.freq / 1e6, "gain_db": gain, "if_amplitude_mv": tone.amplitude * 1e3,
+               "rf_port_mv": port * 1e3, "tone_snr_db": tone.snr_db}
+    figures["lobuf_power_mw"] = -vdd * average(t, plot["i(vddlo)"], start, end) * 1e3
+    figures["power_mw"] = -vdd * average(t, plot["i(vdd)"], start, end) * 1e3 + figures["lobuf_power_mw"]
+    figures["vref_v"] = average(t, plot["v(vref)"], start, end)
+    figures["if_offset_mv"] = 1e3 * (tone.offset - figures["vref_v"])
+    return figures
+
+
+COMP_STEP = 3419 / F_RF
+
+
+def comp(folder, vdd):
+    """Gain at -40 dBm, then at -20 dBm in the same run, how far it moved, and the VREF ripple at each."""
+    plot = raw.read(folder / "comp.raw")[0]
+    t = plot["time"]
+    figures = {}
+    for name, end in (("small", COMP_STEP), ("large", float(t[-1]))):
+        _, figures[f"gain_{name}_db"], _ = tone_gain(t, plot["v(ifout)"], plot["v(rfport)"], end)
+        _, ref = lo_average(t, plot["v(vref)"], end - 2 / F_IF, end)
+        figures[f"vref_ripple_{name}_mv"] = 1e3 * (ref.max() - ref.min())
+    figures["gain_dev_db"] = abs(figures["gain_large_db"] - figures["gain_small_db"])
+    return figures
+
+
+def lo_only(folder, vdd):
+    """LO-to-RF isolation (worse of two halves of the window) and IF offset, over whole LO periods."""
+    plot = raw.read(folder / "lo_only.raw")[0]
+    t = plot["time"]
+    periods = 200
+    span = periods / F_LO
+    end = float(t[-1])
+    first, second = end - 2 * span, end - span
+    if first <= t[0]:
+        raise MeasureError("lo_only run too short for two windows of 200 LO periods")
+    isolations = [isolation_db(amplitude_at(t, plot["v(rfport)"], F_LO, begin, periods)) for begin in (first, second)]
+    offset = average(t, plot["v(ifout)"] - plot["v(vref)"], second, end)
+    return {"lo_rf_iso_db": worst(isolations), "if_offset_mv": abs(offset) * 1e3, "if_offset_signed_mv": offset * 1e3}
+
+
+def stb(folder, vdd):
+    """Phase margin of the TIA loop in each frozen state, and the worst."""
+    voltage_run, current_run = raw.read(folder / "stb.raw")[:2]
+    freq = np.real(voltage_run["frequency"])
+    figures, margins = {}, []
+    for state, name in (("a", "xa"), ("b", "xb"), ("stop", "xs")):
+        gain = loop_gain(voltage_run[f"v({name}_x)"], voltage_run[f"v({name}_y)"], current_run[f"i(v.{name}.vinj)"])
+        margin, crossing = phase_margin(freq, gain)
+        figures[f"pm_{state}_deg"], figures[f"fc_{state}_mhz"] = margin, crossing / 1e6
+        figures[f"t0_{state}_db"] = 20 * math.log10(abs(gain[0]))
+        margins.append(margin)
+    figures["pm_deg"] = worst(margins)
+    return figures
+
+
+def _density_at(freq, density, at):
+    """Noise density at one frequency, by log-log interpolation."""
+    freq, density = np.asarray(np.real(freq), float), np.asarray(np.real(density), float)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:.3g} Hz lies outside the noise sweep {freq[0]:.3g}..{freq[-1]:.3g} Hz")
+    return float(np.exp(np.interp(math.log(at), np.log(freq), np.log(density))))
+
+
+def _source_part(plot, names):
+    found = [name for name in plot.names if name.startswith("onoise_") and any(name.endswith(tail) for tail in names)]
+    if len(found) != len(names):
+        raise MeasureError(f"noise plot has {found} for the source resistors {names}")
+    return np.sqrt(sum(np.real(plot[name]) ** 2 for name in found))
+
+
+def nf(folder, vdd, temperature=None):
+    """DSB noise figure estimate at the IF, averaged over the two frozen states, and the flicker corner."""
+    plots = [plot for plot in raw.read(folder / "nf.raw") if "onoise_spectrum" in plot.data]
+    if len(plots) != 2:
+        raise MeasureError(f"nf.raw holds {len(plots)} noise spectra, not the two frozen states")
+    total = source = 0.0
+    figures = {}
+    for state, plot in zip("ab", plots):
+        freq = plot["frequency"]
+        all_noise = _density_at(freq, plot["onoise_spectrum"], F_IF) ** 2
+        from_source = _density_at(freq, _source_part(plot, ["rqa", "rqb"]), F_IF) ** 2
+        figures[f"nf_{state}_db"] = noise_figure_db(all_noise, from_source)
+        figures[f"out_noise_{state}_nv"] = math.sqrt(all_noise) * 1e9
+        total, source = total + all_noise, source + from_source
+    figures["nf_dsb_db"] = noise_figure_db(total, source)
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) if temperature is None else temperature
+    port_kt = BOLTZMANN * (temperature + 273.15) * R_SOURCE
+    figures["source_gain_db"] = 10 * math.log10(source / 2 / (2 * port_kt))
+    figures["fc_khz"] = flicker_corner(np.real(plots[0]["frequency"]), np.real(plots[0]["onoise_spectrum"]) ** 2) / 1e3
+    return figures
+
+
+LO_START = 5e-9
+
+
+def startup(folder, vdd):
+    """Worse of the supply-ramp settle time (LO off) and the LO-start settle time."""
+    plots = raw.read(folder / "startup.raw")
+    if len(plots) < 2:
+        raise MeasureError("startup.raw needs the supply-ramp run and the LO-start run")
+    ramp, lo_start = plots[:2]
+    t = ramp["time"]
+    times = [settle_time(t, ramp[name], 0.0) for name in ramp.names if name.startswith("v(") and name != "v(vdd)"]
+    figures = {"ramp_settle_us": worst(times, lowest_is_worst=False) * 1e6}
+    t = lo_start["time"]
+    grid, out = lo_average(t, lo_start["v(ifout)"], t[0], t[-1])
+    figures["lo_settle_us"] = settle_time(grid, out, LO_START) * 1e6
+    figures["settle_us"] = worst([figures["ramp_settle_us"], figures["lo_settle_us"]], lowest_is_worst=False)
+    return figures
+
+
+BENCHES = {"conv": conv, "comp": comp, "lo_only": lo_only, "nf": nf, "stb": stb, "startup": startup}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m autora.measure {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"error: no run folder ({folder})", file=sys.stderr)
+        return 2
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if math.isnan(vdd):
+        print("error: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder, vdd)
+    except (MeasureError, raw.RawError) as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

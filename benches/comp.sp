@@ -1,0 +1,22 @@
+autora comp: -40 dbm then -20 dbm in one run; gain change and vref ripple
+.include ../cells/autora_top.sp
+.include ports.inc
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+vddlo vddlo 0 {vdd}
+iref vdd iref 10u
+
+xlo loip loin lo_port
+xrf rfport rfp rfn vref rf_step step=1.40008e-6
+xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
+cload ifout 0 1p
+
+* the step time is measure.COMP_STEP: 3419 rf periods
+.control
+set num_threads=1
+save v(ifout) v(vref) v(rfport)
+tran 4p 2.8u 0 4p
+write comp.raw
+.endc
+.end

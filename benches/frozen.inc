@@ -1,0 +1,55 @@
+* pieces of the frozen-switch benches
+.include ports.inc
+
+* the lo path running at the corner: its gate levels set the frozen on and off levels
+* rf terminals and if sit at vref, as the tia holds them
+.subckt live_quad vdd
+iref vdd iref 10u
+xlo loip loin lo_port
+xbuf loip loin loa lob vdd 0 autora_lobuf
+xbias iref vbna vbnb vbpa vbpb vref itia vdd 0 autora_bias
+xquad vref vref vref loa lob vbna vbnb vbpa vbpb vdd 0 autora_quad
+.ends live_quad
+
+* r_eq = (8/pi^2) re z_half(2.44 ghz): one half-winding of the rf balun, 50 ohm on its primary, other half open
+.subckt half_winding
+rsrc port 0 50
+xbal port ct sp sn balun n=2
+itest ct sp dc 0 ac 1
+.ends half_winding
+
+* quad frozen by its bias ports; each rf terminal returns to vref through r_eq
+* vsig is a baseband source in series with the rfp side; lo pins held at ground as the buffer holds them
+.subckt frozen_tia ifout vbna vbnb vbpa vbpb vdd
+iref vdd iref 10u
+xbias iref bias_na bias_nb bias_pa bias_pb vref itia vdd 0 autora_bias
+xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+vsig sigp vref dc 0 ac 0
+rqa rfp sigp 100
+rqb rfn vref 100
+xtia if vref ifout itia vdd 0 autora_tia
+cload ifout 0 1p
+.ends frozen_tia
+
+* 1 mv across each pair of legs at the frozen levels: the pair resistance is 1 mv over the current
+.subckt leg_probe vbna vbnb vbpa vbpb vdd
+iref vdd iref 10u
+xbias iref bias_na bias_nb bias_pa bias_pb vref itia vdd 0 autora_bias
+xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+vpa rfp vref 1m
+vpb rfn vref 1m
+vif if vref 0
+.ends leg_probe
+
+* the tia loop broken at the op-amp output: vinj in series from x to y, iinj into y
+.subckt stb_loop x y vbna vbnb vbpa vbpb vdd
+iref vdd iref 10u
+xbias iref bias_na bias_nb bias_pa bias_pb vref itia vdd 0 autora_bias
+xrf port rfp rfn vref rf_quiet
+xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+xamp if vref x itia vdd 0 autora_tia_amp
+vinj x y dc 0 ac 1
+iinj 0 y dc 0 ac 0
+xfb if y 0 autora_tia_fb
+cload y 0 1p
+.ends stb_loop

@@ -1,0 +1,52 @@
+autora ifbw: closed-loop if response with the quad frozen in state a, a baseband source in series with r_eq (estimate)
+.include frozen.inc
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+xlive vdd live_quad
+xhalf half_winding
+
+vna vbna 0 0.6
+vnb vbnb 0 0.6
+vpa vbpa 0 0.6
+vpb vbpb 0 0.6
+xf ifout vbna vbnb vbpa vbpb vdd frozen_tia
+xp vbna vbnb vbpa vbpb vdd leg_probe
+
+.control
+set num_threads=1
+save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1)
+tran 4p 40n 0 4p
+meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
+meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
+meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n
+meas tran p_off max v(xlive.xquad.gpb1) from=30n to=40n
+
+ac lin 1 2.44g 2.44g
+let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
+print req
+alter @r.xf.rqa[resistance] = $&req
+alter @r.xf.rqb[resistance] = $&req
+
+alter vna dc = $&n_on
+alter vpa dc = $&p_on
+alter vnb dc = $&n_off
+alter vpb dc = $&p_off
+op
+let r_leg_on = 2*1m/i(v.xp.vpa)
+let r_leg_off = 2*1m/i(v.xp.vpb)
+print r_leg_on r_leg_off
+if r_leg_off < 100*r_leg_on
+  echo "Error: state a did not freeze: off legs under 100 times the on legs"
+end
+
+alter @v.xf.vsig[acmag] = 1
+ac dec 50 10k 3g
+let gain_db = vdb(ifout)
+meas ac g0_db find gain_db at=100k
+let g3 = g0_db - 3
+meas ac bw_hz when gain_db=$&g3 fall=1
+let bw_mhz = bw_hz/1e6
+print bw_mhz
+.endc
+.end

@@ -1,0 +1,22 @@
+autora lo_only: lo running, rf port terminated; lo at the rf port and the if offset
+.include ../cells/autora_top.sp
+.include ports.inc
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+vddlo vddlo 0 {vdd}
+iref vdd iref 10u
+
+xlo loip loin lo_port
+xrf rfport rfp rfn vref rf_quiet
+xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
+cload ifout 0 1p
+
+* 100 ns to settle, then two windows of 200 lo periods
+.control
+set num_threads=1
+save v(ifout) v(vref) v(rfport)
+tran 4p 265n 0 4p
+write lo_only.raw
+.endc
+.end

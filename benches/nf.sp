@@ -1,0 +1,64 @@
+autora nf: dsb noise figure estimate from .noise, quad frozen in each lo state, rf side as noisy r_eq
+.include frozen.inc
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+xlive vdd live_quad
+xhalf half_winding
+
+vna vbna 0 0.6
+vnb vbnb 0 0.6
+vpa vbpa 0 0.6
+vpb vbpb 0 0.6
+xf ifout vbna vbnb vbpa vbpb vdd frozen_tia
+xp vbna vbnb vbpa vbpb vdd leg_probe
+
+.control
+set num_threads=1
+save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1)
+tran 4p 40n 0 4p
+meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
+meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
+meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n
+meas tran p_off max v(xlive.xquad.gpb1) from=30n to=40n
+
+ac lin 1 2.44g 2.44g
+let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
+print req
+alter @r.xf.rqa[resistance] = $&req
+alter @r.xf.rqb[resistance] = $&req
+
+* state a: rfp legs on
+alter vna dc = $&n_on
+alter vpa dc = $&p_on
+alter vnb dc = $&n_off
+alter vpb dc = $&p_off
+op
+let r_leg_on_a = 2*1m/i(v.xp.vpa)
+let r_leg_off_a = 2*1m/i(v.xp.vpb)
+print r_leg_on_a r_leg_off_a
+if r_leg_off_a < 100*r_leg_on_a
+  echo "Error: state a did not freeze: off legs under 100 times the on legs"
+end
+noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
+setplot noise1
+write nf.raw all
+set appendwrite
+
+* state b: rfn legs on
+alter vna dc = $&n_off
+alter vpa dc = $&p_off
+alter vnb dc = $&n_on
+alter vpb dc = $&p_on
+op
+let r_leg_on_b = 2*1m/i(v.xp.vpb)
+let r_leg_off_b = 2*1m/i(v.xp.vpa)
+print r_leg_on_b r_leg_off_b
+if r_leg_off_b < 100*r_leg_on_b
+  echo "Error: state b did not freeze: off legs under 100 times the on legs"
+end
+noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
+setplot noise3
+write nf.raw all
+.endc
+.end

@@ -1,0 +1,59 @@
+autora stb: tia loop gain by double injection at the op-amp output, quad frozen in a, in b, and with the lo stopped
+.include ../cells/autora_tia.sp
+.include frozen.inc
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+xlive vdd live_quad
+
+va_na va_na 0 0.6
+va_nb va_nb 0 0.6
+va_pa va_pa 0 0.6
+va_pb va_pb 0 0.6
+xa xa_x xa_y va_na va_nb va_pa va_pb vdd stb_loop
+vb_na vb_na 0 0.6
+vb_nb vb_nb 0 0.6
+vb_pa vb_pa 0 0.6
+vb_pb vb_pb 0 0.6
+xb xb_x xb_y vb_na vb_nb vb_pa vb_pb vdd stb_loop
+vs_n vs_n 0 0.6
+vs_p vs_p 0 0.6
+xs xs_x xs_y vs_n vs_n vs_p vs_p vdd stb_loop
+
+.control
+set num_threads=1
+save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1) v(xlive.vbna) v(xlive.vbpa)
+tran 4p 40n 0 4p
+meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
+meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
+meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n
+meas tran p_off max v(xlive.xquad.gpb1) from=30n to=40n
+meas tran n_stop avg v(xlive.vbna) from=30n to=40n
+meas tran p_stop avg v(xlive.vbpa) from=30n to=40n
+
+alter va_na dc = $&n_on
+alter va_pa dc = $&p_on
+alter va_nb dc = $&n_off
+alter va_pb dc = $&p_off
+alter vb_na dc = $&n_off
+alter vb_pa dc = $&p_off
+alter vb_nb dc = $&n_on
+alter vb_pb dc = $&p_on
+alter vs_n dc = $&n_stop
+alter vs_p dc = $&p_stop
+
+save xa_x xa_y xb_x xb_y xs_x xs_y
+ac dec 20 1k 10g
+write stb.raw xa_x xa_y xb_x xb_y xs_x xs_y
+alter @v.xa.vinj[acmag] = 0
+alter @v.xb.vinj[acmag] = 0
+alter @v.xs.vinj[acmag] = 0
+alter @i.xa.iinj[acmag] = 1
+alter @i.xb.iinj[acmag] = 1
+alter @i.xs.iinj[acmag] = 1
+save i(v.xa.vinj) i(v.xb.vinj) i(v.xs.vinj)
+ac dec 20 1k 10g
+set appendwrite
+write stb.raw i(v.xa.vinj) i(v.xb.vinj) i(v.xs.vinj)
+.endc
+.end

@@ -1,0 +1,226 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from autora import measure, raw
+from autora.measure import MeasureError
+
+import rawfile
+
+CASES = Path(__file__).parent / "cases"
+F_LO, F_RF = measure.F_LO, measure.F_RF
+
+
+def transient(end, step=5e-12):
+    return np.arange(0, end + step / 2, step)
+
+
+def write_conv(folder, if_amplitude=0.02, if_freq=2e6, port=0.003, drift=0.0, lo_ripple=0.005):
+    t = transient(1.4e-6)
+    out = 0.5 + if_amplitude * np.sin(2 * np.pi * if_freq * t + 0.3) + drift * t / t[-1] + lo_ripple * np.sin(2 * np.pi * F_LO * t)
+    vectors = {"time": t, "v(ifout)": out, "v(vref)": np.full_like(t, 0.49),
+               "v(rfport)": port * np.sin(2 * np.pi * F_RF * t) + 0.004 * np.sin(2 * np.pi * F_LO * t),
+               "i(vdd)": np.full_like(t, -2.5e-3), "i(vddlo)": np.full_like(t, -1.0e-3)}
+    rawfile.write(folder / "conv.raw", [("Transient Analysis", vectors)])
+
+
+def test_known_tone_gives_known_gain(tmp_path):
+    write_conv(tmp_path, if_amplitude=0.02, port=0.002)
+    figures = measure.conv(tmp_path, 1.2)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["if_mhz"] == pytest.approx(2.0, abs=0.001)
+    assert figures["if_amplitude_mv"] == pytest.approx(20.0, rel=0.005)
+    assert figures["power_mw"] == pytest.approx(4.2, rel=1e-3)
+    assert figures["lobuf_power_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["if_offset_mv"] == pytest.approx(10.0, abs=0.2)
+
+
+def test_197_mhz_tone_reads_197(tmp_path):
+    write_conv(tmp_path, if_freq=1.97e6)
+    assert measure.conv(tmp_path, 1.2)["if_mhz"] == pytest.approx(1.97, abs=0.001)
+
+
+def test_drift_without_tone_fails(tmp_path):
+    write_conv(tmp_path, if_amplitude=0.0, drift=0.05)
+    with pytest.raises(MeasureError, match="no tone"):
+        measure.conv(tmp_path, 1.2)
+
+
+def test_exponential_drift_without_tone_fails(tmp_path):
+    t = transient(1.3e-6)
+    out = 0.5 - 0.05 * np.exp(-t / 0.4e-6)
+    vectors = {"time": t, "v(ifout)": out, "v(vref)": np.full_like(t, 0.5), "v(rfport)": 0.003 * np.sin(2 * np.pi * F_RF * t),
+               "i(vdd)": np.full_like(t, -2.5e-3), "i(vddlo)": np.full_like(t, -1.0e-3)}
+    rawfile.write(tmp_path / "conv.raw", [("Transient Analysis", vectors)])
+    with pytest.raises(MeasureError, match="no tone|not settled"):
+        measure.conv(tmp_path, 1.2)
+
+
+def test_unsettled_tone_fails():
+    t = np.linspace(0, 1e-6, 4001)
+    growing = (0.01 + 0.01 * t / t[-1]) * np.sin(2 * np.pi * 2e6 * t)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.check_settled(t, growing, 2e6)
+
+
+def test_one_period_is_not_enough():
+    t = np.linspace(0, 0.5e-6, 2001)
+    with pytest.raises(MeasureError, match="periods"):
+        measure.fit_tone(t, 0.02 * np.sin(2 * np.pi * 2e6 * t))
+
+
+def test_truncated_raw_fails():
+    with pytest.raises(raw.RawError, match="truncated"):
+        raw.read(CASES / "conv_truncated.raw")
+
+
+def test_garbled_raw_fails():
+    with pytest.raises(raw.RawError):
+        raw.read(CASES / "conv_garbled.raw")
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(raw.RawError, match="no such raw file"):
+        measure.conv(tmp_path, 1.2)
+
+
+def test_missing_vector_fails(tmp_path):
+    t = transient(1.3e-6)
+    rawfile.write(tmp_path / "conv.raw", [("Transient Analysis", {"time": t, "v(ifout)": np.sin(2 * np.pi * 2e6 * t)})])
+    with pytest.raises(raw.RawError, match="no vector"):
+        measure.conv(tmp_path, 1.2)
+
+
+def test_command_line_fails_on_truncated_file(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "conv_truncated.raw", tmp_path / "conv.raw")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["measure", "conv", str(tmp_path)]) == 1
+    assert "truncated" in capsys.readouterr().err
+
+
+def write_lo_only(folder, first, second, offset=0.012):
+    t = transient(200e-9, 4e-12)
+    half = t[-1] - 200 / F_LO
+    leak = np.where(t < half, first, second) * np.sin(2 * np.pi * F_LO * t)
+    vectors = {"time": t, "v(rfport)": leak, "v(ifout)": 0.5 + offset + 0.003 * np.sin(2 * np.pi * F_LO * t),
+               "v(vref)": np.full_like(t, 0.5)}
+    rawfile.write(folder / "lo_only.raw", [("Transient Analysis", vectors)])
+
+
+@pytest.mark.parametrize("first, second", [(0.001, 0.004), (0.004, 0.001)])
+def test_isolation_takes_the_worse_window_in_either_order(tmp_path, first, second):
+    write_lo_only(tmp_path, first, second)
+    figures = measure.lo_only(tmp_path, 1.2)
+    # 4 mV peak into 50 ohm is 0.16 uW, 37.96 dB under 1 mW
+    assert figures["lo_rf_iso_db"] == pytest.approx(10 * math.log10(1e-3 / (0.004 ** 2 / 100)), abs=0.05)
+
+
+@pytest.mark.parametrize("values", [[31.0, 42.0], [42.0, 31.0]])
+def test_worst_isolation_in_either_order(values):
+    assert measure.worst(values) == 31.0
+
+
+def test_offset_sign_and_size(tmp_path):
+    write_lo_only(tmp_path, 0.001, 0.001, offset=-0.012)
+    figures = measure.lo_only(tmp_path, 1.2)
+    assert figures["if_offset_mv"] == pytest.approx(12.0, abs=0.05)
+    assert figures["if_offset_signed_mv"] == pytest.approx(-12.0, abs=0.05)
+
+
+def test_loop_gain_and_margin_of_a_two_pole_loop():
+    freq = np.geomspace(1e3, 1e10, 2001)
+    a0, p1, p2, r = 1000.0, 1e5, 50e6, 0.3
+    s = 2j * np.pi * freq
+    a = a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+    vx, vy = -(a + r), np.ones_like(a)
+    ti = (a + 1) / r
+    ix = -ti / (1 + ti) * 1.0
+    gain = measure.loop_gain(vx, vy, ix)
+    assert np.allclose(gain, a / (1 + r), rtol=1e-9)
+    margin, crossing = measure.phase_margin(freq, gain)
+    exact = a0 / (1 + r)
+    f = freq[np.argmin(abs(abs(a / (1 + r)) - 1))]
+    expected = 180 - math.degrees(math.atan(f / p1) + math.atan(f / p2))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert exact > 1 and 20e6 < crossing < 80e6
+
+
+def test_swapped_injection_sides_do_not_pass_as_the_loop():
+    freq = np.geomspace(1e3, 1e10, 801)
+    s = 2j * np.pi * freq
+    a = 1000.0 / ((1 + s / (2 * np.pi * 1e5)) * (1 + s / (2 * np.pi * 50e6)))
+    r = 0.3
+    vx, vy = -(a + r), np.ones_like(a)
+    ti = (a + 1) / r
+    ix = -ti / (1 + ti)
+    assert not np.allclose(measure.loop_gain(vy, vx, ix), a / (1 + r), rtol=0.1)
+
+
+def test_margin_needs_a_crossing():
+    freq = np.geomspace(1e3, 1e6, 100)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, np.full(100, 0.5 + 0j))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, np.full(100, 10 + 0j))
+
+
+@pytest.mark.parametrize("margins", [[48.0, 61.0, 70.0], [70.0, 61.0, 48.0], [61.0, 48.0, 70.0]])
+def test_worst_state_margin_in_any_order(margins):
+    assert measure.worst(margins) == 48.0
+
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 20e-6, 20001)
+    y = 0.5 * (1 - np.exp(-t / 1e-6))
+    assert measure.settle_time(t, y, 0.0) == pytest.approx(1e-6 * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("times", [[2e-6, 5e-6], [5e-6, 2e-6]])
+def test_settle_takes_the_longer_in_either_order(times):
+    assert measure.worst(times, lowest_is_worst=False) == 5e-6
+
+
+def test_settle_fails_when_still_moving():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settle_time(t, 0.5 * (1 - np.exp(-t / 2e-6)), 0.0)
+
+
+def test_noise_figure_of_a_known_ratio():
+    assert measure.noise_figure_db(2.0, 1.0) == pytest.approx(3.0103, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.noise_figure_db(1.0, 2.0)
+    with pytest.raises(MeasureError):
+        measure.noise_figure_db(0.0, 0.0)
+
+
+def test_compression_of_a_known_step(tmp_path):
+    t = transient(2.8e-6)
+    step = measure.COMP_STEP
+    small = t < step
+    port = np.where(small, 0.002, 0.02) * np.sin(2 * np.pi * F_RF * t)
+    out = 0.5 + np.where(small, 0.02, 0.18) * np.sin(2 * np.pi * 2e6 * t)
+    ref = 0.5 + np.where(small, 0.0005, 0.004) * np.sin(2 * np.pi * 2e6 * t)
+    rawfile.write(tmp_path / "comp.raw", [("Transient Analysis", {"time": t, "v(ifout)": out, "v(rfport)": port, "v(vref)": ref})])
+    figures = measure.comp(tmp_path, 1.2)
+    assert figures["gain_small_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["gain_large_db"] == pytest.approx(20 * math.log10(9), abs=0.05)
+    assert figures["gain_dev_db"] == pytest.approx(20 - 20 * math.log10(9), abs=0.05)
+    assert figures["vref_ripple_large_mv"] == pytest.approx(8.0, rel=0.02)
+
+
+def test_startup_takes_the_slower_of_ramp_and_lo_start(tmp_path):
+    t = np.linspace(0, 10e-6, 10001)
+    ramp = {"time": t, "v(vdd)": np.minimum(t / 1e-6, 1) * 1.2, "v(vref)": 0.5 * (1 - np.exp(-t / 0.5e-6)),
+            "v(ifout)": 0.5 * (1 - np.exp(-t / 1e-6))}
+    t2 = transient(300e-9, 4e-12)
+    settle = np.where(t2 > measure.LO_START, 1 - np.exp(-(t2 - measure.LO_START) / 20e-9), 0)
+    lo = {"time": t2, "v(ifout)": 0.5 + 0.02 * settle + 0.01 * np.sin(2 * np.pi * F_LO * t2), "v(vref)": np.full_like(t2, 0.5)}
+    rawfile.write(tmp_path / "startup.raw", [("Transient Analysis", ramp), ("Transient Analysis", lo)])
+    figures = measure.startup(tmp_path, 1.2)
+    assert figures["ramp_settle_us"] == pytest.approx(math.log(100), rel=0.02)
+    assert figures["lo_settle_us"] < 0.1
+    assert figures["settle_us"] == figures["ramp_settle_us"]
