@@ -207,17 +207,20 @@ def noise_figure_db(total, from_source):
     return 10 * math.log10(total / from_source)
 
 
-def flicker_corner(freq, density, white_from=None):
-    """Frequency where the output noise density falls to twice its white floor (power), the floor taken at the top decade."""
+def flicker_corner(freq, density, white_band=(1e6, 3e6)):
+    """Highest frequency under the white band where the output noise power density is twice its white floor.
+
+    The floor is the median over white_band, which lies above the flicker region and below the IF roll-off.
+    """
     freq, density = np.asarray(freq, float), np.asarray(density, float)
-    white_from = white_from or freq[-1] / 10
-    floor = float(np.median(density[freq >= white_from]))
-    above = np.nonzero(density > 2 * floor)[0]
+    inside = (freq >= white_band[0]) & (freq <= white_band[1])
+    if not inside.any() or freq[0] >= white_band[0]:
+        raise MeasureError(f"the noise sweep {freq[0]:.3g}..{freq[-1]:.3g} Hz does not reach below and into the white band")
+    floor = float(np.median(density[inside]))
+    above = np.nonzero((density > 2 * floor) & (freq < white_band[0]))[0]
     if not len(above):
         return float(freq[0])
     k = above[-1]
-    if k + 1 >= len(freq):
-        raise MeasureError("the noise never falls to its floor")
     x0, x1 = math.log(freq[k]), math.log(freq[k + 1])
     y0, y1 = math.log(density[k] / (2 * floor)), math.log(density[k + 1] / (2 * floor))
     return float(math.exp(x0 + (x1 - x0) * y0 / (y0 - y1)))

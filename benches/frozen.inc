@@ -14,8 +14,11 @@ xquad vref vref vref loa lob vbna vbnb vbpa vbpb vdd 0 autora_quad
 * r_eq = (8/pi^2) re z_half(2.44 ghz): one half-winding of the rf balun, 50 ohm on its primary, other half open
 .subckt half_winding
 rsrc port 0 50
-xbal port ct sp sn balun n=2
+xbal port ct sp sn balun n={n_rf}
 itest ct sp dc 0 ac 1
+* dc paths only
+rct ct 0 1g
+rsn sn 0 1g
 .ends half_winding
 
 * quad frozen by its bias ports; each rf terminal returns to vref through r_eq

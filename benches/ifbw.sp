@@ -21,20 +21,21 @@ meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
 meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
 meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n
 meas tran p_off max v(xlive.xquad.gpb1) from=30n to=40n
+alter vna dc = $&n_on
+alter vpa dc = $&p_on
+alter vnb dc = $&n_off
+alter vpb dc = $&p_off
 
+save v(xhalf.sp) v(xhalf.ct) i(v.xp.vpa) i(v.xp.vpb) v(ifout))
 ac lin 1 2.44g 2.44g
 let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
 print req
 alter @r.xf.rqa[resistance] = $&req
 alter @r.xf.rqb[resistance] = $&req
 
-alter vna dc = $&n_on
-alter vpa dc = $&p_on
-alter vnb dc = $&n_off
-alter vpb dc = $&p_off
 op
-let r_leg_on = 2*1m/i(v.xp.vpa)
-let r_leg_off = 2*1m/i(v.xp.vpb)
+let r_leg_on = 2*1m/abs(i(v.xp.vpa))
+let r_leg_off = 2*1m/abs(i(v.xp.vpb))
 print r_leg_on r_leg_off
 if r_leg_off < 100*r_leg_on
   echo "Error: state a did not freeze: off legs under 100 times the on legs"
@@ -42,10 +43,9 @@ end
 
 alter @v.xf.vsig[acmag] = 1
 ac dec 50 10k 3g
-let gain_db = vdb(ifout)
-meas ac g0_db find gain_db at=100k
+meas ac g0_db find vdb(ifout) at=100k
 let g3 = g0_db - 3
-meas ac bw_hz when gain_db=$&g3 fall=1
+meas ac bw_hz when vdb(ifout)=$&g3 fall=1
 let bw_mhz = bw_hz/1e6
 print bw_mhz
 .endc

@@ -21,7 +21,13 @@ meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
 meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
 meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n
 meas tran p_off max v(xlive.xquad.gpb1) from=30n to=40n
+setplot const
+let on_n = tran1.n_on
+let on_p = tran1.p_on
+let off_n = tran1.n_off
+let off_p = tran1.p_off
 
+save v(xhalf.sp) v(xhalf.ct) i(v.xp.vpa) i(v.xp.vpb) v(ifout))
 ac lin 1 2.44g 2.44g
 let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
 print req
@@ -29,34 +35,36 @@ alter @r.xf.rqa[resistance] = $&req
 alter @r.xf.rqb[resistance] = $&req
 
 * state a: rfp legs on
-alter vna dc = $&n_on
-alter vpa dc = $&p_on
-alter vnb dc = $&n_off
-alter vpb dc = $&p_off
+alter vna dc = $&const.on_n
+alter vpa dc = $&const.on_p
+alter vnb dc = $&const.off_n
+alter vpb dc = $&const.off_p
 op
-let r_leg_on_a = 2*1m/i(v.xp.vpa)
-let r_leg_off_a = 2*1m/i(v.xp.vpb)
+let r_leg_on_a = 2*1m/abs(i(v.xp.vpa))
+let r_leg_off_a = 2*1m/abs(i(v.xp.vpb))
 print r_leg_on_a r_leg_off_a
 if r_leg_off_a < 100*r_leg_on_a
   echo "Error: state a did not freeze: off legs under 100 times the on legs"
 end
+save all
 noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
 setplot noise1
 write nf.raw all
 set appendwrite
 
 * state b: rfn legs on
-alter vna dc = $&n_off
-alter vpa dc = $&p_off
-alter vnb dc = $&n_on
-alter vpb dc = $&p_on
+alter vna dc = $&const.off_n
+alter vpa dc = $&const.off_p
+alter vnb dc = $&const.on_n
+alter vpb dc = $&const.on_p
 op
-let r_leg_on_b = 2*1m/i(v.xp.vpb)
-let r_leg_off_b = 2*1m/i(v.xp.vpa)
+let r_leg_on_b = 2*1m/abs(i(v.xp.vpb))
+let r_leg_off_b = 2*1m/abs(i(v.xp.vpa))
 print r_leg_on_b r_leg_off_b
 if r_leg_off_b < 100*r_leg_on_b
   echo "Error: state b did not freeze: off legs under 100 times the on legs"
 end
+save all
 noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
 setplot noise3
 write nf.raw all

@@ -53,9 +53,9 @@ xcl6 vesr VSS cap_cmim w=70u l=70u
 xcl7 vesr VSS cap_cmim w=70u l=70u
 xcl8 vesr VSS cap_cmim w=70u l=70u
 
-* switch replicas, l of the quad's switch, source at vref: n at 1 ua/um, p at 0.5 ua/um
-xmrn rn rn VREF VSS sg13_lv_nmos w=10u l=0.13u ng=2
-xmrp rp rp VREF VDD sg13_lv_pmos w=10u l=0.13u ng=2
+* switch replicas, l of the quad's switch, source at vref: both at 2 ua/um, the quad's near-threshold point
+xmrn rn rn VREF VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xmrp rp rp VREF VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 * 10 kohm and 2 pf per output against lo ripple through the quad's gate resistors
 xrna rn VBNA VSS rppd w=0.5u l=20u b=0
 xrnb rn VBNB VSS rppd w=0.5u l=20u b=0

@@ -9,11 +9,11 @@ IREF = 10e-6
 K_BOLTZMANN_4T = 4 * 1.380649e-23 * 300.0
 
 # replica densities, changed here when the quad's bias point moves
-J_NMOS = 1.0e-6
-J_PMOS = 0.5e-6
+J_NMOS = 2.0e-6
+J_PMOS = 2.0e-6
 L_SWITCH = 0.13
-W_REPLICA_N = 10.0
-W_REPLICA_P = 10.0
+W_REPLICA_N = 5.0
+W_REPLICA_P = 2.5
 
 
 def vgs_at_density(table, density, length, vds=0.3):

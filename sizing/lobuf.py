@@ -6,13 +6,18 @@ from gmid import Table
 
 F_LO = 2.44e9
 LOAD = 0.15e-12
-BUDGET = 2.0e-3
+BUDGET = 2.3e-3
+STAGES = [(6, 12), (3, 6), (4.5, 9), (10.5, 21)]
+C_IN = 1.5e-15 * 14 * 14
 
 
 def input_level():
     available = 1e-3
     vpeak = np.sqrt(2 * available * 50)
-    print(f"0 dBm into 50 ohm: {vpeak*1e3:.0f} mV peak differential, {vpeak/2*1e3:.0f} mV a side before balun loss")
+    print(f"0 dBm into a matched 50 ohm: {vpeak*1e3:.0f} mV peak differential, {vpeak/2*1e3:.0f} mV a side, before balun loss")
+    print(f"  open secondary (no termination): twice that, {2*vpeak*1e3:.0f} mV peak differential, {vpeak*1e3:.0f} mV a side, before balun loss")
+    cg = gate_cap("ss", 1.08, *STAGES[0])
+    print(f"  input coupling {C_IN*1e15:.0f} fF against {cg*1e15:.0f} fF of first-stage gate: {C_IN/(C_IN+cg)*100:.0f} % reaches the gate")
 
 
 def stage_gain(corner, vdd, wn, wp, load):
@@ -33,7 +38,7 @@ def gate_cap(corner, vdd, wn, wp):
 
 
 def chain():
-    stages = [(3, 6), (3, 6), (4.5, 9), (10.5, 21)]
+    stages = STAGES
     for corner, vdd in (("tt", 1.2), ("ss", 1.08), ("ff", 1.32)):
         print(f"{corner} at {vdd} V")
         standing = 0.0
@@ -45,13 +50,13 @@ def chain():
             if index < 2:
                 standing += ids
                 total_gain *= gain
-            print(f"  stage {index+1} n {wn} um / p {wp} um: gm {gm*1e3:.2f} mS, load {load*1e15:.0f} fF, gain at 2.44 GHz {gain:.2f}, trip-point current {ids*1e6:.0f} uA")
+            print(f"  stage {index+1} n {wn} um / p {wp} um, fanout {(nxt[0]+nxt[1])/(wn+wp):.1f}: gm {gm*1e3:.2f} mS, load {load*1e15:.0f} fF, gain at 2.44 GHz {gain:.2f}, trip-point current {ids*1e6:.0f} uA")
         print(f"  two self-biased stages: gain {total_gain:.1f}, standing current {standing*1e6:.0f} uA a phase")
 
 
 def power():
     nmos, pmos = Table("nmos", "tt"), Table("pmos", "tt")
-    stages = [(3, 6), (3, 6), (4.5, 9), (10.5, 21)]
+    stages = STAGES
     cgg = sum(nmos.at_vgs("cgg_total", 0.6, 0.13, 0.6) * wn + pmos.at_vgs("cgg_total", 0.6, 0.13, 0.6) * wp for wn, wp in stages[1:])
     cjd = sum(nmos.at_vgs("cjd", 0.6, 0.13, 0.6) * wn + pmos.at_vgs("cjd", 0.6, 0.13, 0.6) * wp for wn, wp in stages)
     plates = 2 * 15e-15

@@ -224,3 +224,16 @@ def test_startup_takes_the_slower_of_ramp_and_lo_start(tmp_path):
     assert figures["ramp_settle_us"] == pytest.approx(math.log(100), rel=0.02)
     assert figures["lo_settle_us"] < 0.1
     assert figures["settle_us"] == figures["ramp_settle_us"]
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    freq = np.geomspace(1e3, 100e6, 201)
+    white = 1e-17
+    power = white * (1 + 50e3 / freq) / (1 + (freq / 10e6) ** 2)
+    assert measure.flicker_corner(freq, power) == pytest.approx(50e3, rel=0.05)
+
+
+def test_flicker_corner_needs_the_white_band():
+    freq = np.geomspace(2e6, 100e6, 50)
+    with pytest.raises(MeasureError):
+        measure.flicker_corner(freq, np.ones(50))
