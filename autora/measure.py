@@ -298,19 +298,29 @@ def lo_only(folder, vdd):
     return {"lo_rf_iso_db": worst(isolations), "if_offset_mv": abs(offset) * 1e3, "if_offset_signed_mv": offset * 1e3}
 
 
-def stb(folder, vdd):
-    """Phase margin of the TIA loop in each frozen state, and the worst."""
-    voltage_run, current_run = raw.read(folder / "stb.raw")[:2]
+def margins(path, states):
+    """Phase margin and crossover of each broken loop in a double-injection raw file, and the worst margin."""
+    voltage_run, current_run = raw.read(path)[:2]
     freq = np.real(voltage_run["frequency"])
-    figures, margins = {}, []
-    for state, name in (("a", "xa"), ("b", "xb"), ("stop", "xs")):
+    figures, found = {}, []
+    for state, name in states:
         gain = loop_gain(voltage_run[f"v({name}_x)"], voltage_run[f"v({name}_y)"], current_run[f"i(v.{name}.vinj)"])
         margin, crossing = phase_margin(freq, gain)
         figures[f"pm_{state}_deg"], figures[f"fc_{state}_mhz"] = margin, crossing / 1e6
         figures[f"t0_{state}_db"] = 20 * math.log10(abs(gain[0]))
-        margins.append(margin)
-    figures["pm_deg"] = worst(margins)
+        found.append(margin)
+    figures["pm_deg"] = worst(found)
     return figures
+
+
+def stb(folder, vdd):
+    """TIA loop, quad frozen in A, in B, and with the LO stopped."""
+    return margins(folder / "stb.raw", (("a", "xa"), ("b", "xb"), ("stop", "xs")))
+
+
+def vref_stb(folder, vdd):
+    """VREF buffer loop, quad frozen in A and with the LO stopped."""
+    return margins(folder / "vref_stb.raw", (("a", "xa"), ("stop", "xs")))
 
 
 def _density_at(freq, density, at):
@@ -369,7 +379,7 @@ def startup(folder, vdd):
     return figures
 
 
-BENCHES = {"conv": conv, "comp": comp, "lo_only": lo_only, "nf": nf, "stb": stb, "startup": startup}
+BENCHES = {"conv": conv, "comp": comp, "lo_only": lo_only, "nf": nf, "stb": stb, "vref_stb": vref_stb, "startup": startup}
 
 
 def main(argv):

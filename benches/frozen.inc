@@ -45,7 +45,8 @@ vif if vref 0
 .ends leg_probe
 
 * the tia loop broken at the op-amp output: vinj in series from x to y, iinj into y
-.subckt stb_loop x y vbna vbnb vbpa vbpb vdd
+* bias_* bring out the bias block's own gate levels, for the lo-stopped state
+.subckt stb_loop x y vbna vbnb vbpa vbpb vdd bias_na bias_nb bias_pa bias_pb
 iref vdd iref 10u
 xbias iref bias_na bias_nb bias_pa bias_pb vref itia vdd 0 autora_bias
 xrf port rfp rfn vref rf_quiet
@@ -56,3 +57,16 @@ iinj 0 y dc 0 ac 0
 xfb if y 0 autora_tia_fb
 cload y 0 1p
 .ends stb_loop
+
+* the vref buffer's loop broken at its output, with its whole load: tia input, centre tap, quad and tia loop
+.subckt vref_loop x y vbna vbnb vbpa vbpb vdd bias_na bias_nb bias_pa bias_pb
+iref vdd iref 10u
+xcore iref bias_na bias_nb bias_pa bias_pb y itia vdd 0 f pb ob autora_bias_core
+xbuf f y x pb ob vdd 0 autora_vref_amp
+vinj x y dc 0 ac 1
+iinj 0 y dc 0 ac 0
+xrf port rfp rfn y rf_quiet
+xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+xtia if y ifout itia vdd 0 autora_tia
+cload ifout 0 1p
+.ends vref_loop

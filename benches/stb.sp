@@ -10,26 +10,24 @@ va_na va_na 0 0.6
 va_nb va_nb 0 0.6
 va_pa va_pa 0 0.6
 va_pb va_pb 0 0.6
-xa xa_x xa_y va_na va_nb va_pa va_pb vdd stb_loop
+xa xa_x xa_y va_na va_nb va_pa va_pb vdd a_na a_nb a_pa a_pb stb_loop
 vb_na vb_na 0 0.6
 vb_nb vb_nb 0 0.6
 vb_pa vb_pa 0 0.6
 vb_pb vb_pb 0 0.6
-xb xb_x xb_y vb_na vb_nb vb_pa vb_pb vdd stb_loop
-vs_n vs_n 0 0.6
-vs_p vs_p 0 0.6
-xs xs_x xs_y vs_n vs_n vs_p vs_p vdd stb_loop
+xb xb_x xb_y vb_na vb_nb vb_pa vb_pb vdd b_na b_nb b_pa b_pb stb_loop
+xp va_na va_nb va_pa va_pb vdd leg_probe
+* lo stopped: the gates sit at the bias block's own levels
+xs xs_x xs_y s_n s_n s_p s_p vdd s_n s_n s_p s_p stb_loop
 
 .control
 set num_threads=1
-save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1) v(xlive.vbna) v(xlive.vbpa)
+save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1)
 tran 4p 40n 0 4p
 meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
 meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
 meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n
 meas tran p_off max v(xlive.xquad.gpb1) from=30n to=40n
-meas tran n_stop avg v(xlive.vbna) from=30n to=40n
-meas tran p_stop avg v(xlive.vbpa) from=30n to=40n
 
 alter va_na dc = $&n_on
 alter va_pa dc = $&p_on
@@ -39,8 +37,6 @@ alter vb_na dc = $&n_off
 alter vb_pa dc = $&p_off
 alter vb_nb dc = $&n_on
 alter vb_pb dc = $&p_on
-alter vs_n dc = $&n_stop
-alter vs_p dc = $&p_stop
 
 save xa_x xa_y xb_x xb_y xs_x xs_y
 ac dec 20 1k 10g
@@ -55,5 +51,14 @@ save i(v.xa.vinj) i(v.xb.vinj) i(v.xs.vinj)
 ac dec 20 1k 10g
 set appendwrite
 write stb.raw i(v.xa.vinj) i(v.xb.vinj) i(v.xs.vinj)
+
+save i(v.xp.vpa) i(v.xp.vpb)
+op
+let r_leg_on = 2*1m/abs(i(v.xp.vpa))
+let r_leg_off = 2*1m/abs(i(v.xp.vpb))
+print r_leg_on r_leg_off
+if r_leg_off < 100*r_leg_on
+  echo "Error: state a did not freeze: off legs under 100 times the on legs"
+end
 .endc
 .end

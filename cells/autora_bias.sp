@@ -1,4 +1,27 @@
-.subckt autora_bias IREF VBNA VBNB VBPA VBPB VREF ITIA VDD VSS
+* the vref buffer alone, so that a loop-gain bench can break its output
+.subckt autora_vref_amp INP INN OUT PB OB VDD VSS
+* buffer tail, 44x the mirror: 440 ua, vdsat 0.11 v at slow
+xmtail tl PB VDD VDD sg13_lv_pmos w=880u l=0.35u ng=44
+* input pair gm/id 20 for noise, bulk at source for headroom at slow
+xmia d INN tl tl sg13_lv_pmos w=480u l=0.35u ng=24
+xmib v1 INP tl tl sg13_lv_pmos w=480u l=0.35u ng=24
+* loads l = 1 um: low flicker and gm/id 7 against the pair's noise
+xmla d d VSS VSS sg13_lv_nmos w=32u l=1u ng=4
+xmlb v1 d VSS VSS sg13_lv_nmos w=32u l=1u ng=4
+* 40 kohm sets the first-stage gain (zout at dc) against the phase margin
+xrld v1 d VSS rppd w=0.5u l=78u b=0
+
+* push-pull output, 150-200 ua quiescent, l = 0.13 um for speed
+xmn OUT v1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* 15x the ob diode; gate ac-coupled from v1 so both halves drive above 400 khz
+xmp OUT pg VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6
+xmob2 OB OB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xrob OB pg VSS rppd w=0.5u l=400u b=0
+xcob v1 pg cap_cmim w=36u l=36u
+.ends autora_vref_amp
+
+* everything but the vref buffer
+.subckt autora_bias_core IREF VBNA VBNB VBPA VBPB VREF ITIA VDD VSS f pb ob
 
 * reference mirror, l = 1 um for matching, 2.5 ua/um
 xm0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
@@ -24,25 +47,7 @@ xcf4 f VSS cap_cmim w=70u l=70u
 xcf5 f VSS cap_cmim w=70u l=70u
 xcf6 f VSS cap_cmim w=70u l=70u
 
-* buffer tail, 44x the mirror: 440 ua, vdsat 0.11 v at slow
-xmtail tl pb VDD VDD sg13_lv_pmos w=880u l=0.35u ng=44
-* input pair gm/id 20 for noise, bulk at source for headroom at slow
-xmia d VREF tl tl sg13_lv_pmos w=480u l=0.35u ng=24
-xmib v1 f tl tl sg13_lv_pmos w=480u l=0.35u ng=24
-* loads l = 1 um: low flicker and gm/id 7 against the pair's noise
-xmla d d VSS VSS sg13_lv_nmos w=32u l=1u ng=4
-xmlb v1 d VSS VSS sg13_lv_nmos w=32u l=1u ng=4
-* 40 kohm sets the first-stage gain (zout at dc) against the phase margin
-xrld v1 d VSS rppd w=0.5u l=78u b=0
-
-* push-pull output, 150-200 ua quiescent, l = 0.13 um for speed
-xmn VREF v1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
-* 15x the ob diode; gate ac-coupled from v1 so both halves drive above 400 khz
-xmp VREF pg VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6
-xmob2 ob ob VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xrob ob pg VSS rppd w=0.5u l=400u b=0
-xcob v1 pg cap_cmim w=36u l=36u
-* 59 pf decoupling, the output pole dominates; 15 ohm in series adds the zero for 57 deg at fast
+* 74 pf decoupling, the output pole dominates; 15 ohm in series adds the zero: 62 deg at fast with the whole load
 xresr VREF vesr VSS rppd w=8.7u l=0.5u b=0
 xcl1 vesr VSS cap_cmim w=70u l=70u
 xcl2 vesr VSS cap_cmim w=70u l=70u
@@ -52,6 +57,8 @@ xcl5 vesr VSS cap_cmim w=70u l=70u
 xcl6 vesr VSS cap_cmim w=70u l=70u
 xcl7 vesr VSS cap_cmim w=70u l=70u
 xcl8 vesr VSS cap_cmim w=70u l=70u
+xcl9 vesr VSS cap_cmim w=70u l=70u
+xcl10 vesr VSS cap_cmim w=70u l=70u
 
 * switch replicas, l of the quad's switch, source at vref: both at 2 ua/um, the quad's near-threshold point
 xmrn rn rn VREF VSS sg13_lv_nmos w=5u l=0.13u ng=1
@@ -65,4 +72,9 @@ xcna VBNA VSS cap_cmim w=36u l=36u
 xcnb VBNB VSS cap_cmim w=36u l=36u
 xcpa VBPA VSS cap_cmim w=36u l=36u
 xcpb VBPB VSS cap_cmim w=36u l=36u
+.ends autora_bias_core
+
+.subckt autora_bias IREF VBNA VBNB VBPA VBPB VREF ITIA VDD VSS
+xcore IREF VBNA VBNB VBPA VBPB VREF ITIA VDD VSS f pb ob autora_bias_core
+xbuf f VREF VREF pb ob VDD VSS autora_vref_amp
 .ends autora_bias

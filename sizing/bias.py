@@ -85,7 +85,7 @@ def buffer():
     print(f"  output {out*1e6:.0f} uA each side at gm/id 12, l 0.13: nmos {out/n_density:.1f} um, pmos {out/p_density:.1f} um, gm {gm_out*1e3:.1f} mS push-pull")
     first_gain = 18
     gm_total = first_gain * gm_out
-    decap = 59e-12
+    decap = 74e-12
     print(f"  first-stage gain ~{first_gain} -> loop transconductance {gm_total*1e3:.0f} mS, |zout| {1/gm_total:.1f} ohm below crossover")
     print(f"  decoupling {decap*1e12:.0f} pF -> crossover {gm_total/(2*np.pi*decap)/1e6:.0f} MHz; 15 ohm series zero at {1/(2*np.pi*15*decap)/1e6:.0f} MHz")
     print(f"  pmos gate coupling 2 pF with 200 kohm: corner {1/(2*np.pi*2e-12*200e3)/1e3:.0f} kHz")

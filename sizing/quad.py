@@ -23,8 +23,8 @@ J_REPLICA = 2e-6      # A per um of width in the diode replicas of autora_bias (
 R_LEG_MAX, R_LEG_MIN = 200.0, 100.0
 LOAD_MAX = 150e-15    # F a phase (R1)
 LOAD_MARGIN = 0.97    # kept free for mismatch and the extracted wiring
-# Two factors the tables cannot give, taken from the first cut's swing deck (/tmp/run_quad/swing_tt.sp,
-# Wn = 14 um): the charge the gates draw per LO edge is 0.89 of the table's mean Cgg times the swing
+# Two factors the tables cannot give, taken from a transient of the first cut's gate swing at tt
+# (Wn = 14 um): the charge the gates draw per LO edge is 0.89 of the table's mean Cgg times the swing
 # (the off half sits deeper, with reverse body bias, than the zero-body table), and the neutraliser
 # that centres the LO at RF between slow (over-neutralised) and fast (under) is 1.065 times
 # ratio*(Cp,side - Cn,side) (the far device's mid-node coupling leaks through the on near device;
@@ -218,8 +218,8 @@ def main():
     e = evaluate(sizes, "tt")
     print(f"\nload at tt: {e['gates_n'] * 1e15:.1f} fF nMOS gates + {e['gates_p'] * 1e15:.1f} fF pMOS gates "
           f"+ {e['c_neut'] * 1e15:.1f} fF neutraliser + {e['plate'] * 1e15:.1f} fF bottom plates (estimate: cw_loa, cw_lob)")
-    print("VBN, VBP here use a body shift of eta*VSB from the tables (low by ~35 mV for the nMOS); the replica decks")
-    print("(/tmp/run_quad/rep_*.sp at 2 uA/um) give VBN 0.990/1.018/0.954 V, VBP -0.047(0)/-0.181(0)/+0.096 V at tt/ss/ff")
+    print("VBN, VBP here use a body shift of eta*VSB from the tables (low by ~35 mV for the nMOS); a dc run of the")
+    print("replicas at 2 uA/um gave VBN 0.990/1.018/0.954 V, VBP -0.047(0)/-0.181(0)/+0.096 V at tt/ss/ff")
     print("gate-channel peak = VGS,n on or VSG,p on: <= 1.32 V required")
 
 

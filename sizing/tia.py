@@ -20,11 +20,11 @@ CMIM = 1.5e-15  # F per um^2
 
 I_UNIT = 20e-6  # ITIA, sunk by the bias block
 PMOS_L, PMOS_FINGER = 0.5, 14.0  # current sources: one 14 um finger carries 10 uA
-N_TAIL, N_OUT = 150, 54  # fingers: tail 75x, output 27x the 2-finger diode
+N_TAIL, N_OUT = 100, 54  # fingers: tail 50x, output 27x the 2-finger diode
 PAIR_W, PAIR_L = 2400.0, 0.5
 MIR_W, MIR_L = 200.0, 1.0
-OUT_W, OUT_L = 72.0, 0.5
-RF, CF, CIF, CC, RZ_L = 1000.0, 4.0e-12, 4.0e-12, 13.1e-12, 6.3
+OUT_W, OUT_L = 108.0, 0.5
+RF, CF, CIF, CC, RZ_L = 1100.0, 4.0e-12, 4.0e-12, 13.1e-12, 6.3
 R_BIAS = 28 * RSHEET  # cascode bias resistor, w=1u l=28u
 
 

@@ -12,3 +12,39 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | operating point collapsed at fast (IFOUT at 35 mV, offset -44 mV) | the cascode-bias pMOS had one finger and carried 10 uA, so the mirror went into triode | two fingers, 20 uA |
 | systematic offset of -0.9 to -1.3 mV at fast | the first-stage output sat below the mirror's diode node and squeezed the output cascode | narrower output driver, so that node sits about 35 mV above the mirror VGS; systematic offset is now at most 0.3 mV |
 | phase margin 45 to 47 degrees with the LO stopped, at tt and fast | lag between the C_IF pole and the Rf Cf zero, and a nulling zero that moves with the corner; a larger Rz put the slow crossover above the zero (15 to 30 degrees), a smaller one left fast near 45 | Cc 13 pF, output stage at 540 uA, Rz about 410 ohm; at least 61 degrees in the block bench at every corner |
+
+## autora_quad
+
+| what failed | cause | fix |
+|---|---|---|
+| R_leg 214 ohm at slow with Wn = 14 um (170 ohm at tt) | VBP clamps at 0 V at slow, so the pMOS gets about 0.19 V less bias than its replica asks for and only the LO swing turns it on; a table estimate had also put the gate load 12% high, which pushed the width down | gate swing ratio raised to 0.92, the gate load measured as the charge drawn per LO edge, Wn widened to 15.2 um: 196 ohm at slow, 144 fF worst load |
+| LO load measured from the source's energy read about 30 fF | a pulse source with 30 ps edges into 20 ohm charges the caps almost without loss and takes most of the energy back | the load is the charge drawn per rising edge over VDD, which is what an inverter takes from its supply |
+| the first neutraliser (1.5 ratio (Cp - Cn)) left -42 dBm of LO at RF at tt, and one that nulls tt leaves 2.5 mV at slow and 1.7 mV at fast of opposite sign | the mid-node path was overestimated, and the MIM follows the capacitor corners while the gate coupling follows the MOS corners | sized to leave equal LO at RF at slow and fast (2.1 mV each) |
+
+## autora_bias
+
+| what failed | cause | fix |
+|---|---|---|
+| VREF Zout of 28 to 53 ohm in a Miller-style first cut | with the pMOS AC-coupled only the nMOS drives below about 400 kHz, and the first-stage gain was low | first-stage gain set by a 40 kohm rppd, and the large VREF capacitance as the dominant pole |
+| buffer phase margin 33 degrees with that capacitance | the pole at the first-stage output (about 0.25 pF of the wide pair's drains) sat below the crossover | 15 ohm rppd in series with the decoupling, a zero near the crossover |
+| VREF noise 5.2 nV/rtHz | flicker noise of the nMOS loads at L = 0.5 um | loads at L = 1 um (4.5 nV/rtHz); the pair is now the limit |
+| buffer phase margin 55.0 degrees at fast with the LO stopped, once measured with its whole load (TIA input, centre tap, quad and the TIA loop) in `vref_stb` | with 59 pF the crossover sat near 200 MHz, where the first-stage pole adds its lag; the block bench had only a lumped load | decoupling raised to 74 pF: at least 62.6 degrees at every corner (`signoff sim signoff/autora.toml vref_stb --corner tt,slow,fast`); a larger series resistor (20 ohm) was tried first and lowered tt to 54.5 degrees |
+
+## autora_lobuf
+
+| what failed | cause | fix |
+|---|---|---|
+| LOA and LOB swung 0.48 to 0.62 V only at slow | a self-biased inverter sits at VGS = VDD/2 = 0.54 V, about Vth at ss and -20 C, so its gain at 2.44 GHz is 1.0 to 1.3, and the 115 mV a side of a terminated 1:1 balun was never amplified | no termination (the open secondary gives twice the swing) and a first stage twice the second; rail to rail at every corner and at ss, 1.08 V, 85 C |
+| cross-coupled inverters between the phases latched | their loop gain beats the weak self-biased stages at slow | not used; LOA and LOB are complementary within 1.2 ps without them |
+| a 2/4 um front stage reached only 0 to 0.36 V at slow | the second stage then drove the taper at a fanout of 2.25 | larger first stage instead |
+| extra DC-coupled taper stages missed the 3 dB LO margin check (skew 28.6 ps, duty 43%) | trip-point offsets build up along a chain with no self-bias | two-stage taper after the AC-coupled stages |
+| a 4.5/9 um first stage missed the 3 dB LO margin check (swing 23 to 93%) | too little gain at slow | 6/12 um |
+| a p:n of 2.4 in the last stage gave no net gain | more power, fall slower than rise | p:n of 2 kept |
+
+## Whole circuit
+
+| what failed | cause | fix |
+|---|---|---|
+| total power 5.99 mW at tt against 6 mW, once the LO buffer took 2.2 mW (`signoff sim ... conv --corner tt`, rf ratio 2) | the TIA's 1.45 mA tail had been sized for 2 nV/rtHz at an RF balun ratio of 2 | RF balun ratio 3, which cuts the op-amp's share of F - 1 by 4/9, and the TIA tail cut to about 1 mA with the output driver scaled to keep the systematic offset: 5.31 mW, NF 9.3 dB at tt |
+| NF 11.45 dB at tt with the 1:2 RF balun (the 12 dB limit, 10 dB target) | the op-amp's noise dominates: (pi en/(sqrt2 k n es))^2 is about 9 at n = 2 | balun ratio 3: NF 8.7 dB before the tail cut, 9.3 dB after |
+| the loop gain with the LO stopped read 0.009 at fast | after the bench altered its bias sources the operating point of that copy converged to a false solution (an RF node at 2.1 V) | the LO-stopped copy takes its gate levels from its own bias block, so nothing is altered in it |
