@@ -348,7 +348,7 @@ def nf(folder, vdd, temperature=None):
     for state, plot in zip("ab", plots):
         freq = plot["frequency"]
         all_noise = _density_at(freq, plot["onoise_spectrum"], F_IF) ** 2
-        from_source = _density_at(freq, _source_part(plot, ["rqa", "rqb"]), F_IF) ** 2
+        from_source = _density_at(freq, _source_part(plot, ["rqa_src", "rqb_src"]), F_IF) ** 2
         figures[f"nf_{state}_db"] = noise_figure_db(all_noise, from_source)
         figures[f"out_noise_{state}_nv"] = math.sqrt(all_noise) * 1e9
         total, source = total + all_noise, source + from_source

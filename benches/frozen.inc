@@ -12,6 +12,7 @@ xquad vref vref vref loa lob vbna vbnb vbpa vbpb vdd 0 autora_quad
 .ends live_quad
 
 * r_eq = (8/pi^2) re z_half(2.44 ghz): one half-winding of the rf balun, 50 ohm on its primary, other half open
+* by reciprocity the 50 ohm source's share of re z_half is |v(port)|^2/50 for 1 a into the half-winding
 .subckt half_winding
 rsrc port 0 50
 xbal port ct sp sn balun n={n_rf}
@@ -21,15 +22,18 @@ rct ct 0 1g
 rsn sn 0 1g
 .ends half_winding
 
-* quad frozen by its bias ports; each rf terminal returns to vref through r_eq
+* quad frozen by its bias ports; each rf terminal returns to vref through r_eq,
+* split into the 50 ohm source's share (*_src) and the balun's own loss (*_loss)
 * vsig is a baseband source in series with the rfp side; lo pins held at ground as the buffer holds them
 .subckt frozen_tia ifout vbna vbnb vbpa vbpb vdd
 iref vdd iref 10u
 xbias iref bias_na bias_nb bias_pa bias_pb vref itia vdd 0 autora_bias
 xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
 vsig sigp vref dc 0 ac 0
-rqa rfp sigp 100
-rqb rfn vref 100
+rqa_loss rfp qa 50
+rqa_src qa sigp 50
+rqb_loss rfn qb 50
+rqb_src qb vref 50
 xtia if vref ifout itia vdd 0 autora_tia
 cload ifout 0 1p
 .ends frozen_tia

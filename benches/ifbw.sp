@@ -26,12 +26,17 @@ alter vpa dc = $&p_on
 alter vnb dc = $&n_off
 alter vpb dc = $&p_off
 
-save v(xhalf.sp) v(xhalf.ct) i(v.xp.vpa) i(v.xp.vpb) v(ifout))
+save v(xhalf.sp) v(xhalf.ct) v(xhalf.port) i(v.xp.vpa) i(v.xp.vpb) v(ifout))
 ac lin 1 2.44g 2.44g
 let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
-print req
-alter @r.xf.rqa[resistance] = $&req
-alter @r.xf.rqb[resistance] = $&req
+let source_share = abs(v(xhalf.port))^2/50/real(v(xhalf.sp)-v(xhalf.ct))
+let req_src = req*source_share
+let req_loss = req - req_src
+print req source_share
+alter @r.xf.rqa_src[resistance] = $&req_src
+alter @r.xf.rqb_src[resistance] = $&req_src
+alter @r.xf.rqa_loss[resistance] = $&req_loss
+alter @r.xf.rqb_loss[resistance] = $&req_loss
 
 op
 let r_leg_on = 2*1m/abs(i(v.xp.vpa))

@@ -27,12 +27,17 @@ let on_p = tran1.p_on
 let off_n = tran1.n_off
 let off_p = tran1.p_off
 
-save v(xhalf.sp) v(xhalf.ct) i(v.xp.vpa) i(v.xp.vpb) v(ifout))
+save v(xhalf.sp) v(xhalf.ct) v(xhalf.port) i(v.xp.vpa) i(v.xp.vpb) v(ifout))
 ac lin 1 2.44g 2.44g
 let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
-print req
-alter @r.xf.rqa[resistance] = $&req
-alter @r.xf.rqb[resistance] = $&req
+let source_share = abs(v(xhalf.port))^2/50/real(v(xhalf.sp)-v(xhalf.ct))
+let req_src = req*source_share
+let req_loss = req - req_src
+print req source_share
+alter @r.xf.rqa_src[resistance] = $&req_src
+alter @r.xf.rqb_src[resistance] = $&req_src
+alter @r.xf.rqa_loss[resistance] = $&req_loss
+alter @r.xf.rqb_loss[resistance] = $&req_loss
 
 * state a: rfp legs on
 alter vna dc = $&const.on_n

@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 import shutil
 from pathlib import Path
 
@@ -237,3 +239,19 @@ def test_flicker_corner_needs_the_white_band():
     freq = np.geomspace(2e6, 100e6, 50)
     with pytest.raises(MeasureError):
         measure.flicker_corner(freq, np.ones(50))
+
+
+def test_noise_figure_of_a_resistor_network(tmp_path):
+    """ngspice's .noise on resistors alone: the source branches' share is known in closed form."""
+    shutil.copy(CASES / "nf_divider.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "nf_divider.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = measure.nf(tmp_path, 1.2, temperature=27.0)
+    branch, load = 75.0, 100.0
+    others = branch * load / (branch + load)
+    whole = 1 / (2 / branch + 1 / load)
+    from_sources = 2 * 50.0 * (others / (branch + others)) ** 2
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(whole / from_sources), abs=0.01)
+    assert figures["nf_a_db"] == figures["nf_b_db"]
