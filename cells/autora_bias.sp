@@ -72,6 +72,9 @@ xcna VBNA VSS cap_cmim w=36u l=36u
 xcnb VBNB VSS cap_cmim w=36u l=36u
 xcpa VBPA VSS cap_cmim w=36u l=36u
 xcpb VBPB VSS cap_cmim w=36u l=36u
+
+* estimated wire load: vref runs about 200 um to the tia input and the balun's centre tap
+cw_vref VREF VSS 30f
 .ends autora_bias_core
 
 .subckt autora_bias IREF VBNA VBNB VBPA VBPB VREF ITIA VDD VSS

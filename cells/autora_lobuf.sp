@@ -31,4 +31,8 @@ xn3b ob3 ob2 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 ; as xn3a
 xp3b ob3 ob2 VDD VDD sg13_lv_pmos w=9u l=0.13u ng=3 ; as xn3a
 xn4b LOB ob3 VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=7 ; as xn4a
 xp4b LOB ob3 VDD VDD sg13_lv_pmos w=21u l=0.13u ng=7 ; as xn4a
+
+* estimated wire loads: about 100 um from each lo pad
+cw_loip LOIP VSS 15f
+cw_loin LOIN VSS 15f
 .ends autora_lobuf

@@ -27,4 +27,6 @@ xcif IF VSS cap_cmim w=51.6u l=51.6u $ 4 pf to vss, with ~4 pf from the pair's g
 .subckt autora_tia IF VREF IFOUT ITIA VDD VSS
 xamp IF VREF IFOUT ITIA VDD VSS autora_tia_amp
 xfb IF IFOUT VSS autora_tia_fb
+* estimated wire load: about 150 um to the output pad
+cw_ifout IFOUT VSS 20f
 .ends autora_tia
