@@ -299,11 +299,22 @@ def lo_only(folder, vdd):
 
 
 def margins(path, states):
-    """Phase margin and crossover of each broken loop in a double-injection raw file, and the worst margin."""
-    voltage_run, current_run = raw.read(path)[:2]
-    freq = np.real(voltage_run["frequency"])
+    """Phase margin and crossover of each broken loop in a double-injection raw file, and the worst margin.
+
+    The file holds pairs of AC plots, a voltage-injection run then a current-injection run; a loop's
+    vectors may sit in any one pair.
+    """
+    plots = raw.read(path)
+    if len(plots) % 2:
+        raise MeasureError(f"{path} holds {len(plots)} plots, not pairs of injection runs")
+    pairs = list(zip(plots[0::2], plots[1::2]))
     figures, found = {}, []
     for state, name in states:
+        holding = [pair for pair in pairs if f"v({name}_x)" in pair[0].data]
+        if len(holding) != 1:
+            raise MeasureError(f"{path}: the loop {name} is in {len(holding)} injection pairs, not one")
+        voltage_run, current_run = holding[0]
+        freq = np.real(voltage_run["frequency"])
         gain = loop_gain(voltage_run[f"v({name}_x)"], voltage_run[f"v({name}_y)"], current_run[f"i(v.{name}.vinj)"])
         margin, crossing = phase_margin(freq, gain)
         figures[f"pm_{state}_deg"], figures[f"fc_{state}_mhz"] = margin, crossing / 1e6

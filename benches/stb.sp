@@ -22,6 +22,19 @@ xs xs_x xs_y s_n s_n s_p s_p vdd s_n s_n s_p s_p stb_loop
 
 .control
 set num_threads=1
+* the lo-stopped copy first, from the operating point before anything is altered
+save xs_x xs_y
+ac dec 20 1k 10g
+write stb.raw xs_x xs_y
+set appendwrite
+alter @v.xs.vinj[acmag] = 0
+alter @i.xs.iinj[acmag] = 1
+save i(v.xs.vinj)
+ac dec 20 1k 10g
+write stb.raw i(v.xs.vinj)
+alter @v.xs.vinj[acmag] = 1
+alter @i.xs.iinj[acmag] = 0
+
 save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1)
 tran 4p 40n 0 4p
 meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
@@ -38,19 +51,16 @@ alter vb_pa dc = $&p_off
 alter vb_nb dc = $&n_on
 alter vb_pb dc = $&p_on
 
-save xa_x xa_y xb_x xb_y xs_x xs_y
+save xa_x xa_y xb_x xb_y
 ac dec 20 1k 10g
-write stb.raw xa_x xa_y xb_x xb_y xs_x xs_y
+write stb.raw xa_x xa_y xb_x xb_y
 alter @v.xa.vinj[acmag] = 0
 alter @v.xb.vinj[acmag] = 0
-alter @v.xs.vinj[acmag] = 0
 alter @i.xa.iinj[acmag] = 1
 alter @i.xb.iinj[acmag] = 1
-alter @i.xs.iinj[acmag] = 1
-save i(v.xa.vinj) i(v.xb.vinj) i(v.xs.vinj)
+save i(v.xa.vinj) i(v.xb.vinj)
 ac dec 20 1k 10g
-set appendwrite
-write stb.raw i(v.xa.vinj) i(v.xb.vinj) i(v.xs.vinj)
+write stb.raw i(v.xa.vinj) i(v.xb.vinj)
 
 save i(v.xp.vpa) i(v.xp.vpb)
 op

@@ -16,6 +16,19 @@ xs xs_x xs_y s_n s_n s_p s_p vdd s_n s_n s_p s_p vref_loop
 
 .control
 set num_threads=1
+* the lo-stopped copy first, from the operating point before anything is altered
+save xs_x xs_y
+ac dec 20 1k 10g
+write vref_stb.raw xs_x xs_y
+set appendwrite
+alter @v.xs.vinj[acmag] = 0
+alter @i.xs.iinj[acmag] = 1
+save i(v.xs.vinj)
+ac dec 20 1k 10g
+write vref_stb.raw i(v.xs.vinj)
+alter @v.xs.vinj[acmag] = 1
+alter @i.xs.iinj[acmag] = 0
+
 save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1)
 tran 4p 40n 0 4p
 meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
@@ -27,16 +40,13 @@ alter va_pa dc = $&p_on
 alter va_nb dc = $&n_off
 alter va_pb dc = $&p_off
 
-save xa_x xa_y xs_x xs_y
+save xa_x xa_y
 ac dec 20 1k 10g
-write vref_stb.raw xa_x xa_y xs_x xs_y
+write vref_stb.raw xa_x xa_y
 alter @v.xa.vinj[acmag] = 0
-alter @v.xs.vinj[acmag] = 0
 alter @i.xa.iinj[acmag] = 1
-alter @i.xs.iinj[acmag] = 1
-save i(v.xa.vinj) i(v.xs.vinj)
+save i(v.xa.vinj)
 ac dec 20 1k 10g
-set appendwrite
-write vref_stb.raw i(v.xa.vinj) i(v.xs.vinj)
+write vref_stb.raw i(v.xa.vinj)
 .endc
 .end

@@ -255,3 +255,38 @@ def test_noise_figure_of_a_resistor_network(tmp_path):
     from_sources = 2 * 50.0 * (others / (branch + others)) ** 2
     assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(whole / from_sources), abs=0.01)
     assert figures["nf_a_db"] == figures["nf_b_db"]
+
+
+def injections(freq, a0, p2, r=0.3, p1=1e5):
+    """Voltage- and current-injection vectors of a two-pole loop a0/((1+s/p1)(1+s/p2)) with loading r."""
+    s = 2j * np.pi * freq
+    a = a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+    ti = (a + 1) / r
+    return -(a + r), np.ones_like(a), -ti / (1 + ti), a / (1 + r)
+
+
+@pytest.mark.parametrize("poles", [(30e6, 200e6, 400e6), (400e6, 30e6, 200e6), (200e6, 400e6, 30e6)])
+def test_stb_file_takes_the_worst_state_wherever_it_lies(tmp_path, poles):
+    freq = np.geomspace(1e3, 1e10, 1401)
+    loops = {name: injections(freq, 1000.0, pole) for name, pole in zip(("xs", "xa", "xb"), poles)}
+    stop = [("AC Analysis", {"frequency": freq + 0j, "v(xs_x)": loops["xs"][0], "v(xs_y)": loops["xs"][1]}),
+            ("AC Analysis", {"frequency": freq + 0j, "i(v.xs.vinj)": loops["xs"][2]})]
+    states = [("AC Analysis", {"frequency": freq + 0j, "v(xa_x)": loops["xa"][0], "v(xa_y)": loops["xa"][1],
+                               "v(xb_x)": loops["xb"][0], "v(xb_y)": loops["xb"][1]}),
+              ("AC Analysis", {"frequency": freq + 0j, "i(v.xa.vinj)": loops["xa"][2], "i(v.xb.vinj)": loops["xb"][2]})]
+    rawfile.write(tmp_path / "stb.raw", stop + states)
+    figures = measure.stb(tmp_path, 1.2)
+    expected = {}
+    for name, (_, _, _, gain) in loops.items():
+        expected[name] = measure.phase_margin(freq, gain)[0]
+    assert figures["pm_deg"] == pytest.approx(min(expected.values()), abs=1e-6)
+    assert figures["pm_stop_deg"] == pytest.approx(expected["xs"], abs=1e-6)
+    assert figures["pm_a_deg"] == pytest.approx(expected["xa"], abs=1e-6)
+    assert max(expected.values()) - min(expected.values()) > 20
+
+
+def test_stb_file_with_an_odd_plot_count_fails(tmp_path):
+    freq = np.geomspace(1e3, 1e9, 10)
+    rawfile.write(tmp_path / "stb.raw", [("AC Analysis", {"frequency": freq + 0j, "v(xs_x)": freq + 0j})])
+    with pytest.raises(MeasureError, match="pairs"):
+        measure.stb(tmp_path, 1.2)

@@ -17,4 +17,4 @@ run.
 | R8 model square wave counted twice | pytest on the model | the model is not built yet (listed) |
 | R9 start-up and mismatch CPU time | `startup` at every corner; `lo_only` carries both isolation and offset; CI wall time printed by `.ci/run` | settle at most 6.34 us (limit 10); whole signoff run 16 minutes on 8 cores |
 | S1 VREF buffer inside the TIA loop | `stb` with the real bias block driving VREF and the centre tap; `vref_stb` row at every corner | TIA at least 67.0 degrees; VREF buffer at least 62.6 degrees (55.0 degrees at fast before its decoupling was raised) |
-| S2 VREF buffer current | `comp` at every corner; `comp` once with the worst offset seed | gain change at most 0.034 dB at -20 dBm; the worst-offset run is in `signoff/pending` until recorded |
+| S2 VREF buffer current | `comp` at every corner; `comp` once at tt with the kit's mismatch libraries and seed 7, the draw of the worst `lo_only` offset (run by hand from the deck that signoff wrote, 2026-12-22) | gain change at most 0.034 dB at -20 dBm over the corners; 0.003 dB with seed 7, VREF ripple 4.27 mV peak to peak |
