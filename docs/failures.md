@@ -45,6 +45,7 @@ that were run while sizing; whole-circuit figures name their signoff run.
 
 | what failed | cause | fix |
 |---|---|---|
-| total power 5.99 mW at tt against 6 mW, once the LO buffer took 2.2 mW (`signoff sim ... conv --corner tt`, rf ratio 2) | the TIA's 1.45 mA tail had been sized for 2 nV/rtHz at an RF balun ratio of 2 | RF balun ratio 3, which cuts the op-amp's share of F - 1 by 4/9, and the TIA tail cut to about 1 mA with the output driver scaled to keep the systematic offset: 5.31 mW, NF 9.3 dB at tt |
-| NF 11.45 dB at tt with the 1:2 RF balun (the 12 dB limit, 10 dB target) | the op-amp's noise dominates: (pi en/(sqrt2 k n es))^2 is about 9 at n = 2 | balun ratio 3: NF 8.7 dB before the tail cut, 9.3 dB after |
-| the loop gain with the LO stopped read 0.009 at fast | after the bench altered its bias sources the operating point of that copy converged to a false solution (an RF node at 2.1 V) | the LO-stopped copy takes its gate levels from its own bias block, so nothing is altered in it |
+| total power 5.99 mW at tt against 6 mW, once the LO buffer took 2.2 mW (`signoff sim ... conv --corner tt`, rf ratio 2) | the TIA's 1.45 mA tail had been sized for 2 nV/rtHz at an RF balun ratio of 2 | RF balun ratio 3, which cuts the op-amp's share of F - 1 by 4/9, and the TIA tail cut to about 1 mA with the output driver scaled to keep the systematic offset: 5.31 mW at tt |
+| NF 11.45 dB at tt with the 1:2 RF balun (the 12 dB limit, 10 dB target) | the op-amp's noise dominates: (pi en/(sqrt2 k n es))^2 is about 9 at n = 2 | balun ratio 3: NF 8.7 dB before the tail cut, 9.3 dB after (both before the R_eq split below) |
+| the loop gain with the LO stopped read 0.009 at fast, and later 0.32 at slow in a clean-clone CI run | after the bench altered the other copies' bias sources, the operating point of the LO-stopped copy converged to a false solution (an RF node at 2.1 V) | the LO-stopped copy takes its gate levels from its own bias block, and its loop is measured from the first operating point, before anything is altered; the same in `vref_stb` |
+| NF 9.24 dB at tt in the first whole run, from a frozen bench whose R_eq counted all of Re Z_half as source noise | about 37% of Re Z_half is the balun's own winding loss, which is noise but not the source's | R_eq split into the 50 ohm source's share (by reciprocity, the half-winding's transfer to the primary) and the loss: NF 11.27 dB at tt |
