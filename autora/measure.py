@@ -1,8 +1,4 @@
-"""Figures of the Autora benches, from the raw files that their decks write.
-
-python3 -m autora.measure BENCH [FOLDER] prints 'name = number' lines for signoff.
-FOLDER defaults to $SIGNOFF_DIR; the supply comes from $SIGNOFF_VDD.
-"""
+"""Figures of the Autora benches, from the raw files that their decks write."""
 
 import math
 import os
@@ -40,11 +36,15 @@ class Tone:
         return 10 * math.log10((self.amplitude ** 2 / 2) / max(self.residual_rms ** 2, 1e-300))
 
 
+def _check_window(t, t0, t1):
+    if t0 < t[0] - EDGE or t1 > t[-1] + EDGE or t1 <= t0:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the data {t[0]:.4g}..{t[-1]:.4g} s")
+
+
 def window(t, y, t0, t1, step):
     """y on a uniform grid over [t0, t1), by linear interpolation."""
     t, y = np.asarray(t, float), np.asarray(y)
-    if t0 < t[0] - EDGE or t1 > t[-1] + EDGE or t1 <= t0:
-        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the data {t[0]:.4g}..{t[-1]:.4g} s")
+    _check_window(t, t0, t1)
     if np.any(np.diff(t) < 0):
         raise MeasureError("time does not increase")
     count = int(round((t1 - t0) / step))
@@ -128,8 +128,7 @@ def amplitude_at(t, y, freq, t0, periods, points=32):
 def average(t, y, t0, t1):
     """Time average of y over [t0, t1] by the trapezoid rule on the simulator's own points."""
     t, y = np.asarray(t, float), np.asarray(y, float)
-    if t0 < t[0] - EDGE or t1 > t[-1] + EDGE or t1 <= t0:
-        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the data {t[0]:.4g}..{t[-1]:.4g} s")
+    _check_window(t, t0, t1)
     inside = (t > t0) & (t < t1)
     times = np.concatenate([[t0], t[inside], [t1]])
     values = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
@@ -395,7 +394,8 @@ BENCHES = {"conv": conv, "comp": comp, "lo_only": lo_only, "nf": nf, "stb": stb,
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m autora.measure {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        print(f"usage: python3 -m autora.measure {{{'|'.join(BENCHES)}}} [FOLDER]  (FOLDER: $SIGNOFF_DIR; supply: $SIGNOFF_VDD)",
+              file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
