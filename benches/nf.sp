@@ -27,7 +27,7 @@ let on_p = tran1.p_on
 let off_n = tran1.n_off
 let off_p = tran1.p_off
 
-save v(xhalf.sp) v(xhalf.ct) v(xhalf.port) i(v.xp.vpa) i(v.xp.vpb) v(ifout))
+save v(xhalf.sp) v(xhalf.ct) v(xhalf.port) i(v.xp.vpa) i(v.xp.vpb) v(ifout)
 ac lin 1 2.44g 2.44g
 let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
 let source_share = abs(v(xhalf.port))^2/50/real(v(xhalf.sp)-v(xhalf.ct))
