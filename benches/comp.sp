@@ -1,5 +1,5 @@
 autora comp: -40 dbm then -20 dbm in one run; gain change and vref ripple
-.include ../cells/autora_top.sp
+.include blocks.inc
 .include ports.inc
 .param vdd=1.2
 

@@ -1,5 +1,5 @@
 autora conv: whole circuit, 0 dbm lo at 2.440 ghz, -40 dbm rf at 2.442 ghz, 1 pf on ifout
-.include ../cells/autora_top.sp
+.include blocks.inc
 .include ports.inc
 .param vdd=1.2
 

@@ -1,4 +1,5 @@
 * pieces of the frozen-switch benches
+.include blocks.inc
 .include ports.inc
 
 * the lo path running at the corner: its gate levels set the frozen on and off levels

@@ -1,5 +1,5 @@
 autora lo_only: lo running, rf port terminated; lo at the rf port and the if offset
-.include ../cells/autora_top.sp
+.include blocks.inc
 .include ports.inc
 .param vdd=1.2
 

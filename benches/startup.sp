@@ -1,5 +1,5 @@
 autora startup: supply ramp in 1 us with the lo off, then the lo starts from the settled state
-.include ../cells/autora_top.sp
+.include blocks.inc
 .include ports.inc
 .param vdd=1.2 ramp=1 lo_amp=0
 

@@ -1,5 +1,4 @@
 autora stb: tia loop gain by double injection at the op-amp output, quad frozen in a, in b, and with the lo stopped
-.include ../cells/autora_tia.sp
 .include frozen.inc
 .param vdd=1.2
 

@@ -1,5 +1,4 @@
 autora vref_stb: vref buffer loop gain by double injection at its output, quad frozen in a and with the lo stopped
-.include ../cells/autora_bias.sp
 .include frozen.inc
 .param vdd=1.2
 

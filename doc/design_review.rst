@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice by reading, before any circuit existed. The first round found R1 to R9
 and the plan was fixed before design. The second round found S1 and S2, which were taken into the
 first circuit. Each case is kept here with the test or run that covers it. The current result of
-each run is in ``docs/review.md``.
+each run is in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1

@@ -93,7 +93,7 @@ prints, with the reason for each row.
 | `autora/` | the measurement module that reads each deck's raw file and prints its figures |
 | `tests/` | pytest on the measurement module; inputs written by the project are in `tests/cases/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `docs/`, `doc/` | design failures, the review table and the design review |
+| `doc/` | design failures, the design review and its results |
 
 ## Ports of the top level
 
