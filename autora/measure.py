@@ -16,6 +16,7 @@ F_IF = F_RF - F_LO
 R_SOURCE = 50.0
 LO_AVAILABLE_W = 1e-3
 BOLTZMANN = 1.380649e-23
+T0 = 290.0
 EDGE = 1e-12
 
 
@@ -348,8 +349,49 @@ def _source_part(plot, names):
     return np.sqrt(sum(np.real(plot[name]) ** 2 for name in found))
 
 
+def corrected_noise_figure_db(total, from_source, temperature, gain_ratio):
+    """Noise figure with the source's noise referred to T0 and scaled by gain_ratio squared.
+
+    total and from_source are output noise densities from .noise at temperature (C); gain_ratio is the
+    switching circuit's conversion gain over the frozen network's, taken as 1 where the frozen gain is lower.
+    """
+    if not gain_ratio > 0:
+        raise MeasureError(f"gain ratio {gain_ratio:.3g} makes no noise figure")
+    noise_figure_db(total, from_source)
+    reference = from_source * T0 / (temperature + 273.15) * min(gain_ratio, 1.0) ** 2
+    return 10 * math.log10(1 + (total - from_source) / reference)
+
+
+def emf_peak(dbm, resistance=R_SOURCE):
+    """Peak EMF of a source of this available power."""
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (dbm / 10))
+
+
+def known_tone(t, y, freq, start, end, min_snr_db=20.0):
+    """Amplitude of a tone of known frequency over [start, end], fitted with an offset and a slope."""
+    grid, smooth = lo_average(t, y, start, end)
+    coeffs, residual = _fit_at(grid, smooth, freq)
+    tone = Tone(freq, float(math.hypot(coeffs[2], coeffs[3])), float(coeffs[0]), float(coeffs[1]), residual)
+    if tone.snr_db < min_snr_db:
+        raise MeasureError(f"no tone at {freq / 1e6:.4g} MHz: {tone.amplitude:.3g} stands only {tone.snr_db:.1f} dB "
+                           f"over the residual")
+    return tone
+
+
+NF_RF_DBM = -40.0
+
+
 def nf(folder, vdd, temperature=None):
-    """DSB noise figure estimate at the IF, averaged over the two frozen states, and the flicker corner."""
+    """DSB noise figure estimate at the IF from the two frozen states, checked against the switching circuit's gain.
+
+    The frozen network's conversion gain from the source EMF follows from its source noise (both sidebands reach
+    the IF); the switching circuit's comes from one IF period of a transient in the same deck. Where the frozen
+    gain is the higher, the source term is scaled down by the square of their ratio.
+    """
+    if temperature is None:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise MeasureError("SIGNOFF_TEMP is not set: the noise figure needs the simulated temperature")
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     plots = [plot for plot in raw.read(folder / "nf.raw") if "onoise_spectrum" in plot.data]
     if len(plots) != 2:
         raise MeasureError(f"nf.raw holds {len(plots)} noise spectra, not the two frozen states")
@@ -362,10 +404,26 @@ def nf(folder, vdd, temperature=None):
         figures[f"nf_{state}_db"] = noise_figure_db(all_noise, from_source)
         figures[f"out_noise_{state}_nv"] = math.sqrt(all_noise) * 1e9
         total, source = total + all_noise, source + from_source
-    figures["nf_dsb_db"] = noise_figure_db(total, source)
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) if temperature is None else temperature
-    port_kt = BOLTZMANN * (temperature + 273.15) * R_SOURCE
-    figures["source_gain_db"] = 10 * math.log10(source / 2 / (2 * port_kt))
+    figures["nf_frozen_db"] = noise_figure_db(total, source)
+    kelvin = temperature + 273.15
+    frozen_gain = math.sqrt(source / 2 / (2 * 4 * BOLTZMANN * kelvin * R_SOURCE))
+
+    tran = raw.read(folder / "nf_tran.raw")[0]
+    t = tran["time"]
+    end = float(t[-1])
+    start = end - 1 / F_IF
+    if start <= t[0]:
+        raise MeasureError("nf_tran.raw is shorter than one IF period")
+    tone = known_tone(t, tran["v(ifout)"], F_IF, start, end)
+    port = abs(amplitude_at(t, tran["v(rfport)"], F_RF, start, round(F_RF / F_IF)))
+    if port <= 0:
+        raise MeasureError("no RF at the port in nf_tran.raw")
+    switching_gain = tone.amplitude / emf_peak(NF_RF_DBM)
+    figures["gain_tran_db"] = 20 * math.log10(tone.amplitude / port)
+    figures["gain_tran_emf_db"] = 20 * math.log10(switching_gain)
+    figures["gain_frozen_emf_db"] = 20 * math.log10(frozen_gain)
+    figures["gain_gap_db"] = figures["gain_frozen_emf_db"] - figures["gain_tran_emf_db"]
+    figures["nf_dsb_db"] = corrected_noise_figure_db(total, source, temperature, switching_gain / frozen_gain)
     figures["fc_khz"] = flicker_corner(np.real(plots[0]["frequency"]), np.real(plots[0]["onoise_spectrum"]) ** 2) / 1e3
     return figures
 

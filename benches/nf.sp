@@ -3,31 +3,51 @@ autora nf: dsb noise figure estimate from .noise, quad frozen in each lo state, 
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
-xlive vdd live_quad
 xhalf half_winding
+
+* the switching circuit as in conv: its conversion gain checks the frozen one, its gates set the freeze
+vddlo vddlo 0 {vdd}
+iref vdd iref 10u
+xlo loip loin lo_port
+xrf rfport rfp rfn vref rf_port dbm=-40
+xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
+cload ifout 0 1p
 
 vna vbna 0 0.6
 vnb vbnb 0 0.6
 vpa vbpa 0 0.6
 vpb vbpb 0 0.6
-xf ifout vbna vbnb vbpa vbpb vdd frozen_tia
+xf fz_out vbna vbnb vbpa vbpb vdd frozen_tia
 xp vbna vbnb vbpa vbpb vdd leg_probe
 
 .control
 set num_threads=1
-save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1)
-tran 4p 40n 0 4p
-meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
-meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
-meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n
-meas tran p_off max v(xlive.xquad.gpb1) from=30n to=40n
-setplot const
-let on_n = tran1.n_on
-let on_p = tran1.p_on
-let off_n = tran1.n_off
-let off_p = tran1.p_off
+* 150 ns to settle, then one if period for a fit at the known if
+save v(ifout) v(rfport) v(xdut.xquad.gna1) v(xdut.xquad.gpa1)
+tran 8p 650n 0 8p
+linearize v(ifout) v(rfport) v(xdut.xquad.gna1) v(xdut.xquad.gpa1)
+write nf_tran.raw v(ifout) v(rfport)
+set levels = "$curplot"
 
-save v(xhalf.sp) v(xhalf.ct) v(xhalf.port) i(v.xp.vpa) i(v.xp.vpb) v(ifout)
+* freeze levels: each gate's mean over its on and its off half period, last 48 lo periods
+let points = length(time)
+let first = points - floor(48/(2.44e9*(time[1]-time[0])))
+let gate_n = v(xdut.xquad.gna1)[first,points-1]
+let gate_p = v(xdut.xquad.gpa1)[first,points-1]
+let high_n = gate_n gt mean(gate_n)
+let high_p = gate_p gt mean(gate_p)
+let on_n_level = mean(gate_n*high_n)/mean(high_n)
+let off_n_level = mean(gate_n*(1-high_n))/(1-mean(high_n))
+let on_p_level = mean(gate_p*(1-high_p))/(1-mean(high_p))
+let off_p_level = mean(gate_p*high_p)/mean(high_p)
+setplot const
+let on_n = {$levels}.on_n_level
+let on_p = {$levels}.on_p_level
+let off_n = {$levels}.off_n_level
+let off_p = {$levels}.off_p_level
+print on_n on_p off_n off_p
+
+save v(xhalf.sp) v(xhalf.ct) v(xhalf.port) i(v.xp.vpa) i(v.xp.vpb) v(fz_out)
 ac lin 1 2.44g 2.44g
 let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
 let source_share = abs(v(xhalf.port))^2/50/real(v(xhalf.sp)-v(xhalf.ct))
@@ -52,8 +72,8 @@ if r_leg_off_a < 100*r_leg_on_a
   echo "Error: state a did not freeze: off legs under 100 times the on legs"
 end
 save all
-noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
-setplot noise1
+noise v(fz_out) v.xf.vsig dec 20 1k 100meg 1
+setplot previous
 write nf.raw all
 set appendwrite
 
@@ -70,8 +90,8 @@ if r_leg_off_b < 100*r_leg_on_b
   echo "Error: state b did not freeze: off legs under 100 times the on legs"
 end
 save all
-noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
-setplot noise3
+noise v(fz_out) v.xf.vsig dec 20 1k 100meg 1
+setplot previous
 write nf.raw all
 .endc
 .end

@@ -241,20 +241,97 @@ def test_flicker_corner_needs_the_white_band():
         measure.flicker_corner(freq, np.ones(50))
 
 
+def run_divider(folder):
+    shutil.copy(CASES / "nf_divider.sp", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "nf_divider.sp"], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def write_nf_tran(folder, if_amplitude, port=0.004, drift=0.0):
+    t = transient(650e-9, 4e-12)
+    out = 0.5 + if_amplitude * np.sin(2 * np.pi * 2e6 * t + 0.7) + drift * t / t[-1] + 0.004 * np.sin(2 * np.pi * F_LO * t)
+    rawfile.write(folder / "nf_tran.raw", [("Transient Analysis", {"time": t, "v(ifout)": out,
+                                                                  "v(rfport)": port * np.sin(2 * np.pi * F_RF * t)})])
+
+
+# divider: two source branches of 50 + 25 ohm and a 100 ohm load
+DIVIDER_BRANCH, DIVIDER_LOAD = 75.0, 100.0
+DIVIDER_OTHERS = DIVIDER_BRANCH * DIVIDER_LOAD / (DIVIDER_BRANCH + DIVIDER_LOAD)
+DIVIDER_WHOLE = 1 / (2 / DIVIDER_BRANCH + 1 / DIVIDER_LOAD)
+DIVIDER_SOURCES = 2 * 50.0 * (DIVIDER_OTHERS / (DIVIDER_BRANCH + DIVIDER_OTHERS)) ** 2
+
+
+def divider_frozen_gain(celsius):
+    """EMF-referred gain that the divider's source noise implies: both sidebands make the source part."""
+    kelvin = celsius + 273.15
+    source_density = 4 * measure.BOLTZMANN * kelvin * DIVIDER_SOURCES
+    return math.sqrt(source_density / (2 * 4 * measure.BOLTZMANN * kelvin * 50.0))
+
+
 def test_noise_figure_of_a_resistor_network(tmp_path):
     """ngspice's .noise on resistors alone: the source branches' share is known in closed form."""
-    shutil.copy(CASES / "nf_divider.sp", tmp_path)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "nf_divider.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_divider(tmp_path)
+    gain = divider_frozen_gain(27.0)
+    write_nf_tran(tmp_path, gain * measure.emf_peak(measure.NF_RF_DBM))
     figures = measure.nf(tmp_path, 1.2, temperature=27.0)
-    branch, load = 75.0, 100.0
-    others = branch * load / (branch + load)
-    whole = 1 / (2 / branch + 1 / load)
-    from_sources = 2 * 50.0 * (others / (branch + others)) ** 2
-    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(whole / from_sources), abs=0.01)
+    frozen = DIVIDER_WHOLE / DIVIDER_SOURCES
+    assert figures["nf_frozen_db"] == pytest.approx(10 * math.log10(frozen), abs=0.01)
     assert figures["nf_a_db"] == figures["nf_b_db"]
+    assert figures["gain_gap_db"] == pytest.approx(0.0, abs=0.02)
+    # equal gains: only the source's noise is referred from 300.15 K to 290 K
+    expected = 1 + (frozen - 1) * 300.15 / 290.0
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(expected), abs=0.01)
+
+
+@pytest.mark.parametrize("gap_db", [2.5, -2.5])
+def test_noise_figure_takes_the_gain_gap(tmp_path, gap_db):
+    """A switching gain 2.5 dB under the frozen one multiplies F - 1 by 1.78; one above it changes nothing."""
+    run_divider(tmp_path)
+    gain = divider_frozen_gain(27.0)
+    write_nf_tran(tmp_path, gain * 10 ** (-gap_db / 20) * measure.emf_peak(measure.NF_RF_DBM))
+    figures = measure.nf(tmp_path, 1.2, temperature=27.0)
+    assert figures["gain_gap_db"] == pytest.approx(gap_db, abs=0.02)
+    frozen = DIVIDER_WHOLE / DIVIDER_SOURCES
+    factor = 1.778 if gap_db > 0 else 1.0
+    expected = 1 + (frozen - 1) * 300.15 / 290.0 * factor
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(expected), abs=0.01)
+
+
+def test_corrected_noise_figure_of_known_values():
+    # F - 1 = 12.4 at T0; a 2.5 dB gap multiplies it by 1.778
+    assert measure.corrected_noise_figure_db(13.4, 1.0, 16.85, 1.0) == pytest.approx(10 * math.log10(13.4), abs=1e-6)
+    assert measure.corrected_noise_figure_db(13.4, 1.0, 16.85, 10 ** (-2.5 / 20)) == \
+        pytest.approx(10 * math.log10(1 + 12.4 * 1.7783), abs=1e-3)
+    assert measure.corrected_noise_figure_db(13.4, 1.0, 16.85, 10 ** (2.5 / 20)) == \
+        pytest.approx(10 * math.log10(13.4), abs=1e-6)
+    # .noise at 27 C counts the source 3.5 % high against T0
+    assert measure.corrected_noise_figure_db(13.4, 1.0, 27.0, 1.0) == \
+        pytest.approx(10 * math.log10(1 + 12.4 * 300.15 / 290), abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.corrected_noise_figure_db(13.4, 1.0, 27.0, 0.0)
+
+
+def test_noise_figure_needs_the_transient(tmp_path):
+    run_divider(tmp_path)
+    with pytest.raises(raw.RawError, match="no such raw file"):
+        measure.nf(tmp_path, 1.2, temperature=27.0)
+
+
+def test_noise_figure_fails_without_an_if_tone(tmp_path):
+    run_divider(tmp_path)
+    write_nf_tran(tmp_path, 0.0, drift=0.01)
+    with pytest.raises(MeasureError, match="no tone"):
+        measure.nf(tmp_path, 1.2, temperature=27.0)
+
+
+def test_noise_figure_needs_the_temperature(tmp_path, monkeypatch):
+    run_divider(tmp_path)
+    write_nf_tran(tmp_path, 0.01)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        measure.nf(tmp_path, 1.2)
 
 
 def injections(freq, a0, p2, r=0.3, p1=1e5):
