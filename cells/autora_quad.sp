@@ -30,9 +30,4 @@ xrpb2 gpb2 VBPB VSS rppd w=0.5u l=37.5u b=0 ; as xrpa1
 * neutralisers: rfp takes more lo from its pmos gate (lob) than from its nmos gate (loa)
 xkp RFP LOA cap_cmim w=2.32u l=2.32u ; 8.4 ff: ratio (cp - cn) to the terminal, lo at rf centred between slow and fast
 xkn RFN LOB cap_cmim w=2.32u l=2.32u ; as xkp, the other phase
-cw_if IF VSS 10f ; star centre: four leg drains and ~60 um to the tia input
-cw_rfp RFP VSS 15f ; two legs, neutraliser and ~100 um to the balun
-cw_rfn RFN VSS 15f ; as cw_rfp
-cw_loa LOA VSS 14f ; bottom plates (metal5) of five caps, ~1100 um^2, estimate
-cw_lob LOB VSS 14f ; as cw_loa
 .ends autora_quad

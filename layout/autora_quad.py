@@ -1,0 +1,248 @@
+import os
+import sys
+import tempfile
+from datetime import datetime
+
+import gdstk
+
+OUT = "build/gds/autora_quad.gds"
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+          "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+VIAS = ["V1", "V2", "V3", "V4", "TV1"]
+
+# kit cells, drawn once each by the kit's own pcells
+VARIANTS = {
+    "nmos_switch": ("nmos", {"w": "15.2u", "l": "0.13u", "ng": "8"}),
+    "pmos_switch": ("pmos", {"w": "30.4u", "l": "0.13u", "ng": "16"}),
+    "nmos_dummy": ("nmos", {"w": "3.8u", "l": "0.13u", "ng": "2"}),
+    "pmos_dummy": ("pmos", {"w": "3.8u", "l": "0.13u", "ng": "2"}),
+    "cmim_n": ("cmim", {"w": "14.7u", "l": "14.7u"}),
+    "cmim_p": ("cmim", {"w": "18.39u", "l": "18.39u"}),
+    "cmim_k": ("cmim", {"w": "2.32u", "l": "2.32u"}),
+    "rppd_n": ("rppd", {"w": "0.5u", "l": "64.1u", "b": "0"}),
+    "rppd_p": ("rppd", {"w": "0.5u", "l": "37.5u", "b": "0"}),
+    "ptap": ("ptap1", {"w": "43u", "l": "1u"}),
+    "ntap": ("ntap1", {"w": "46u", "l": "1u"}),
+}
+
+
+def kit_cells():
+    sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+    import pya
+    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    for name, (pcell, params) in VARIANTS.items():
+        proxy = layout.create_cell(pcell, "SG13_dev", params)
+        layout.cell(layout.convert_cell_to_static(proxy.cell_index())).name = "autora_quad_" + name
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "kit.gds")
+        layout.write(path, options)
+        cells = gdstk.read_gds(path).cells
+    return {cell.name[len("autora_quad_"):]: cell for cell in cells if cell.name.startswith("autora_quad_")}
+
+
+KITCELLS = kit_cells()
+top = gdstk.Cell("autora_quad")
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def box(layer, x1, y1, x2, y2):
+    corner = (snap(min(x1, x2)), snap(min(y1, y2)))
+    top.add(gdstk.rectangle(corner, (snap(max(x1, x2)), snap(max(y1, y2))), *LAYERS[layer]))
+
+
+def place(name, x, y, **kwargs):
+    top.add(gdstk.Reference(KITCELLS[name], (snap(x), snap(y)), **kwargs))
+
+
+def label(layer, text, x, y):
+    number = LAYERS[layer][0]
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=25))
+    top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), number, 2))
+
+
+def via(level, x, y):
+    """Two cuts from METALS[level] to the metal above, side by side in x, or one TopVia1."""
+    lower, upper, cut = METALS[level], METALS[level + 1], VIAS[level]
+    if cut == "TV1":
+        box("TV1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        box("M5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        box("TM1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+        return
+    for dx in (-0.205, 0.205):
+        box(cut, x + dx - 0.095, y - 0.095, x + dx + 0.095, y + 0.095)
+    for metal in (lower, upper):
+        box(metal, x - 0.4, y - 0.3, x + 0.4, y + 0.3)
+
+
+def stack(x, y, lower, upper):
+    for level in range(METALS.index(lower), METALS.index(upper)):
+        via(level, x, y)
+
+
+# core geometry: columns of legs, nmos row below the channel, pmos row above
+H = 3.0                               # half height of the channel between the rows
+FINGER, PITCH = 1.9, 0.51
+COLUMNS = [(-16.5, "na1", "pa1"), (-5.5, "nb2", "pb2"), (5.5, "nb1", "pb1"), (16.5, "na2", "pa2")]
+TRACK = {"IF": 0.0, "IFTRUNK": 1.2, "RFP": -1.2, "RFN": -2.4}
+OUTER = {"na1": "RFP", "nb2": "IF", "nb1": "RFN", "na2": "IF",
+         "pa1": "IF", "pb2": "RFN", "pb1": "IF", "pa2": "RFP"}
+
+# gate nodes: track height, the side its resistor sits on, its capacitor lead's x
+GATE = {"na1": (-6.4, -1, -27.85), "nb1": (-6.4, 1, 27.85), "na2": (-7.6, -1, -11.95), "nb2": (-8.8, 1, 11.95),
+        "pb2": (6.4, -1, -27.0), "pa2": (6.4, 1, 27.0), "pb1": (7.6, -1, -13.795), "pa1": (8.8, 1, 13.795)}
+RESISTOR_X = {"pb2": 45.0, "pa2": 45.0, "pb1": 46.5, "pa1": 46.5,
+              "na1": 48.0, "nb1": 48.0, "na2": 49.5, "nb2": 49.5}
+
+
+def gate_bar(x0, fingers, y, up):
+    """Poly bar across the gate ends with a contact on each finger, and its Metal1."""
+    sign = 1 if up else -1
+    near, far = y + sign * 0.1, y + sign * 0.55
+    box("GatPoly", x0 + 0.25, min(near, far), x0 + 0.56 + PITCH * (fingers - 1), max(near, far))
+    for k in range(fingers):
+        xc = x0 + 0.405 + PITCH * k
+        box("Cont", xc - 0.08, y + sign * 0.24, xc + 0.08, y + sign * 0.40)
+    box("M1", x0 + 0.275, y + sign * 0.18, x0 + 0.535 + PITCH * (fingers - 1), y + sign * 0.45)
+
+
+def strap(x0, fingers, y, odd, left, right):
+    """Metal2 strap over a row of fingers, with a Via1 on every other source/drain stripe."""
+    for k in range(1 if odd else 0, fingers + 1, 2):
+        xc = x0 + 0.15 + PITCH * k
+        box("M1", xc - 0.145, y - 0.15, xc + 0.145, y + 0.15)
+        box("V1", xc - 0.095, y - 0.095, xc + 0.095, y + 0.095)
+    box("M2", left, y - 0.3, right, y + 0.3)
+
+
+def vertical(x, y1, y2):
+    box("M3", x - 0.4, min(y1, y2) - 0.3, x + 0.4, max(y1, y2) + 0.3)
+
+
+# switches: m node on the even stripes (inner strap), rf or if on the odd ones (outer strap)
+for c, n, p in COLUMNS:
+    xn, xp = c - 2.19, c - 4.23
+    yn, yp = -H - FINGER, H
+    place("nmos_switch", xn, yn)
+    place("pmos_switch", xp, yp)
+    gate_bar(xn, 8, yn, up=False)
+    gate_bar(xp, 16, yp + FINGER, up=True)
+    strap(xn, 8, yn + 1.5, False, c - 3.15, c + 3.15)
+    strap(xn, 8, yn + 0.4, True, c - 1.85, c + 1.85)
+    strap(xp, 16, yp + 0.4, False, c - 4.28, c + 4.28)
+    strap(xp, 16, yp + 1.5, True, c - 3.77, c + 3.77)
+    for dx in (-2.7, 2.7):
+        vertical(c + dx, yn + 1.5, yp + 0.4)
+        via(1, c + dx, yn + 1.5)
+        via(1, c + dx, yp + 0.4)
+    for x, y, net in ((c - 0.9, yn + 0.4, OUTER[n]), (c + 0.9, yp + 1.5, OUTER[p])):
+        vertical(x, y, TRACK[net])
+        via(1, x, y)
+        via(2, x, TRACK[net])
+
+# equal if wiring: each drop lands 4.6 um from its branch's middle, each branch 11 um from the trunk's
+box("M4", -16.0, -0.3, -6.0, 0.3)
+box("M4", 6.0, -0.3, 16.0, 0.3)
+box("M4", -11.4, 0.9, 11.4, 1.5)
+for x in (-11.0, 11.0):
+    vertical(x, 0.0, 1.2)
+    via(2, x, 0.0)
+    via(2, x, 1.2)
+box("M4", -17.8, -1.5, 17.8, -0.9)
+box("M4", -5.0, -2.7, 5.0, -2.1)
+
+# rf down and if up, each to the block's edge
+BOTTOM, TOPEDGE = -35.3, 30.09
+vertical(0.0, 1.2, TOPEDGE - 0.3)
+via(2, 0.0, 1.2)
+for x, net in ((-1.5, "RFP"), (1.5, "RFN")):
+    vertical(x, TRACK[net], BOTTOM + 0.3)
+    via(2, x, TRACK[net])
+label("M3", "IF", 0.0, TOPEDGE - 0.4)
+label("M3", "RFP", -1.5, BOTTOM + 0.4)
+label("M3", "RFN", 1.5, BOTTOM + 0.4)
+
+# dummies at the row ends, every terminal on its rail through the taps in the channel
+for x in (-20.61, 19.29):
+    place("nmos_dummy", x, -H - FINGER)
+    gate_bar(x, 2, -H - FINGER, up=False)
+    box("M1", x, -H - FINGER - 0.45, x + 1.32, -H + 1.1)
+for x in (-22.65, 21.33):
+    place("pmos_dummy", x, H)
+    gate_bar(x, 2, H + FINGER, up=True)
+    box("M1", x, H - 1.1, x + 1.32, H + FINGER + 0.45)
+place("ptap", -21.5, -H + 0.6)
+place("ntap", -23.0, H - 1.6)
+box("NWell", -24.0, H - 2.2, 24.0, H + FINGER + 0.5)
+box("pSD", -22.83, H - 0.3, 22.83, H + FINGER + 0.3)
+label("M1", "VSS", -20.0, -H + 1.1)
+label("M1", "VDD", 20.0, H - 1.1)
+
+# gate nodes: stub to a track, the track out to the resistor, a stack up to the capacitor's top plate
+for c, n, p in COLUMNS:
+    for name, y0 in ((n, -H - FINGER - 0.3), (p, H + FINGER + 0.3)):
+        y, side, lead = GATE[name]
+        box("M1", c - 0.4, min(y0, y), c + 0.4, max(y0, y))
+        via(0, c, y)
+        end = side * RESISTOR_X[name]
+        box("M2", min(c, end) - 0.4, y - 0.3, max(c, end) + 0.4, y + 0.3)
+        stack(lead, y, "M2", "TM1")
+        plate = -11.8 if y < 0 else 11.8
+        box("TM1", lead - 0.82, min(y, plate), lead + 0.82, max(y, plate))
+
+# capacitors: each phase's plates on one Metal5 sheet, a mirror image of the other phase's
+N_CAP, P_CAP, K_CAP = 15.9, 19.59, 3.52
+for x in (-4.0 - 2 * N_CAP, -4.0 - N_CAP, 4.0, 4.0 + N_CAP):
+    place("cmim_n", x + 0.6, -10.5 - N_CAP + 0.6)
+for x in (-4.0 - 2 * P_CAP, -4.0 - P_CAP, 4.0, 4.0 + P_CAP):
+    place("cmim_p", x + 0.6, 10.5 + 0.6)
+for side, lo in ((-1, "LOA"), (1, "LOB")):
+    box("M5", side * 35.8, -10.6, side * 30.0, 10.6)
+    label("M5", lo, side * 33.0, 0.0)
+
+# neutralisers under the inner n capacitors, on their phase's sheet, top plate to rf
+for side in (-1, 1):
+    place("cmim_k", -6.92 if side < 0 else 4.6, -10.5 - N_CAP - K_CAP + 0.6)
+    y = -10.5 - N_CAP - K_CAP / 2
+    stack(side * 2.0, y, "M3", "TM1")
+    box("TM1", side * 1.18, y - 0.82, side * 6.39, y + 0.82)
+
+# bias resistors, one column a phase: n bodies the block's height, p bodies hanging from above the tracks
+N_LOW, P_HIGH = -34.6, 9.8
+for name, (y, side, lead) in GATE.items():
+    x = side * RESISTOR_X[name]
+    if name[0] == "n":
+        place("rppd_n", x - 0.25, N_LOW)
+        end, bias = N_LOW - 0.28, N_LOW + 64.1 + 0.28
+    else:
+        place("rppd_p", x - 0.25, P_HIGH - 0.28 - 37.5)
+        end, bias = P_HIGH, P_HIGH - 0.56 - 37.5
+    vertical(x, y, end)
+    via(1, x, y)
+    box("M1", x - 0.4, end - 0.15, x + 0.4, end + 0.15)
+    box("V1", x - 0.095, end - 0.095, x + 0.095, end + 0.095)
+    box("M2", x - 0.4, end - 0.3, x + 0.4, end + 0.3)
+    via(1, x, end)
+    box("M1", x - 0.4, bias - 0.15, x + 0.4, bias + 0.15)
+for names, text in ((("na1", "na2"), "VBNA"), (("nb1", "nb2"), "VBNB"), (("pa1", "pa2"), "VBPA"), (("pb1", "pb2"), "VBPB")):
+    side = GATE[names[0]][1]
+    xs = [side * RESISTOR_X[name] for name in names]
+    y = N_LOW + 64.1 + 0.28 if text[2] == "N" else P_HIGH - 0.56 - 37.5
+    box("M1", min(xs) - 0.4, y - 0.15, max(xs) + 0.4, y + 0.15)
+    label("M1", text, sum(xs) / 2, y)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+library = gdstk.Library("autora_quad")
+library.add(top, *top.dependencies(True))
+library.write_gds(OUT, timestamp=datetime(2000, 1, 1))
