@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/autora.toml
 
-.PHONY: setup tables sizing run test pytest signoff crossings clean
+.PHONY: setup tables sizing layout run test pytest signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --root-user-action=ignore -q -r requirements.txt
@@ -14,6 +14,11 @@ build/gmid/nmos_tt.npz: sizing/gmid.py
 
 sizing: tables
 	for block in quad bias lobuf tia; do $(PYTHON) sizing/$$block.py || exit 1; done
+
+layout: build/gds/autora_quad.gds
+
+build/gds/autora_quad.gds: layout/autora_quad.py cells/autora_quad.sp
+	$(PYTHON) layout/autora_quad.py
 
 # the whole circuit at typical: gain, if frequency and power
 run:

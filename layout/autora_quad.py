@@ -95,7 +95,7 @@ def stack(x, y, lower, upper):
 H = 3.0                               # half height of the channel between the rows
 FINGER, PITCH = 1.9, 0.51
 COLUMNS = [(-16.5, "na1", "pa1"), (-5.5, "nb2", "pb2"), (5.5, "nb1", "pb1"), (16.5, "na2", "pa2")]
-TRACK = {"IF": 0.0, "IFTRUNK": 1.2, "RFP": -1.2, "RFN": -2.4}
+TRACK = {"IF": 0.0, "RFP": -1.2, "RFN": 1.2}
 OUTER = {"na1": "RFP", "nb2": "IF", "nb1": "RFN", "na2": "IF",
          "pa1": "IF", "pb2": "RFN", "pb1": "IF", "pa2": "RFP"}
 
@@ -151,21 +151,20 @@ for c, n, p in COLUMNS:
         via(1, x, y)
         via(2, x, TRACK[net])
 
-# equal if wiring: each drop lands 4.6 um from its branch's middle, each branch 11 um from the trunk's
+# equal if wiring: each drop lands 4.6 um from its branch's middle, each branch 11 um from the trunk's;
+# the rf tracks run the whole row on either side of the branches, so that if couples to both alike
 box("M4", -16.0, -0.3, -6.0, 0.3)
 box("M4", 6.0, -0.3, 16.0, 0.3)
-box("M4", -11.4, 0.9, 11.4, 1.5)
+box("M5", -11.4, -0.3, 11.4, 0.3)
 for x in (-11.0, 11.0):
-    vertical(x, 0.0, 1.2)
-    via(2, x, 0.0)
-    via(2, x, 1.2)
-box("M4", -17.8, -1.5, 17.8, -0.9)
-box("M4", -5.0, -2.7, 5.0, -2.1)
+    via(3, x, 0.0)
+for y in (-1.2, 1.2):
+    box("M4", -17.8, y - 0.3, 17.8, y + 0.3)
 
 # rf down and if up, each to the block's edge
 BOTTOM, TOPEDGE = -35.3, 30.09
-vertical(0.0, 1.2, TOPEDGE - 0.3)
-via(2, 0.0, 1.2)
+vertical(0.0, 0.0, TOPEDGE - 0.3)
+stack(0.0, 0.0, "M3", "M5")
 for x, net in ((-1.5, "RFP"), (1.5, "RFN")):
     vertical(x, TRACK[net], BOTTOM + 0.3)
     via(2, x, TRACK[net])
