@@ -130,7 +130,7 @@ def vertical(x, y1, y2):
     box("M3", x - 0.4, min(y1, y2) - 0.3, x + 0.4, max(y1, y2) + 0.3)
 
 
-# switches: m node on the even stripes (inner strap), rf or if on the odd ones (outer strap)
+# switches: m node on the even stripes, rf or if on the odd ones
 for c, n, p in COLUMNS:
     xn, xp = c - 2.19, c - 4.23
     yn, yp = -H - FINGER, H
@@ -161,7 +161,7 @@ for x in (-11.0, 11.0):
 for y in (-1.2, 1.2):
     box("M4", -17.8, y - 0.3, 17.8, y + 0.3)
 
-# rf down and if up, each to the block's edge
+# rf down and if up to the edges
 BOTTOM, TOPEDGE = -35.3, 30.09
 vertical(0.0, 0.0, TOPEDGE - 0.3)
 stack(0.0, 0.0, "M3", "M5")
@@ -172,7 +172,7 @@ label("M3", "IF", 0.0, TOPEDGE - 0.4)
 label("M3", "RFP", -1.5, BOTTOM + 0.4)
 label("M3", "RFN", 1.5, BOTTOM + 0.4)
 
-# dummies at the row ends, every terminal on its rail through the taps in the channel
+# dummies and taps
 for x in (-20.61, 19.29):
     place("nmos_dummy", x, -H - FINGER)
     gate_bar(x, 2, -H - FINGER, up=False)
@@ -188,7 +188,7 @@ box("pSD", -22.83, H - 0.3, 22.83, H + FINGER + 0.3)
 label("M1", "VSS", -20.0, -H + 1.1)
 label("M1", "VDD", 20.0, H - 1.1)
 
-# gate nodes: stub to a track, the track out to the resistor, a stack up to the capacitor's top plate
+# gate nodes: track to the resistor, stack to the top plate
 for c, n, p in COLUMNS:
     for name, y0 in ((n, -H - FINGER - 0.3), (p, H + FINGER + 0.3)):
         y, side, lead = GATE[name]
@@ -200,7 +200,7 @@ for c, n, p in COLUMNS:
         plate = -11.8 if y < 0 else 11.8
         box("TM1", lead - 0.82, min(y, plate), lead + 0.82, max(y, plate))
 
-# capacitors: each phase's plates on one Metal5 sheet, a mirror image of the other phase's
+# capacitors: one Metal5 sheet for each phase
 N_CAP, P_CAP, K_CAP = 15.9, 19.59, 3.52
 for x in (-4.0 - 2 * N_CAP, -4.0 - N_CAP, 4.0, 4.0 + N_CAP):
     place("cmim_n", x + 0.6, -10.5 - N_CAP + 0.6)
@@ -210,34 +210,34 @@ for side, lo in ((-1, "LOA"), (1, "LOB")):
     box("M5", side * 35.8, -10.6, side * 30.0, 10.6)
     label("M5", lo, side * 33.0, 0.0)
 
-# neutralisers under the inner n capacitors, on their phase's sheet, top plate to rf
+# neutralisers, top plate to rf
 for side in (-1, 1):
     place("cmim_k", -6.92 if side < 0 else 4.6, -10.5 - N_CAP - K_CAP + 0.6)
     y = -10.5 - N_CAP - K_CAP / 2
     stack(side * 2.0, y, "M3", "TM1")
     box("TM1", side * 1.18, y - 0.82, side * 6.39, y + 0.82)
 
-# bias resistors, one column a phase: n bodies the block's height, p bodies hanging from above the tracks
+# bias resistors, a column for each phase: gate end at the track's level or the block's bottom
+END = 0.28                            # rppd contact centre beyond the body
 N_LOW, P_HIGH = -34.6, 9.8
-for name, (y, side, lead) in GATE.items():
+N_BIAS, P_BIAS = N_LOW + 64.1 + END, P_HIGH - 2 * END - 37.5
+for name, (y, side, _) in GATE.items():
     x = side * RESISTOR_X[name]
     if name[0] == "n":
         place("rppd_n", x - 0.25, N_LOW)
-        end, bias = N_LOW - 0.28, N_LOW + 64.1 + 0.28
+        end = N_LOW - END
     else:
-        place("rppd_p", x - 0.25, P_HIGH - 0.28 - 37.5)
-        end, bias = P_HIGH, P_HIGH - 0.56 - 37.5
+        place("rppd_p", x - 0.25, P_HIGH - END - 37.5)
+        end = P_HIGH
     vertical(x, y, end)
     via(1, x, y)
     box("M1", x - 0.4, end - 0.15, x + 0.4, end + 0.15)
     box("V1", x - 0.095, end - 0.095, x + 0.095, end + 0.095)
     box("M2", x - 0.4, end - 0.3, x + 0.4, end + 0.3)
     via(1, x, end)
-    box("M1", x - 0.4, bias - 0.15, x + 0.4, bias + 0.15)
-for names, text in ((("na1", "na2"), "VBNA"), (("nb1", "nb2"), "VBNB"), (("pa1", "pa2"), "VBPA"), (("pb1", "pb2"), "VBPB")):
-    side = GATE[names[0]][1]
-    xs = [side * RESISTOR_X[name] for name in names]
-    y = N_LOW + 64.1 + 0.28 if text[2] == "N" else P_HIGH - 0.56 - 37.5
+for names, text, y in ((("na1", "na2"), "VBNA", N_BIAS), (("nb1", "nb2"), "VBNB", N_BIAS),
+                       (("pa1", "pa2"), "VBPA", P_BIAS), (("pb1", "pb2"), "VBPB", P_BIAS)):
+    xs = [GATE[name][1] * RESISTOR_X[name] for name in names]
     box("M1", min(xs) - 0.4, y - 0.15, max(xs) + 0.4, y + 0.15)
     label("M1", text, sum(xs) / 2, y)
 
