@@ -12,15 +12,15 @@ xbias iref vbna vbnb vbpa vbpb vref itia vdd 0 autora_bias
 xquad vref vref vref loa lob vbna vbnb vbpa vbpb vdd 0 autora_quad
 .ends live_quad
 
-* r_eq = (8/pi^2) re z_half(2.44 ghz): one half-winding of the rf balun, 50 ohm on its primary, other half open
+* r_eq = (8/pi^2) re z_half(2.44 ghz): one half-winding of the rf balun, 50 ohm on its primary, other half open,
+* with the quad's own load on its rf terminals (tuning caps, off legs, wiring)
 * by reciprocity the 50 ohm source's share of re z_half is |v(port)|^2/50 for 1 a into the half-winding
-.subckt half_winding
+.subckt half_winding vdd
 rsrc port 0 50
-xbal port ct sp sn balun n={n_rf}
+xbal port ct sp sn balun n={n_rf} lp={lp_rf}
+vct ct 0 {0.42*vdd}
 itest ct sp dc 0 ac 1
-* dc paths only
-rct ct 0 1g
-rsn sn 0 1g
+xquad sp sn ct 0 0 0 0 vdd vdd vdd 0 autora_quad
 .ends half_winding
 
 * quad frozen by its bias ports; each rf terminal returns to vref through r_eq,

@@ -4,7 +4,7 @@ autora ifbw: closed-loop if response with the quad frozen in state a, a baseband
 
 vdd vdd 0 {vdd}
 xlive vdd live_quad
-xhalf half_winding
+xhalf vdd half_winding
 
 vna vbna 0 0.6
 vnb vbnb 0 0.6
@@ -32,7 +32,8 @@ let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
 let source_share = abs(v(xhalf.port))^2/50/real(v(xhalf.sp)-v(xhalf.ct))
 let req_src = req*source_share
 let req_loss = req - req_src
-print req source_share
+let zhalf_im = imag(v(xhalf.sp)-v(xhalf.ct))
+print req source_share zhalf_im
 alter @r.xf.rqa_src[resistance] = $&req_src
 alter @r.xf.rqb_src[resistance] = $&req_src
 alter @r.xf.rqa_loss[resistance] = $&req_loss

@@ -3,7 +3,7 @@ autora nf: dsb noise figure estimate from .noise, quad frozen in each lo state, 
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
-xhalf half_winding
+xhalf vdd half_winding
 
 * the switching circuit as in conv: its conversion gain checks the frozen one, its gates set the freeze
 vddlo vddlo 0 {vdd}
@@ -53,7 +53,8 @@ let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
 let source_share = abs(v(xhalf.port))^2/50/real(v(xhalf.sp)-v(xhalf.ct))
 let req_src = req*source_share
 let req_loss = req - req_src
-print req source_share
+let zhalf_im = imag(v(xhalf.sp)-v(xhalf.ct))
+print req source_share zhalf_im
 alter @r.xf.rqa_src[resistance] = $&req_src
 alter @r.xf.rqb_src[resistance] = $&req_src
 alter @r.xf.rqa_loss[resistance] = $&req_loss

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice by reading, before any circuit existed. The first round found R1 to R9
 and the plan was fixed before design. The second round found S1 and S2, which were taken into the
-first circuit. Each case is kept here with the test or run that covers it. The current result of
+first circuit. A third round read the first whole circuit's netlists, benches and measurement code
+and found T1 to T3. Each case is kept here with the test or run that covers it. The current result of
 each run is in ``doc/review.md``.
 
 .. list-table::
@@ -81,13 +82,40 @@ each run is in ``doc/review.md``.
      - High
      - ``stb`` runs with the real bias block driving VREF and the centre tap, and the VREF
        buffer's own loop gets a phase-margin row at every corner with its real load.
-     - ``stb.pm_deg`` at every corner; the buffer's row is listed in ``signoff/pending`` until its
-       bench is built.
+     - ``stb.pm_deg`` at every corner, with the real bias block driving VREF and the centre tap,
+       and the project's own row ``vref_phase_margin`` on ``vref_stb`` at every corner.
    * - S2
      - The VREF buffer was specified for 100 uA, but the IF current at the top of the gain window
        at -20 dBm, plus the allowed offset over Rf, reaches about 310 uA.
      - High
      - The buffer is designed for at least 320 uA either way, and the bias budget is raised from
        0.5 to 1.0 mW out of the reserve.
-     - ``comp`` at every corner (gain change and VREF ripple at -20 dBm); a ``comp`` run with the
-       worst offset seed is listed in ``signoff/pending`` until it is run.
+     - ``comp`` at every corner (gain change and VREF ripple at -20 dBm), and one ``comp`` run at tt
+       with the mismatch draw of the worst ``lo_only`` offset (seed 7), recorded in
+       ``doc/review.md``.
+   * - T1
+     - The noise figure passed on an estimate that its own cross-check contradicted. The frozen
+       network implied a gain 2.5 dB above the switching circuit's, the freeze took the peak gate
+       level, and ``.noise`` counted the source at 300 K.
+     - High
+     - ``nf`` runs the switching circuit in the same deck and fits its conversion gain over one IF
+       period. Both gains are referred to the source EMF, and where the frozen gain is the higher
+       the source term is scaled down by the square of their ratio. The source is referred to
+       290 K, and the quad is frozen at each gate's mean over its on and its off half period.
+     - ``nf.nf_dsb_db`` (the judged figure), ``nf.gain_gap_db`` and ``nf.nf_frozen_db`` at tt;
+       pytest on a resistor network with a known gain gap (2.5 dB multiplies F - 1 by 1.78).
+   * - T2
+     - Start-up passed a dead or latched circuit, because each final value was taken from the run
+       itself, and the LO-start part read 0 us.
+     - High
+     - Every final value is held to its expected operating window at the corner (VREF against the
+       divider, IFOUT - VREF against the offset limit, the bias ports and ITIA), and the LO-start
+       part reads the quad's gate bias nodes, which the LO's start moves.
+     - ``startup`` at every corner; pytest: a flat-zero trace and a trace that follows the ramp
+       both fail.
+   * - T3
+     - Isolation and offset passed with a weak or dead LO, since ``lo_only`` never showed the quad
+       switching.
+     - High
+     - ``lo_only`` saves LOA and LOB and fails any run whose swing falls under 80 % of VDD.
+     - ``lo_only`` over the 20 seeds at tt; pytest: a weak LO on either phase fails.
