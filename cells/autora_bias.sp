@@ -26,7 +26,9 @@ xcob v1 pg cap_cmim w=36u l=36u
 * reference mirror, l = 1 um for matching, 2.5 ua/um
 xm0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 * 2x: 20 ua into the tia's diode at about vdd - 0.5 v
-xmitia ITIA IREF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+xmitia ca IREF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+* cascode holds xmitia's vds at xm0's vgs: without it the tia's diode set it, and itia read 8 to 27% high
+xmcas ITIA vc ca VSS sg13_lv_nmos w=8u l=0.5u ng=2
 xmpb pb IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 xmob ob IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 * 5 ua sink for the pmos replica
@@ -35,6 +37,10 @@ xmrps rp IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xmpd pb pb VDD VDD sg13_lv_pmos w=20u l=0.35u ng=1
 * 10 ua source for the nmos replica
 xmrns rn pb VDD VDD sg13_lv_pmos w=20u l=0.35u ng=1
+* cascode gate: 10 ua through a unit of xm0 and a half of xmcas, same densities
+xmcs vc pb VDD VDD sg13_lv_pmos w=20u l=0.35u ng=1
+xmct vc vc cb VSS sg13_lv_nmos w=4u l=0.5u ng=1
+xmcb cb cb VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
 * vref divider, 0.42 vdd from the slow headroom, 20 kohm thevenin
 xrt VDD f VSS rppd w=0.5u l=112u b=0

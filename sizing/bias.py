@@ -104,8 +104,23 @@ def replicas():
     print(f"  nmos w {W_REPLICA_N} um at {J_NMOS*1e6:.1f} uA/um -> {W_REPLICA_N*J_NMOS*1e6:.0f} uA; pmos w {W_REPLICA_P} um at {J_PMOS*1e6:.1f} uA/um -> {W_REPLICA_P*J_PMOS*1e6:.0f} uA")
 
 
+def itia_mirror():
+    """The 2x mirror into the TIA's diode: its drain error without a cascode, and the cascode's headroom."""
+    print("itia mirror (l 1 um, 2.5 ua/um) into the tia's pmos diode (28 um, l 0.5 um, 20 ua)")
+    for corner, vdd in (("ss", 1.08), ("tt", 1.2), ("ff", 1.32)):
+        nmos, pmos = Table("nmos", corner), Table("pmos", corner)
+        vgs = vgs_at_density(nmos, IREF / 4, 1.0)
+        gain = nmos.at_vgs("ids", vgs, 1.0, 0.6) / nmos.at_vgs("ids", vgs, 1.0, 0.3)
+        drain = vdd - vgs_at_density(pmos, 20e-6 / 28, 0.5)
+        cascode_vgs = vgs_at_density(nmos, 20e-6 / 8, 0.5)
+        print(f"  {corner}: xm0 vgs {vgs:.3f} V, itia node {drain:.3f} V; plain mirror {100 * (gain - 1):+.0f}% from vds 0.3 to 0.6 V;"
+              f" cascode vgs {cascode_vgs:.3f} V, vds {drain - vgs:.3f} V")
+    print("  cascode gate from 10 ua through a unit of xm0 under a half of the cascode, so the mirror's vds is xm0's vgs")
+
+
 def budget():
-    currents = {"iref": 10, "itia": 20, "mirror diodes": 20, "replicas": 15, "divider": 15, "tail": 440, "output": 150}
+    currents = {"iref": 10, "itia": 20, "mirror diodes": 20, "cascode gate": 10, "replicas": 15, "divider": 15, "tail": 440,
+                "output": 150}
     total = sum(currents.values())
     print(f"budget at tt: {', '.join(f'{k} {v} uA' for k, v in currents.items())}: {total} uA, {total*1.2e-3:.2f} mW")
 
@@ -114,5 +129,6 @@ if __name__ == "__main__":
     ratio = headroom()
     divider(ratio)
     replicas()
+    itia_mirror()
     buffer()
     budget()
