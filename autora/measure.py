@@ -282,8 +282,39 @@ def comp(folder, vdd):
     return figures
 
 
+LO_SWING_SHARE = 0.8
+
+
+def lo_swing(t, y, t0, periods, f_lo=F_LO, min_points=8):
+    """Smallest peak-to-peak of y in any of the whole LO periods from t0, on the simulator's own points."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("an LO swing needs a whole number of LO periods")
+    _check_window(t, t0, t0 + periods / f_lo)
+    edges = np.searchsorted(t, t0 + np.arange(int(periods) + 1) / f_lo)
+    fewest = int(np.diff(edges).min())
+    if fewest < min_points:
+        raise MeasureError(f"only {fewest} points in an LO period, too few to read its swing")
+    held = y[: edges[-1]]
+    return float(np.min(np.maximum.reduceat(held, edges[:-1]) - np.minimum.reduceat(held, edges[:-1])))
+
+
+def lo_swings(plot, vdd, t0, periods):
+    """Swing at LOA and LOB; fails unless both reach LO_SWING_SHARE of VDD in every period, which proves the quad switched."""
+    if not vdd > 0:
+        raise MeasureError(f"no supply voltage to judge the LO swing against ({vdd})")
+    figures = {}
+    for phase in "ab":
+        swing = lo_swing(plot["time"], plot[f"v(xdut.lo{phase})"], t0, periods)
+        if swing < LO_SWING_SHARE * vdd:
+            raise MeasureError(f"LO{phase.upper()} swings only {swing:.3g} V peak to peak, under {LO_SWING_SHARE:.0%} "
+                               f"of VDD ({vdd:g} V): the quad is not switched")
+        figures[f"lo{phase}_swing_v"] = swing
+    return figures
+
+
 def lo_only(folder, vdd):
-    """LO-to-RF isolation (worse of two halves of the window) and IF offset, over whole LO periods."""
+    """LO-to-RF isolation (worse of two halves of the window) and IF offset, over whole LO periods, with the LO swing proved."""
     plot = raw.read(folder / "lo_only.raw")[0]
     t = plot["time"]
     periods = 200
@@ -292,9 +323,11 @@ def lo_only(folder, vdd):
     first, second = end - 2 * span, end - span
     if first <= t[0]:
         raise MeasureError("lo_only run too short for two windows of 200 LO periods")
+    figures = lo_swings(plot, vdd, first, 2 * periods)
     isolations = [isolation_db(amplitude_at(t, plot["v(rfport)"], F_LO, begin, periods)) for begin in (first, second)]
     offset = average(t, plot["v(ifout)"] - plot["v(vref)"], second, end)
-    return {"lo_rf_iso_db": worst(isolations), "if_offset_mv": abs(offset) * 1e3, "if_offset_signed_mv": offset * 1e3}
+    figures.update({"lo_rf_iso_db": worst(isolations), "if_offset_mv": abs(offset) * 1e3, "if_offset_signed_mv": offset * 1e3})
+    return figures
 
 
 def margins(path, states):

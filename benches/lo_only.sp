@@ -12,10 +12,10 @@ xrf rfport rfp rfn vref rf_quiet
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* 100 ns to settle, then two windows of 200 lo periods
+* 100 ns to settle, then two windows of 200 lo periods; loa and lob prove that the quad switches
 .control
 set num_threads=1
-save v(ifout) v(vref) v(rfport)
+save v(ifout) v(vref) v(rfport) v(xdut.loa) v(xdut.lob)
 tran 4p 265n 0 4p
 write lo_only.raw
 .endc

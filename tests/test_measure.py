@@ -107,8 +107,9 @@ def write_lo_only(folder, first, second, offset=0.012):
     t = transient(200e-9, 4e-12)
     half = t[-1] - 200 / F_LO
     leak = np.where(t < half, first, second) * np.sin(2 * np.pi * F_LO * t)
+    lo = 0.6 * np.tanh(4 * np.sin(2 * np.pi * F_LO * t))
     vectors = {"time": t, "v(rfport)": leak, "v(ifout)": 0.5 + offset + 0.003 * np.sin(2 * np.pi * F_LO * t),
-               "v(vref)": np.full_like(t, 0.5)}
+               "v(vref)": np.full_like(t, 0.5), "v(xdut.loa)": 0.6 + lo, "v(xdut.lob)": 0.6 - lo}
     rawfile.write(folder / "lo_only.raw", [("Transient Analysis", vectors)])
 
 
