@@ -180,6 +180,13 @@ def phase_margin(freq, gain):
     return 180.0 + math.degrees(angle - 2 * math.pi * round(phase[0] / (2 * math.pi))), crossing
 
 
+def final_value(t, y, start, final_span=None):
+    """Mean of y over its last final_span, by default the last 5% of the run after start."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    final_span = final_span or 0.05 * (t[-1] - start)
+    return float(np.mean(y[t >= t[-1] - final_span]))
+
+
 def settle_time(t, y, start, tolerance=0.01, final_span=None, floor=1e-3):
     """Time from start until y stays within tolerance of its final value (the mean of its last final_span).
 
@@ -187,7 +194,7 @@ def settle_time(t, y, start, tolerance=0.01, final_span=None, floor=1e-3):
     """
     t, y = np.asarray(t, float), np.asarray(y, float)
     final_span = final_span or 0.05 * (t[-1] - start)
-    final = float(np.mean(y[t >= t[-1] - final_span]))
+    final = final_value(t, y, start, final_span)
     band = max(tolerance * abs(final), floor)
     outside = np.nonzero((t >= start) & (np.abs(y - final) > band))[0]
     if not len(outside):
@@ -404,20 +411,78 @@ def nf(folder, vdd, temperature=None):
 
 
 LO_START = 5e-9
+OFFSET_LIMIT = 0.060
+ITIA_VECTOR = "i(@n.xdut.xtia.xamp.xm8.nsg13_lv_pmos[ids])"
+# 20 ua within 3% over the corners; the rest is room for the mirror's mismatch
+ITIA_WINDOW = (15e-6, 25e-6)
+RAMP_NODES = ("v(vref)", "v(ifout)", "v(xdut.vbna)", "v(xdut.vbnb)", "v(xdut.vbpa)", "v(xdut.vbpb)", "v(xdut.itia)")
+GATES = {"v(xdut.xquad.gna1)": "v(xdut.vbna)", "v(xdut.xquad.gnb1)": "v(xdut.vbnb)",
+         "v(xdut.xquad.gpa1)": "v(xdut.vbpa)", "v(xdut.xquad.gpb1)": "v(xdut.vbpb)"}
+
+
+def operating_windows(vdd, vref):
+    """Window (low, high) in volts of each node once started, from VDD and the settled VREF.
+
+    Set from the tt, slow and fast runs. VREF is the divider's 0.42 VDD (0.423 to 0.426 VDD measured). The
+    nMOS gate biases sit 0.40 to 0.54 V above VREF and at least 77 mV under VDD. The pMOS gate biases sit
+    0.44 to 0.49 V under VREF, or at 0 V where their replica clamps (slow), so 0 V passes for them. The
+    TIA's diode gate sits 0.37 to 0.51 V under VDD, and IFOUT stays within the offset limit of VREF.
+    """
+    nmos, pmos = (vref + 0.30, vdd - 0.03), (-0.02, vref - 0.30)
+    return {"v(vref)": (0.40 * vdd, 0.45 * vdd), "v(ifout)": (vref - OFFSET_LIMIT, vref + OFFSET_LIMIT),
+            "v(xdut.vbna)": nmos, "v(xdut.vbnb)": nmos, "v(xdut.vbpa)": pmos, "v(xdut.vbpb)": pmos,
+            "v(xdut.itia)": (vdd - 0.65, vdd - 0.25)}
+
+
+def check_level(name, value, window, unit="V"):
+    low, high = window
+    if not low <= value <= high:
+        raise MeasureError(f"{name} settles at {value:.4g} {unit}, outside its operating window {low:.4g} to {high:.4g} {unit}")
 
 
 def startup(folder, vdd):
-    """Worse of the supply-ramp settle time (LO off) and the LO-start settle time."""
+    """Worse of the supply-ramp settle time (LO off) and the LO-start settle time; fails on a node that settles off its level."""
     plots = raw.read(folder / "startup.raw")
     if len(plots) < 2:
         raise MeasureError("startup.raw needs the supply-ramp run and the LO-start run")
+    if not vdd > 0:
+        raise MeasureError(f"no supply voltage to judge the levels against ({vdd})")
     ramp, lo_start = plots[:2]
+
+    # supply ramp, lo off
     t = ramp["time"]
-    times = [settle_time(t, ramp[name], 0.0) for name in ramp.names if name.startswith("v(") and name != "v(vdd)"]
-    figures = {"ramp_settle_us": worst(times, lowest_is_worst=False) * 1e6}
+    supply = ramp["v(vdd)"]
+    if abs(supply[0]) > 0.05 * vdd or abs(final_value(t, supply, 0.0) - vdd) > 0.01 * vdd:
+        raise MeasureError(f"the supply runs from {supply[0]:.3g} V to {supply[-1]:.3g} V, not from 0 V to VDD ({vdd:g} V)")
+    finals = {name: final_value(t, ramp[name], 0.0) for name in RAMP_NODES}
+    windows = operating_windows(vdd, finals["v(vref)"])
+    for name in RAMP_NODES:
+        check_level(name, finals[name], windows[name])
+    itia = final_value(t, ramp[ITIA_VECTOR], 0.0)
+    check_level("the TIA's bias current", itia * 1e6, tuple(1e6 * limit for limit in ITIA_WINDOW), "uA")
+    times = [settle_time(t, ramp[name], 0.0) for name in RAMP_NODES]
+    figures = {"ramp_settle_us": worst(times, lowest_is_worst=False) * 1e6, "vref_v": finals["v(vref)"],
+               "itia_ua": itia * 1e6}
+
+    # lo start: gate levels averaged over lo periods
     t = lo_start["time"]
-    grid, out = lo_average(t, lo_start["v(ifout)"], t[0], t[-1])
-    figures["lo_settle_us"] = settle_time(grid, out, LO_START) * 1e6
+    end = float(t[-1])
+    figures.update(lo_swings(lo_start, vdd, end - 100 / F_LO, 100))
+    levels, times = {}, []
+    for name in ("v(vref)", "v(ifout)", *GATES):
+        grid, level = lo_average(t, lo_start[name], t[0], end)
+        levels[name] = final_value(grid, level, LO_START)
+        times.append(settle_time(grid, level, LO_START))
+    windows = operating_windows(vdd, levels["v(vref)"])
+    check_level("VREF with the LO running", levels["v(vref)"], windows["v(vref)"])
+    check_level("IFOUT with the LO running", levels["v(ifout)"], windows["v(ifout)"])
+    for gate, port in GATES.items():
+        check_level(gate, levels[gate], windows[port])
+    # under ten lo periods is only the averaging window passing the lo's first edges, not a response of the bias
+    if max(times) < 10 / F_LO:
+        raise MeasureError(f"the LO start moved no gate bias or IFOUT out of its band for ten LO periods, so no settle "
+                           f"time can be read (longest {max(times) * 1e9:.3g} ns)")
+    figures["lo_settle_us"] = worst(times, lowest_is_worst=False) * 1e6
     figures["settle_us"] = worst([figures["ramp_settle_us"], figures["lo_settle_us"]], lowest_is_worst=False)
     return figures
 

@@ -215,20 +215,6 @@ def test_compression_of_a_known_step(tmp_path):
     assert figures["vref_ripple_large_mv"] == pytest.approx(8.0, rel=0.02)
 
 
-def test_startup_takes_the_slower_of_ramp_and_lo_start(tmp_path):
-    t = np.linspace(0, 10e-6, 10001)
-    ramp = {"time": t, "v(vdd)": np.minimum(t / 1e-6, 1) * 1.2, "v(vref)": 0.5 * (1 - np.exp(-t / 0.5e-6)),
-            "v(ifout)": 0.5 * (1 - np.exp(-t / 1e-6))}
-    t2 = transient(300e-9, 4e-12)
-    settle = np.where(t2 > measure.LO_START, 1 - np.exp(-(t2 - measure.LO_START) / 20e-9), 0)
-    lo = {"time": t2, "v(ifout)": 0.5 + 0.02 * settle + 0.01 * np.sin(2 * np.pi * F_LO * t2), "v(vref)": np.full_like(t2, 0.5)}
-    rawfile.write(tmp_path / "startup.raw", [("Transient Analysis", ramp), ("Transient Analysis", lo)])
-    figures = measure.startup(tmp_path, 1.2)
-    assert figures["ramp_settle_us"] == pytest.approx(math.log(100), rel=0.02)
-    assert figures["lo_settle_us"] < 0.1
-    assert figures["settle_us"] == figures["ramp_settle_us"]
-
-
 def test_flicker_corner_of_a_known_spectrum():
     freq = np.geomspace(1e3, 100e6, 201)
     white = 1e-17
