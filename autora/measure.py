@@ -413,8 +413,8 @@ def nf(folder, vdd, temperature=None):
 LO_START = 5e-9
 OFFSET_LIMIT = 0.060
 ITIA_VECTOR = "i(@n.xdut.xtia.xamp.xm8.nsg13_lv_pmos[ids])"
-# 20 ua within 3% over the corners; the rest is room for the mirror's mismatch
-ITIA_WINDOW = (15e-6, 25e-6)
+# 20 ua within 3% over the corners, and the mirror's mismatch (2.5% sigma at tt) three times over
+ITIA_WINDOW = (17e-6, 23e-6)
 RAMP_NODES = ("v(vref)", "v(ifout)", "v(xdut.vbna)", "v(xdut.vbnb)", "v(xdut.vbpa)", "v(xdut.vbpb)", "v(xdut.itia)")
 GATES = {"v(xdut.xquad.gna1)": "v(xdut.vbna)", "v(xdut.xquad.gnb1)": "v(xdut.vbnb)",
          "v(xdut.xquad.gpa1)": "v(xdut.vbpa)", "v(xdut.xquad.gpb1)": "v(xdut.vbpb)"}

@@ -114,7 +114,7 @@ def test_node_latched_to_the_supply_fails(tmp_path, node):
         measure.startup(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("current", [25.4e-6, 10.1e-6, -20.2e-6, 0.0])
+@pytest.mark.parametrize("current", [23.7e-6, 16.5e-6, 10.1e-6, -20.2e-6, 0.0])
 def test_tia_bias_current_off_its_level_fails(tmp_path, current):
     t = np.linspace(0, 10e-6, 10001)
     write_startup(tmp_path, ramp_run(**{measure.ITIA_VECTOR: rise(t, current, 0.1e-6)}))
