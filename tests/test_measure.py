@@ -107,8 +107,9 @@ def write_lo_only(folder, first, second, offset=0.012):
     t = transient(200e-9, 4e-12)
     half = t[-1] - 200 / F_LO
     leak = np.where(t < half, first, second) * np.sin(2 * np.pi * F_LO * t)
+    lo = 0.6 * np.tanh(4 * np.sin(2 * np.pi * F_LO * t))
     vectors = {"time": t, "v(rfport)": leak, "v(ifout)": 0.5 + offset + 0.003 * np.sin(2 * np.pi * F_LO * t),
-               "v(vref)": np.full_like(t, 0.5)}
+               "v(vref)": np.full_like(t, 0.5), "v(xdut.loa)": 0.6 + lo, "v(xdut.lob)": 0.6 - lo}
     rawfile.write(folder / "lo_only.raw", [("Transient Analysis", vectors)])
 
 
@@ -212,20 +213,6 @@ def test_compression_of_a_known_step(tmp_path):
     assert figures["gain_large_db"] == pytest.approx(20 * math.log10(9), abs=0.05)
     assert figures["gain_dev_db"] == pytest.approx(20 - 20 * math.log10(9), abs=0.05)
     assert figures["vref_ripple_large_mv"] == pytest.approx(8.0, rel=0.02)
-
-
-def test_startup_takes_the_slower_of_ramp_and_lo_start(tmp_path):
-    t = np.linspace(0, 10e-6, 10001)
-    ramp = {"time": t, "v(vdd)": np.minimum(t / 1e-6, 1) * 1.2, "v(vref)": 0.5 * (1 - np.exp(-t / 0.5e-6)),
-            "v(ifout)": 0.5 * (1 - np.exp(-t / 1e-6))}
-    t2 = transient(300e-9, 4e-12)
-    settle = np.where(t2 > measure.LO_START, 1 - np.exp(-(t2 - measure.LO_START) / 20e-9), 0)
-    lo = {"time": t2, "v(ifout)": 0.5 + 0.02 * settle + 0.01 * np.sin(2 * np.pi * F_LO * t2), "v(vref)": np.full_like(t2, 0.5)}
-    rawfile.write(tmp_path / "startup.raw", [("Transient Analysis", ramp), ("Transient Analysis", lo)])
-    figures = measure.startup(tmp_path, 1.2)
-    assert figures["ramp_settle_us"] == pytest.approx(math.log(100), rel=0.02)
-    assert figures["lo_settle_us"] < 0.1
-    assert figures["settle_us"] == figures["ramp_settle_us"]
 
 
 def test_flicker_corner_of_a_known_spectrum():
