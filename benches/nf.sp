@@ -47,6 +47,9 @@ let off_n = {$levels}.off_n_level
 let off_p = {$levels}.off_p_level
 print on_n on_p off_n off_p
 
+* a fresh operating point: one taken after the transient can start from its last state
+reset
+
 save v(xhalf.sp) v(xhalf.ct) v(xhalf.port) i(v.xp.vpa) i(v.xp.vpb) v(fz_out)
 ac lin 1 2.44g 2.44g
 let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))

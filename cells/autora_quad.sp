@@ -30,4 +30,7 @@ xrpb2 gpb2 VBPB VSS rppd w=0.5u l=37.5u b=0 ; as xrpa1
 * neutralisers: rfp takes more lo from its pmos gate (lob) than from its nmos gate (loa)
 xkp RFP LOA cap_cmim w=2.32u l=2.32u ; 8.4 ff: ratio (cp - cn) to the terminal, lo at rf centred between slow and fast
 xkn RFN LOB cap_cmim w=2.32u l=2.32u ; as xkp, the other phase
+* rf input tuning: with the legs and wiring, the 1:3 balun's half-winding reads about 170 ohm, nearly real
+xtp RFP VSS cap_cmim w=14u l=14u ; 0.3 pf cancels the half-winding's leakage reactance, about +1.3 db of signal current
+xtn RFN VSS cap_cmim w=14u l=14u ; as xtp
 .ends autora_quad
