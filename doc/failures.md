@@ -20,6 +20,8 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | R_leg 214 ohm at slow with Wn = 14 um (170 ohm at tt) | VBP clamps at 0 V at slow, so the pMOS gets about 0.19 V less bias than its replica asks for and only the LO swing turns it on; a table estimate had also put the gate load 12% high, which pushed the width down | gate swing ratio raised to 0.92, the gate load measured as the charge drawn per LO edge, Wn widened to 15.2 um: 196 ohm at slow, 144 fF worst load |
 | LO load measured from the source's energy read about 30 fF | a pulse source with 30 ps edges into 20 ohm charges the caps almost without loss and takes most of the energy back | the load is the charge drawn per rising edge over VDD, which is what an inverter takes from its supply |
 | the first neutraliser (1.5 ratio (Cp - Cn)) left -42 dBm of LO at RF at tt, and one that nulls tt leaves 2.5 mV at slow and 1.7 mV at fast of opposite sign | the mid-node path was overestimated, and the MIM follows the capacitor corners while the gate coupling follows the MOS corners | sized to leave equal LO at RF at slow and fast (2.1 mV each) |
+| an extracted quad with every finger as a device of its own (Magic's output) ran `conv` at tt in 20 minutes against 9.4 on the schematic | 104 finger devices in place of 8 transistors | `layout/fingers.py` joins each transistor's fingers into one device with ng fingers and the summed junction areas, keeping every extracted capacitor; `signoff/*.toml` simulate that netlist (`extracted`) |
+| layout DRC: pSD.b between a dummy and its switch, M2.b at two resistor pads, TM1.b between the neutralisers' via stacks, Pin.e on the bias bars | first cut of the drawing | one pSD over the whole pMOS row, pads raised 0.2 um, via stacks moved out to 2 um either side, pins 0.2 um wide |
 
 ## autora_bias
 
@@ -29,6 +31,8 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | buffer phase margin 33 degrees with that capacitance | the pole at the first-stage output (about 0.25 pF of the wide pair's drains) sat below the crossover | 15 ohm rppd in series with the decoupling, a zero near the crossover |
 | VREF noise 5.2 nV/rtHz | flicker noise of the nMOS loads at L = 0.5 um | loads at L = 1 um (4.5 nV/rtHz); the pair is now the limit |
 | buffer phase margin 55.0 degrees at fast with the LO stopped, once measured with its whole load (TIA input, centre tap, quad and the TIA loop) in `vref_stb` | with 59 pF the crossover sat near 200 MHz, where the first-stage pole adds its lag; the block bench had only a lumped load | decoupling raised to 74 pF: at least 62.6 degrees at every corner (`signoff sim signoff/autora.toml vref_stb --corner tt,slow,fast`); a larger series resistor (20 ohm) was tried first and lowered tt to 54.5 degrees |
+| ITIA ran 8 to 27% above 20 uA over the corners | the TIA's diode set the mirror's VDS (0.57 to 0.96 V) against the reference diode's 0.29 to 0.41 V; L = 4 um at the same density still gave +14% at tt | cascode on the mirror, its gate from a 10 uA replica stack of the reference diode and half the cascode: -0.9 to +2.9% over the corners (`startup`, which reads xm8's current) |
+| the first cascode stack, with 2 um devices at 5 uA, still read +4 to +8% | the stack's own devices did not match the reference | full-size copies of the reference diode at 10 uA |
 
 ## autora_lobuf
 
@@ -49,3 +53,13 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | NF 11.45 dB at tt with the 1:2 RF balun (the 12 dB limit, 10 dB target) | the op-amp's noise dominates: (pi en/(sqrt2 k n es))^2 is about 9 at n = 2 | balun ratio 3: NF 8.7 dB before the tail cut, 9.3 dB after (both before the R_eq split below) |
 | the loop gain with the LO stopped read 0.009 at fast, and later 0.32 at slow in a clean-clone CI run | after the bench altered the other copies' bias sources, the operating point of the LO-stopped copy converged to a false solution (an RF node at 2.1 V) | the LO-stopped copy takes its gate levels from its own bias block, and its loop is measured from the first operating point, before anything is altered; the same in `vref_stb` |
 | NF 9.24 dB at tt in the first whole run, from a frozen bench whose R_eq counted all of Re Z_half as source noise | about 37% of Re Z_half is the balun's own winding loss, which is noise but not the source's | R_eq split into the 50 ohm source's share (by reciprocity, the half-winding's transfer to the primary) and the loss: NF 11.27 dB at tt |
+
+## Benches
+
+| what failed | cause | fix |
+|---|---|---|
+| `startup` ramped from a full-VDD operating point | ngspice takes a source's dc value for the operating point | the dc values follow the ramp parameter, and IREF ramps too |
+| a dead or latched node passed `startup` | each final value came from the run itself | every final value is held to its operating window at the corner |
+| the LO-start settle read 0 us | IFOUT moves only 2.4 mV when the LO starts, inside its 1% band | read at the quad's gate nodes, whose mean the LO's start moves (84 to 109 ns at tt and fast) |
+| a tanh-shaped test wave left 0.2 mV of ripple in the LO average and moved a 1 mV-band settle time by 6 ns | the test wave, not the circuit | sine test waves; the real gate averages are smooth to 0.03 mV |
+| `nf`'s half-winding impedance read 21 ohm in place of 172 once the quad was part of it | the operating point taken after the transient started from the transient's last state and converged to a false solution | `reset` after the transient in `nf` and `ifbw` |
