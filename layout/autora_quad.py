@@ -23,6 +23,7 @@ VARIANTS = {
     "cmim_n": ("cmim", {"w": "14.7u", "l": "14.7u"}),
     "cmim_p": ("cmim", {"w": "18.39u", "l": "18.39u"}),
     "cmim_k": ("cmim", {"w": "2.32u", "l": "2.32u"}),
+    "cmim_t": ("cmim", {"w": "14u", "l": "14u"}),
     "rppd_n": ("rppd", {"w": "0.5u", "l": "64.1u", "b": "0"}),
     "rppd_p": ("rppd", {"w": "0.5u", "l": "37.5u", "b": "0"}),
     "ptap": ("ptap1", {"w": "43u", "l": "1u"}),
@@ -162,7 +163,7 @@ for y in (-1.2, 1.2):
     box("M4", -17.8, y - 0.3, 17.8, y + 0.3)
 
 # rf down and if up to the edges
-BOTTOM, TOPEDGE = -35.3, 30.09
+BOTTOM, TOPEDGE = -45.72, 30.09
 vertical(0.0, 0.0, TOPEDGE - 0.3)
 stack(0.0, 0.0, "M3", "M5")
 for x, net in ((-1.5, "RFP"), (1.5, "RFN")):
@@ -217,7 +218,17 @@ for side in (-1, 1):
     stack(side * 2.0, y, "M3", "TM1")
     box("TM1", side * 1.18, y - 0.82, side * 6.39, y + 0.82)
 
-# bias resistors, a column for each phase: gate end at the track's level or the block's bottom
+# rf tuning under the neutralisers: top plate to rf, bottom plates to vss down the middle
+T_CAP = 15.2
+box("M1", -0.5, -2.0, 0.5, BOTTOM + 0.6)
+stack(0.0, BOTTOM + 0.9, "M1", "M5")
+box("M5", -3.5, BOTTOM + 0.6, 3.5, BOTTOM + 1.2)
+for side in (-1, 1):
+    place("cmim_t", (2.9 if side > 0 else -2.9 - T_CAP) + 0.6, BOTTOM + 0.6)
+    stack(side * 2.0, -33.0, "M3", "TM1")
+    box("TM1", side * 1.18, -33.82, side * 4.9, -32.18)
+
+# bias resistors, a column for each phase: gate end at the track's level or the column's foot
 END = 0.28                            # rppd contact centre beyond the body
 N_LOW, P_HIGH = -34.6, 9.8
 N_BIAS, P_BIAS = N_LOW + 64.1 + END, P_HIGH - 2 * END - 37.5
