@@ -1,0 +1,127 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from autora import records
+from autora.records import RecordError, RunFailed
+
+CASES = Path(__file__).parent / "cases"
+MISMATCH_RUN = CASES / "mismatch_run"
+
+
+@pytest.fixture
+def mismatch_run(tmp_path):
+    out = tmp_path / "mismatch"
+    shutil.copytree(MISMATCH_RUN, out)
+    return out
+
+
+def test_known_spread():
+    samples, word = records.read_samples(MISMATCH_RUN)
+    assert word == "schematic"
+    assert [seed for seed, _ in samples] == [1, 2, 3]
+    found = records.spread(samples)
+    assert found["if_offset_signed_mv"][:2] == pytest.approx((0.5, 4.5))
+    assert found["if_offset_mv"][:2] == pytest.approx((7 / 6, 3 * (21 / 36) ** 0.5))
+    assert found["lo_rf_iso_db"][:2] == pytest.approx((42.0, 6.0))
+
+
+def test_worst_seed_in_either_order():
+    samples, _ = records.read_samples(MISMATCH_RUN)
+    for ordered in (samples, samples[::-1]):
+        found = records.spread(ordered)
+        assert found["lo_rf_iso_db"][2:] == (40.0, 1)
+        assert found["if_offset_mv"][2:] == (2.0, 3)
+        assert found["if_offset_signed_mv"][2:] == (2.0, 3)
+    flipped = [(seed, {**figures, "if_offset_signed_mv": -figures["if_offset_signed_mv"]}) for seed, figures in samples]
+    assert records.spread(flipped)["if_offset_signed_mv"][2:] == (-2.0, 3)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(RecordError, match="not a figure"):
+        records.read_figures(CASES / "post_garbled.log")
+
+
+def test_missing_figure_fails(mismatch_run):
+    log = mismatch_run / "spec" / "lo_only" / "tt_sample_2" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("lo_rf_iso_db")))
+    with pytest.raises(RecordError, match="no figure lo_rf_iso_db"):
+        records.read_samples(mismatch_run)
+
+
+def test_failed_run_fails(mismatch_run):
+    (mismatch_run / "spec" / "lo_only" / "tt_sample_3" / "post.log").write_text("error: lo_only: run too short\n")
+    with pytest.raises(RunFailed, match="run too short"):
+        records.read_samples(mismatch_run)
+    (mismatch_run / "spec" / "lo_only" / "tt_sample_3" / "post.log").unlink()
+    with pytest.raises(RunFailed, match="no post.log"):
+        records.read_samples(mismatch_run)
+
+
+def test_values_that_disagree_fail(mismatch_run):
+    values = mismatch_run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("tt sample 2,44,", "tt sample 2,45,"))
+    with pytest.raises(RecordError, match="values.csv"):
+        records.read_samples(mismatch_run)
+
+
+def test_garbled_values_fail(mismatch_run):
+    values = mismatch_run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("row,where", "row;where"))
+    with pytest.raises(RecordError, match="header"):
+        records.read_samples(mismatch_run)
+    values.unlink()
+    with pytest.raises(RecordError, match="no values.csv"):
+        records.read_samples(mismatch_run)
+
+
+def write_crossings(out, change=None):
+    """A crossings run folder in which every figure sits inside its limit, with one changed or removed."""
+    good = {"conv": {"gain_db": 14.0, "if_mhz": 2.0}, "comp": {"gain_dev_db": 0.1}, "stb": {"pm_deg": 70.0},
+            "vref_stb": {"pm_deg": 60.0}, "startup": {"settle_us": 4.0},
+            "lo_only": {"lo_rf_iso_db": 50.0, "if_offset_mv": 3.0}}
+    corners = [corner["name"] for corner in records.read_config(records.CROSSINGS_CONFIG)["corner"]][:4]
+    rows = ["row,where,value,unit,netlist"]
+    for corner in corners:
+        for bench, figures in good.items():
+            figures = dict(figures)
+            if change and change[:2] == (bench, corner):
+                figures[change[2]] = change[3]
+            folder = out / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            if figures.get("fail") is None:
+                (folder / "post.log").write_text("".join(f"{name} = {value:g}\n" for name, value in figures.items()
+                                                         if value is not None))
+        rows.append(f"conv_gain,{corner},{good['conv']['gain_db']:g},dB,schematic")
+    (out / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    return corners
+
+
+def test_crossings_all_met(tmp_path):
+    write_crossings(tmp_path)
+    text, failed = records.crossings(tmp_path, "make crossings")
+    assert failed == []
+    assert text.count("| met |") == 4 * 8 and "missed" not in text.split("## Misses")[0]
+    assert "schematic" in text
+
+
+def test_crossing_miss_is_listed(tmp_path):
+    corners = write_crossings(tmp_path, ("stb", "ss_hot_wcs", "pm_deg", 54.0))
+    text, failed = records.crossings(tmp_path, "make crossings")
+    assert len(failed) == 1 and "stb at ss_hot_wcs: pm_deg = 54" in failed[0]
+    assert "| stb | pm_deg | 54 deg | at least 55 | missed |" in text
+    assert corners[1] == "ss_hot_wcs"
+
+
+def test_crossing_failed_run_is_listed(tmp_path):
+    write_crossings(tmp_path, ("comp", "ff_hot_wcs", "fail", True))
+    text, failed = records.crossings(tmp_path, "make crossings")
+    assert len(failed) == 1 and "comp at ff_hot_wcs" in failed[0] and "no post.log" in failed[0]
+    assert "| comp | gain_dev_db | run failed | at most 1 | missed |" in text
+
+
+def test_crossing_missing_figure_fails(tmp_path):
+    write_crossings(tmp_path, ("conv", "ss_cold_bcs", "if_mhz", None))
+    with pytest.raises(RecordError, match="no figure if_mhz"):
+        records.crossings(tmp_path, "make crossings")
