@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/autora.toml
 
-.PHONY: setup tables sizing run test pytest signoff crossings clean
+.PHONY: setup tables sizing run test pytest signoff crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --root-user-action=ignore -q -r requirements.txt
@@ -28,6 +28,23 @@ signoff:
 	@cat signoff/pending
 
 test: pytest signoff
+
+# each block's shortest bench at the corners' crossings, outside ci: about an hour on 4 cores
+CROSSINGS := ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs
+CROSSINGS_RUN := signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only \
+	--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+
+# the record fails on a failed run or a missing figure; signoff sim's own status is not used, because with
+# --corner it also judges the rows that hold at typical alone
+crossings:
+	-$(CROSSINGS_RUN)
+	$(PYTHON) -m autora.records crossings build/crossings --command "$(CROSSINGS_RUN)"
+
+MISMATCH_RUN := signoff sim $(CONFIG) lo_only --corner tt -j 4 --out build/mismatch
+
+mismatch:
+	-$(MISMATCH_RUN)
+	$(PYTHON) -m autora.records mismatch build/mismatch --command "$(MISMATCH_RUN)"
 
 clean:
 	rm -rf build
