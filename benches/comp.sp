@@ -16,7 +16,8 @@ cload ifout 0 1p
 .control
 set num_threads=1
 save v(ifout) v(vref) v(rfport)
-tran 4p 2.8u 0 4p
+* 100 ns to settle after the step, then 2.2 if periods; 20 ps cap as in conv
+tran 20p 2.6u 0 20p
 write comp.raw
 .endc
 .end

@@ -12,11 +12,12 @@ xrf rfport rfp rfn vref rf_port dbm=-40
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* 300 ns to settle, then 2.2 if periods for the fit
+* 100 ns to settle, then 2.2 if periods for the fit
 .control
 set num_threads=1
 save v(ifout) v(vref) v(rfport) i(vdd) i(vddlo)
-tran 4p 1.4u 0 4p
+* the truncation error keeps the step under 14 ps, so the 20 ps cap only guards it (doc/step_study.md)
+tran 20p 1.2u 0 20p
 write conv.raw
 .endc
 .end
