@@ -69,3 +69,10 @@ The start from the operating point takes about 40 ns at slow, the slowest corner
 within 0.004 dB of the 300 ns figure at every corner, and the measurement's own settling check still guards
 the run. After `comp`'s RF step the large-signal gain moved by at most 0.011 dB for windows ending anywhere
 from 2.55 to 2.8 us.
+
+## Looser error control
+
+A run of `conv` with `option reltol=1e-3` ahead of its 20 ps, 1.2 us `tran` had about a third of the points
+(169 129, 128 172 and 164 821) and took 222, 174 and 209 s. Against the 4 ps reference its gain moved by -0.17 dB at tt (15.364), +0.015 dB
+at slow (14.704) and -0.16 dB at fast (14.977), and the tone stood only 41 to 43 dB over the residual, so it was
+not taken.
