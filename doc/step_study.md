@@ -22,15 +22,15 @@ figure to compare, and the wall times scatter by 20% or more from load alone.
 
 | tran | corner | gain_db | if_mhz | power_mw | tone_snr_db | points | time (s) |
 |---|---|---|---|---|---|---|---|
-| 4p 1.4u (reference) | tt | 15.532 | 2.0004 | 5.3138 | 50.9 | 516 501 | 589 |
-| 4p 1.4u (reference) | slow | 14.689 | 2.0002 | 3.918 | 49.4 | 430 864 | 449 |
-| 4p 1.4u (reference) | fast | 15.137 | 2.0002 | 7.0863 | 48.9 | 513 568 | 576 |
-| 20p 1.4u | tt | 15.524 | 2.0004 | 5.3136 | 49.0 | 507 924 | 583 |
-| 20p 1.4u | slow | 14.695 | 2.0002 | 3.9178 | 48.8 | 393 309 | 448 |
-| 20p 1.4u | fast | 15.131 | 2.0002 | 7.0867 | 48.8 | 499 177 | 592 |
-| 20p 1.2u (chosen) | tt | 15.526 | 2.0000 | 5.3138 | 49.2 | 437 325 | 509 |
-| 20p 1.2u (chosen) | slow | 14.698 | 1.9997 | 3.9175 | 49.2 | 346 382 | 408 |
-| 20p 1.2u (chosen) | fast | 15.135 | 1.9996 | 7.0867 | 49.5 | 439 903 | 581 |
+| 4p 1.4u (reference) | tt | 15.532 | 2.0004 | 5.3138 | 50.9 | 516501 | 589 |
+| 4p 1.4u (reference) | slow | 14.689 | 2.0002 | 3.918 | 49.4 | 430864 | 449 |
+| 4p 1.4u (reference) | fast | 15.137 | 2.0002 | 7.0863 | 48.9 | 513568 | 576 |
+| 20p 1.4u | tt | 15.524 | 2.0004 | 5.3136 | 49.0 | 507924 | 583 |
+| 20p 1.4u | slow | 14.695 | 2.0002 | 3.9178 | 48.8 | 393309 | 448 |
+| 20p 1.4u | fast | 15.131 | 2.0002 | 7.0867 | 48.8 | 499177 | 592 |
+| 20p 1.2u (chosen) | tt | 15.526 | 2.0000 | 5.3138 | 49.2 | 437325 | 509 |
+| 20p 1.2u (chosen) | slow | 14.698 | 1.9997 | 3.9175 | 49.2 | 346382 | 408 |
+| 20p 1.2u (chosen) | fast | 15.135 | 1.9996 | 7.0867 | 49.5 | 439903 | 581 |
 
 The chosen run is within 0.009 dB of the reference gain at every corner (the limit of the study was 0.05 dB),
 and the IF frequency, power and tone stay put. It has 14 to 20% fewer points.
@@ -39,15 +39,15 @@ and the IF frequency, power and tone stay put. It has 14 to 20% fewer points.
 
 | tran | corner | gain_small_db | gain_large_db | gain_dev_db | points | time (s) |
 |---|---|---|---|---|---|---|
-| 4p 2.8u (reference) | tt | 15.532 | 15.536 | 0.0041 | 876 667 | 888 |
-| 4p 2.8u (reference) | slow | 14.689 | 14.723 | 0.0344 | 783 542 | 673 |
-| 4p 2.8u (reference) | fast | 15.137 | 15.128 | 0.0093 | 883 011 | 858 |
-| 20p 2.8u | tt | 15.524 | 15.525 | 0.0006 | 785 000 | 958 |
-| 20p 2.8u | slow | 14.695 | 14.712 | 0.0166 | 601 314 | 748 |
-| 20p 2.8u | fast | 15.131 | 15.117 | 0.0140 | 803 850 | 1002 |
-| 20p 2.6u (chosen) | tt | 15.524 | 15.524 | 0.0002 | 747 514 | 968 |
-| 20p 2.6u (chosen) | slow | 14.695 | 14.721 | 0.0258 | 571 200 | 748 |
-| 20p 2.6u (chosen) | fast | 15.131 | 15.116 | 0.0152 | 761 714 | 1036 |
+| 4p 2.8u (reference) | tt | 15.532 | 15.536 | 0.0041 | 876667 | 888 |
+| 4p 2.8u (reference) | slow | 14.689 | 14.723 | 0.0344 | 783542 | 673 |
+| 4p 2.8u (reference) | fast | 15.137 | 15.128 | 0.0093 | 883011 | 858 |
+| 20p 2.8u | tt | 15.524 | 15.525 | 0.0006 | 785000 | 958 |
+| 20p 2.8u | slow | 14.695 | 14.712 | 0.0166 | 601314 | 748 |
+| 20p 2.8u | fast | 15.131 | 15.117 | 0.0140 | 803850 | 1002 |
+| 20p 2.6u (chosen) | tt | 15.524 | 15.524 | 0.0002 | 747514 | 968 |
+| 20p 2.6u (chosen) | slow | 14.695 | 14.721 | 0.0258 | 571200 | 748 |
+| 20p 2.6u (chosen) | fast | 15.131 | 15.116 | 0.0152 | 761714 | 1036 |
 
 Both gains of the chosen run are within 0.012 dB of the reference and the gain change within 0.009 dB. It has
 14 to 27% fewer points. Its wall times are longer than the reference's because the 20 ps runs met a higher load.
@@ -73,6 +73,6 @@ from 2.55 to 2.8 us.
 ## Looser error control
 
 A run of `conv` with `option reltol=1e-3` ahead of its 20 ps, 1.2 us `tran` had about a third of the points
-(169 129, 128 172 and 164 821) and took 222, 174 and 209 s. Against the 4 ps reference its gain moved by -0.17 dB at tt (15.364), +0.015 dB
-at slow (14.704) and -0.16 dB at fast (14.977), and the tone stood only 41 to 43 dB over the residual, so it was
-not taken.
+(169129, 128172 and 164821) and took 222, 174 and 209 s. Against the 4 ps reference its gain moved by -0.17 dB at
+tt (15.364), +0.015 dB at slow (14.704) and -0.16 dB at fast (14.977), and the tone stood only 41 to 43 dB over
+the residual, so it was not taken.
