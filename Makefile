@@ -29,6 +29,8 @@ signoff:
 
 test: pytest signoff
 
+RUN_COMMIT := $(shell git describe --always --dirty)
+
 # each block's shortest bench at the corners' crossings, outside ci: about an hour on 4 cores
 CROSSINGS := ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs
 CROSSINGS_RUN := signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only \
@@ -38,13 +40,13 @@ CROSSINGS_RUN := signoff sim crossings/autora_crossings.toml conv comp stb vref_
 # --corner it also judges the rows that hold at typical alone
 crossings:
 	-$(CROSSINGS_RUN)
-	$(PYTHON) -m autora.records crossings build/crossings --command "$(CROSSINGS_RUN)"
+	$(PYTHON) -m autora.records crossings build/crossings --command "$(CROSSINGS_RUN)" --commit $(RUN_COMMIT)
 
 MISMATCH_RUN := signoff sim $(CONFIG) lo_only --corner tt -j 4 --out build/mismatch
 
 mismatch:
 	-$(MISMATCH_RUN)
-	$(PYTHON) -m autora.records mismatch build/mismatch --command "$(MISMATCH_RUN)"
+	$(PYTHON) -m autora.records mismatch build/mismatch --command "$(MISMATCH_RUN)" --commit $(RUN_COMMIT)
 
 clean:
 	rm -rf build

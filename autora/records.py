@@ -9,7 +9,6 @@ import csv
 import datetime
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -164,18 +163,13 @@ def statistics(values):
     return float(np.mean(values)), 3 * float(np.std(values, ddof=1))
 
 
-def run_record(command, out):
-    """The command, its date (from values.csv) and the commit that it ran on."""
+def run_record(command, out, commit):
+    """The command, its date (that of values.csv) and the commit that it ran on."""
     stamp = datetime.datetime.fromtimestamp((Path(out) / "spec" / "values.csv").stat().st_mtime, datetime.timezone.utc)
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RecordError(f"no commit to name: {error}") from None
-    if dirty:
-        commit += " with uncommitted changes"
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", commit or ""):
+        raise RecordError(f"{commit!r} is not a commit (git describe --always --dirty)")
+    if commit.endswith("-dirty"):
+        commit = commit.removesuffix("-dirty") + " with uncommitted changes"
     return f"`{command}`, run on {stamp:%Y-%m-%d} (UTC) at commit {commit}"
 
 
@@ -190,7 +184,7 @@ def corner_text(corner):
     return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {'/'.join(passives)}"
 
 
-def crossings(out, command, root=ROOT):
+def crossings(out, command, commit, root=ROOT):
     """doc/crossings.md as text, and the failed runs."""
     out = Path(out)
     config = read_config(CROSSINGS_CONFIG, root)
@@ -237,7 +231,7 @@ def crossings(out, command, root=ROOT):
         "Each block's shortest bench is run once at each crossing, without mismatch, and each row that bears on it is",
         f"judged with the specification's limit. Every figure is from the {word}.",
         "",
-        f"Run: {run_record(command, out)}. The run folders are {out}/spec/BENCH/CROSSING.",
+        f"Run: {run_record(command, out, commit)}. The run folders are {out}/spec/BENCH/CROSSING.",
         "",
         "## Results",
         "",
@@ -290,7 +284,7 @@ def spread(samples):
     return found
 
 
-def mismatch(out, command):
+def mismatch(out, command, commit):
     """doc/mismatch.md as text. Fails on any failed run or missing figure."""
     samples, word = read_samples(out)
     bounds = limits(read_config(MAIN_CONFIG)["spec"])
@@ -311,7 +305,7 @@ def mismatch(out, command):
         f"measured by `lo_only` (LO running, RF port terminated) at typical over {len(samples)} fixed seeds of the PDK's",
         f"mismatch models. The offset is the IF output minus VREF. Every figure is from the {word}.",
         "",
-        f"Run: {run_record(command, out)}.",
+        f"Run: {run_record(command, out, commit)}.",
         "",
         "| figure | mean | 3 sigma | worst | worst seed | limit |",
         "|---|---|---|---|---|---|",
@@ -327,14 +321,15 @@ def main(argv=None):
     parser.add_argument("record", choices=("crossings", "mismatch"))
     parser.add_argument("out", help="the --out folder of signoff sim")
     parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
+    parser.add_argument("--commit", required=True, help="git describe --always --dirty when the runs started")
     parser.add_argument("--doc", help="where to write (default doc/RECORD.md)")
     options = parser.parse_args(argv)
     doc = Path(options.doc) if options.doc else ROOT / "doc" / f"{options.record}.md"
     try:
         if options.record == "crossings":
-            text, failed = crossings(options.out, options.command)
+            text, failed = crossings(options.out, options.command, options.commit)
         else:
-            text, failed = mismatch(options.out, options.command), []
+            text, failed = mismatch(options.out, options.command, options.commit), []
     except (RecordError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"error: {options.record}: {error}", file=sys.stderr)
         return 1

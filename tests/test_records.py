@@ -100,7 +100,7 @@ def write_crossings(out, change=None):
 
 def test_crossings_all_met(tmp_path):
     write_crossings(tmp_path)
-    text, failed = records.crossings(tmp_path, "make crossings")
+    text, failed = records.crossings(tmp_path, "make crossings", "0c4b8bf")
     assert failed == []
     assert text.count("| met |") == 4 * 8 and "missed" not in text.split("## Misses")[0]
     assert "schematic" in text
@@ -108,7 +108,7 @@ def test_crossings_all_met(tmp_path):
 
 def test_crossing_miss_is_listed(tmp_path):
     corners = write_crossings(tmp_path, ("stb", "ss_hot_wcs", "pm_deg", 54.0))
-    text, failed = records.crossings(tmp_path, "make crossings")
+    text, failed = records.crossings(tmp_path, "make crossings", "0c4b8bf")
     assert len(failed) == 1 and "stb at ss_hot_wcs: pm_deg = 54" in failed[0]
     assert "| stb | pm_deg | 54 deg | at least 55 | missed |" in text
     assert corners[1] == "ss_hot_wcs"
@@ -116,7 +116,7 @@ def test_crossing_miss_is_listed(tmp_path):
 
 def test_crossing_failed_run_is_listed(tmp_path):
     write_crossings(tmp_path, ("comp", "ff_hot_wcs", "fail", True))
-    text, failed = records.crossings(tmp_path, "make crossings")
+    text, failed = records.crossings(tmp_path, "make crossings", "0c4b8bf")
     assert len(failed) == 1 and "comp at ff_hot_wcs" in failed[0] and "no post.log" in failed[0]
     assert "| comp | gain_dev_db | run failed | at most 1 | missed |" in text
 
@@ -124,4 +124,10 @@ def test_crossing_failed_run_is_listed(tmp_path):
 def test_crossing_missing_figure_fails(tmp_path):
     write_crossings(tmp_path, ("conv", "ss_cold_bcs", "if_mhz", None))
     with pytest.raises(RecordError, match="no figure if_mhz"):
-        records.crossings(tmp_path, "make crossings")
+        records.crossings(tmp_path, "make crossings", "0c4b8bf")
+
+
+def test_run_names_its_commit(mismatch_run):
+    assert "at commit 0c4b8bf with uncommitted changes" in records.mismatch(mismatch_run, "make mismatch", "0c4b8bf-dirty")
+    with pytest.raises(RecordError, match="not a commit"):
+        records.mismatch(mismatch_run, "make mismatch", "")
