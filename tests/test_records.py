@@ -109,8 +109,8 @@ def test_crossings_all_met(tmp_path):
 def test_crossing_miss_is_listed(tmp_path):
     corners = write_crossings(tmp_path, ("stb", "ss_hot_wcs", "pm_deg", 54.0))
     text, failed = records.crossings(tmp_path, "make crossings", "0c4b8bf")
-    assert len(failed) == 1 and "stb at ss_hot_wcs: pm_deg = 54" in failed[0]
-    assert "| stb | pm_deg | 54 deg | at least 55 | missed |" in text
+    assert len(failed) == 1 and "stb at ss_hot_wcs: pm_deg = 54.000 deg" in failed[0]
+    assert "| stb | pm_deg | 54.000 deg | at least 55 | missed |" in text
     assert corners[1] == "ss_hot_wcs"
 
 
