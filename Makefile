@@ -3,7 +3,7 @@ CONFIG := signoff/autora.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INSTALLED := build/installed
 
-.PHONY: setup tables sizing layout run test pytest signoff crossings clean
+.PHONY: setup tables sizing layout run test pytest signoff crossings mismatch clean
 
 setup: $(INSTALLED) tables layout
 
@@ -43,6 +43,25 @@ signoff: $(INSTALLED) layout
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+RUN_COMMIT := $(shell git describe --always --dirty)
+
+# each block's shortest bench at the corners' crossings, outside ci: about an hour on 4 cores
+CROSSINGS := ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs
+CROSSINGS_RUN := signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only \
+	--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+
+# the record fails on a failed run or a missing figure; signoff sim's own status is not used, because with
+# --corner it also judges the rows that hold at typical alone
+crossings:
+	-$(CROSSINGS_RUN)
+	$(PYTHON) -m autora.records crossings build/crossings --command "$(CROSSINGS_RUN)" --commit $(RUN_COMMIT)
+
+MISMATCH_RUN := signoff sim $(CONFIG) lo_only --corner tt -j 4 --out build/mismatch
+
+mismatch:
+	-$(MISMATCH_RUN)
+	$(PYTHON) -m autora.records mismatch build/mismatch --command "$(MISMATCH_RUN)" --commit $(RUN_COMMIT)
 
 clean:
 	rm -rf build
