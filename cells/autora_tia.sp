@@ -19,7 +19,7 @@ xcc2 CZ OUT cap_cmim w=66u l=66u $ miller cap, second half
 .ends autora_tia_amp
 
 .subckt autora_tia_fb IF OUT VSS
-xrf OUT IF VSS rppd w=2u l=8.2u b=0 $ rf 1.1 kohm at typ: 15.5 db conversion gain with the 1:3 balun and 155 ohm legs
+xrf OUT IF VSS rppd w=2u l=6.7u b=0 $ rf 0.9 kohm at typ: 17.4 db conversion gain with the 1:3 balun, its 3 nh primary and the tuned rf nodes (window 12 to 18 db)
 xcf IF OUT cap_cmim w=51.6u l=51.6u $ cf 4 pf: rf-cf corner 40 mhz, phase lead in the lo-stopped loop
 xcif IF VSS cap_cmim w=51.6u l=51.6u $ 4 pf to vss, with ~4 pf from the pair's gates sinks the rf and lo currents at if
 .ends autora_tia_fb
