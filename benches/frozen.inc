@@ -10,6 +10,8 @@ xlo loip loin lo_port
 xbuf loip loin loa lob vdd 0 autora_lobuf
 xbias iref vbna vbnb vbpa vbpb vref itia vdd 0 autora_bias
 xquad vref vref vref loa lob vbna vbnb vbpa vbpb vdd 0 autora_quad
+* itia's load: the TIA's bias diode (its xm8), without which the sink pulls itia to 0 V and the operating point wanders
+xitia itia itia vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 .ends live_quad
 
 * r_eq = (8/pi^2) re z_half(2.44 ghz): one half-winding of the rf balun, 50 ohm on its primary, other half open,

@@ -54,6 +54,20 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | the loop gain with the LO stopped read 0.009 at fast, and later 0.32 at slow in a clean-clone CI run | after the bench altered the other copies' bias sources, the operating point of the LO-stopped copy converged to a false solution (an RF node at 2.1 V) | the LO-stopped copy takes its gate levels from its own bias block, and its loop is measured from the first operating point, before anything is altered; the same in `vref_stb` |
 | NF 9.24 dB at tt in the first whole run, from a frozen bench whose R_eq counted all of Re Z_half as source noise | about 37% of Re Z_half is the balun's own winding loss, which is noise but not the source's | R_eq split into the 50 ohm source's share (by reciprocity, the half-winding's transfer to the primary) and the loss: NF 11.27 dB at tt |
 
+## Noise figure on the T1 figure (at most 12 dB at tt, aim 10.5)
+
+Each attempt is an `nf` run at tt (`signoff sim signoff/autora.toml nf --corner tt --samples 0`), judged on
+`nf.nf_dsb_db`, the figure with the source referred to 290 K and scaled by the gap between the switching
+circuit's gain and the frozen network's.
+
+| attempt | what failed | cause | fix or next step |
+|---|---|---|---|
+| 0, the first circuit on the T1 figure (1:3 balun, 6.5 nH primary, Rf 1.1 kohm) | 13.10 dB (frozen 11.66 dB, gain gap 1.38 dB) | the half-winding reads about 95 + j117 ohm: its leakage reactance, not its resistance, limits the signal current into the legs, and the frozen network, which takes only the real part, overstates the gain | a higher ratio, or tuning |
+| 1, balun ratio 4 and 5 | 12.42 dB at 1:4 (gap 2.40 dB), 12.13 dB at 1:5 (gap 3.19 dB) | the leakage reactance grows with n squared, so the switching circuit gains less than the op-amp term falls, and the gap grows | ratio kept at 3 |
+| 2, shunt capacitors on RFP and RFN, 6.5 nH primary | 12.79 dB with 0.15 pF, 12.88 dB with 0.25 pF | a shunt capacitor alone cannot cancel the series reactance of a 6.5 nH primary at 1:3 without moving the real part away from the legs | smaller primary |
+| 3, 3 nH primary and 0.4 pF | 13.68 dB; the gain to the source EMF rose 1.3 dB, yet R_eq read 38.7 ohm | the bench took R_eq from the balun with its RF terminals open, without the quad's own load, so the frozen network's source was not the one that the switching circuit sees | `nf` takes R_eq from the half-winding loaded by the quad (legs off) in the same run |
+| 4, 3 nH primary and 14 um x 14 um cap_cmim (about 0.3 pF) from each RF node to VSS inside the quad, R_eq with the quad's load | met: 10.18 dB at Rf 1.1 kohm (gap 0.83 dB) but 19.1 dB of gain, above the plan's 18 dB window; 10.55 dB at Rf 0.9 kohm with 17.5 dB (gap 0.83 dB; 10.11 dB at slow and 11.56 dB at fast) | the half-winding reads 172 + j12 ohm at tt with the quad on it, and 77% of its real part is the source's | kept: Rf 0.9 kohm; the balun's primary inductance and the on-chip tuning go into the application notes |
+
 ## Benches
 
 | what failed | cause | fix |
@@ -63,3 +77,4 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | the LO-start settle read 0 us | IFOUT moves only 2.4 mV when the LO starts, inside its 1% band | read at the quad's gate nodes, whose mean the LO's start moves (84 to 109 ns at tt and fast) |
 | a tanh-shaped test wave left 0.2 mV of ripple in the LO average and moved a 1 mV-band settle time by 6 ns | the test wave, not the circuit | sine test waves; the real gate averages are smooth to 0.03 mV |
 | `nf`'s half-winding impedance read 21 ohm in place of 172 once the quad was part of it | the operating point taken after the transient started from the transient's last state and converged to a false solution | `reset` after the transient in `nf` and `ifbw` |
+| `vref_stb` at slow found its state-A operating point only through ngspice's transient fallback (a note in the whole signoff run after the 0.9 kohm Rf) | the live copy that sets the gate levels had the bias block's ITIA sink open, so ITIA sat at 0 V and the solver wandered | the live copy loads ITIA with the TIA's bias diode: ITIA at 0.58 to 0.96 V, no fallback, phase margin unchanged (62.1 to 64.3 degrees) |
