@@ -37,9 +37,14 @@ run: $(INSTALLED) layout
 pytest: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-# every configuration is run whole, even after one fails
+# every configuration is run whole, all at once so that the short one fills the long one's idle cores;
+# each log is printed when its run ends, and a failure in one does not stop the others
 signoff: $(INSTALLED) layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; runs=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	status=0; for run in $$runs; do pid=$${run%%:*}; name=$${run#*:}; \
+	  wait $$pid || status=1; echo "--- signoff run signoff/$$name.toml"; cat build/logs/signoff-$$name.log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
