@@ -34,6 +34,9 @@ meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
 meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
 meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n
 meas tran p_off max v(xlive.xquad.gpb1) from=30n to=40n
+
+* a fresh operating point: one taken after the transient can start from its last state
+reset
 alter va_na dc = $&n_on
 alter va_pa dc = $&p_on
 alter va_nb dc = $&n_off

@@ -78,3 +78,4 @@ circuit's gain and the frozen network's.
 | a tanh-shaped test wave left 0.2 mV of ripple in the LO average and moved a 1 mV-band settle time by 6 ns | the test wave, not the circuit | sine test waves; the real gate averages are smooth to 0.03 mV |
 | `nf`'s half-winding impedance read 21 ohm in place of 172 once the quad was part of it | the operating point taken after the transient started from the transient's last state and converged to a false solution | `reset` after the transient in `nf` and `ifbw` |
 | `vref_stb` at slow found its state-A operating point only through ngspice's transient fallback (a note in the whole signoff run after the 0.9 kohm Rf) | the live copy that sets the gate levels had the bias block's ITIA sink open, so ITIA sat at 0 V and the solver wandered | the live copy loads ITIA with the TIA's bias diode: ITIA at 0.58 to 0.96 V, no fallback, phase margin unchanged (62.1 to 64.3 degrees) |
+| the planted nulling-resistor fault's `stb` at slow hung in ngspice's transient operating point (more than 20 minutes); `vref_stb`'s state A at fast had settled on a second solution (its loop gain 26 dB against 45.6 dB with the LO stopped) | the operating point after the gate-level transient started from the transient's last state; gmin and source stepping failed from there, and the transient fallback of an unstable loop does not settle | `reset` after the transient in `stb` and `vref_stb`, as in `nf` and `ifbw`: no fallback at any corner, state A's loop gain 45.6 dB at every corner, and the planted fault reads -33 degrees at slow in a minute |
