@@ -173,10 +173,22 @@ def run_record(command, out, commit):
     return f"`{command}`, run on {stamp:%Y-%m-%d} (UTC) at commit {commit}"
 
 
+def extracted_cells(folder):
+    """The cells that a run simulated from their extracted layout, as signoff names them in its cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise RecordError(f"{path}: no cells.spice, so the netlist that ran is not known")
+    return frozenset(re.findall(r"^\* (\S+), extracted by ", path.read_text(), re.MULTILINE))
+
+
 def netlist_word(netlists):
+    """One kind of netlist for all the runs: (signoff's netlist word, the cells simulated from their layout)."""
     if len(netlists) != 1:
         raise RecordError(f"the runs simulated {sorted(netlists) or 'no netlist that values.csv names'}, not one kind")
-    return netlists.pop()
+    netlist, extracted = netlists.pop()
+    if not extracted or netlist != "schematic":
+        return netlist
+    return f"extracted layout of {', '.join(sorted(extracted))} (capacitance only), with the other blocks as schematics"
 
 
 def corner_text(corner):
@@ -213,7 +225,8 @@ def crossings(out, command, commit, root=ROOT):
                 lines += [f"| {bench} | {name} | run failed | {bounds[f'{bench}.{name}'].text()} | missed |"
                           for name in names]
                 continue
-            netlists |= check_against_values(values, config["spec"], bench, corner["name"], figures, folder)
+            netlists |= {(netlist, extracted_cells(folder))
+                         for netlist in check_against_values(values, config["spec"], bench, corner["name"], figures, folder)}
             for name in names:
                 key = f"{bench}.{name}"
                 if key not in bounds:
@@ -272,7 +285,8 @@ def read_samples(out):
         if not seed:
             raise RecordError(f"{deck}: no seed")
         where = f"{MISMATCH_CORNER} sample {folder.name.rpartition('_')[2]}"
-        netlists |= check_against_values(values, specs, MISMATCH_BENCH, where, figures, folder)
+        netlists |= {(netlist, extracted_cells(folder))
+                     for netlist in check_against_values(values, specs, MISMATCH_BENCH, where, figures, folder)}
         samples.append((int(seed.group(1)), {name: pick(figures, name, folder) for name, *_ in MISMATCH_FIGURES}))
     return samples, netlist_word(netlists)
 

@@ -19,7 +19,7 @@ def mismatch_run(tmp_path):
 
 def test_known_spread():
     samples, word = records.read_samples(MISMATCH_RUN)
-    assert word == "schematic"
+    assert word == "extracted layout of autora_quad (capacitance only), with the other blocks as schematics"
     assert [seed for seed, _ in samples] == [1, 2, 3]
     found = records.spread(samples)
     assert found["if_offset_signed_mv"][:2] == pytest.approx((0.5, 4.5))
@@ -90,6 +90,7 @@ def write_crossings(out, change=None):
                 figures[change[2]] = change[3]
             folder = out / "spec" / bench / corner
             folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* autora_tia\n")
             if figures.get("fail") is None:
                 (folder / "post.log").write_text("".join(f"{name} = {value:g}\n" for name, value in figures.items()
                                                          if value is not None))
@@ -103,7 +104,17 @@ def test_crossings_all_met(tmp_path):
     text, failed = records.crossings(tmp_path, "make crossings", "0c4b8bf")
     assert failed == []
     assert text.count("| met |") == 4 * 8 and "missed" not in text.split("## Misses")[0]
-    assert "schematic" in text
+    assert "Every figure is from the schematic." in text
+
+
+def test_netlist_kind_read_from_each_run(mismatch_run):
+    cells = mismatch_run / "spec" / "lo_only" / "tt_sample_2" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* autora_quad, extracted by the project\n", ""))
+    with pytest.raises(RecordError, match="not one kind"):
+        records.read_samples(mismatch_run)
+    cells.unlink()
+    with pytest.raises(RecordError, match="no cells.spice"):
+        records.read_samples(mismatch_run)
 
 
 def test_crossing_miss_is_listed(tmp_path):
