@@ -6,9 +6,9 @@ The corners that CI runs pair slow MOS with the low supply, the cold end and wcs
 the high supply, the hot end and bcs passives. The crossings below pair them the other ways that the
 specification's ranges (1.08 to 1.32 V, -20 to 85 C) allow, and set the passives against the MOS.
 Each block's shortest bench is run once at each crossing, without mismatch, and each row that bears on it is
-judged with the specification's limit. Every figure is from the schematic.
+judged with the specification's limit. Every figure is from the extracted layout of autora_quad (capacitance only), with the other blocks as schematics.
 
-Run: `signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only --corner ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs --samples 0 -j 4 --out build/crossings`, run on 2026-12-23 (UTC) at commit 3b454be. The run folders are build/crossings/spec/BENCH/CROSSING.
+Run: `signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only --corner ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs --samples 0 -j 4 --out build/crossings`, run on 2026-12-23 (UTC) at commit da6a11f. The run folders are build/crossings/spec/BENCH/CROSSING.
 
 ## Results
 
