@@ -8,80 +8,133 @@ near threshold by replicas of the switches, and a resistive-feedback inverter bu
 from the LO.
 
 ```
- RF 50R -[RF balun 1:3, k=.85 Q=10]- RFP/RFN --+          +-- Rf (rppd) || Cf (cmim) --+
-        centre tap -> VREF (IF current returns) |          |                           |
-                                          +-----+------+   |  IF  +--------------+     |
- LO 50R -[LO balun 1:1]- LOIP/LOIN -> LO  | QUAD       +---+--*-->|-  two-stage  +-----*--> IFOUT (1 pF)
-          buffer (res.-fb inverters) ---> | 4 legs N+P |  C_IF=+  |+  Miller     |
-               LOA, LOB (rail-to-rail)    | gate R, C  |   VREF-->|   op-amp     |
-                                          +-----+------+          +--------------+
+ RF 50R -[RF balun 1:3, Lp 3 nH, k=.85, Q=10]- RFP/RFN --+          +-- Rf 0.9k (rppd) || Cf (cmim) --+
+        centre tap -> VREF (IF current returns)          |          |                                  |
+                                  tuning 0.3 pF each +---+--------+ |  IF  +--------------+            |
+ LO 50R -[LO balun 1:1]- LOIP/LOIN -> LO         | QUAD        +--+--*-->|-  two-stage  +------------*--> IFOUT (1 pF)
+          buffer (res.-fb inverters) ----------> | 4 legs N+P  |  C_IF=+  |+  Miller     |
+               LOA, LOB (rail-to-rail)           | gate R, C   |   VREF-->|   op-amp     |
+                                                 +-----+-------+          +--------------+
  IREF (bench) -> BIAS: replicas -> VBNA VBNB VBPA VBPB; buffered VREF; ITIA -> TIA
 ```
 
 ## Results
 
-Every figure is from the transistor schematics of all four blocks (no layout is drawn yet), in the
-whole `signoff run signoff/autora.toml` of `.ci/run` on a clean clone of commit 9a3c0c7
-(2026-12-22, 988 s on 8 cores). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives),
-fast (ff, 1.32 V, 85 C, bcs passives). The mismatch rows take 20 fixed seeds at tt.
+The quad is drawn (`layout/autora_quad.py`, picture below) and every bench simulates its
+capacitance-only extraction; the LO buffer, the bias block and the TIA are transistor schematics.
+The extracted column is from the whole `signoff run` of both configurations in `.ci/run` on a clean
+clone of commit 6d7292c (2026-12-23, 1116 s on 8 cores). The schematic column is the same
+benches with every block as its schematic: `signoff sim signoff/autora.toml conv comp stb vref_stb
+startup ifbw --corner tt,slow,fast --schematic --samples 0` and `... nf --corner tt --schematic` at
+commit 3b454be, and `... lo_only --corner tt --schematic` (the 20 seeds) at commit 66ceeb0, whose
+cells and decks are the same as 3b454be's; the operating-point fix of `stb` and `vref_stb` came between
+them and 6d7292c, and does not move their judged figures (the LO-stopped margin is the lower one).
+Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs
+passives). The mismatch rows take 20 fixed seeds at tt. Worst is over the corners (or seeds) that
+the row names.
 
-| row | limit | worst | unit | where | range over the runs | status |
+| row | limit | unit | schematic: worst (where) | extracted quad: worst (where) | extracted quad: range | status |
 |---|---|---|---|---|---|---|
-| IF tone at typical (downconverts_tt) | 1.98 to 2.02 | 2.0004 | MHz | tt | 2.0004 | met, schematic |
-| IF tone at every corner | 1.98 to 2.02 | 2.0004 | MHz | tt | 2.0002 to 2.0004 | met, schematic |
-| conversion gain, -40 dBm | at least 12 | 14.69 | dB | slow | 14.69 to 15.53 | met, schematic |
-| gain change from -40 to -20 dBm | at most 1 | 0.034 | dB | slow | 0.004 to 0.034 | met, schematic |
-| DSB noise figure at 2 MHz (estimate, frozen switches) | at most 12 | 11.27 | dB | tt | 11.27 | met, schematic |
-| LO-to-RF isolation, 20 seeds | at least 30 | 48.6 | dB | tt seed 8 | 48.6 to 67.4 | met, schematic |
-| IF offset, 20 seeds | at most 60 | 3.52 | mV | tt seed 7 | 0.05 to 3.52 | met, schematic |
-| TIA phase margin, states A, B and LO stopped | at least 55 | 65.3 | deg | slow | 65.3 to 89.1 | met, schematic |
-| total power at tt | at most 6 | 5.31 | mW | tt | 5.31 | met, schematic |
-| start-up settle | at most 10 | 6.34 | us | tt | 5.94 to 6.34 | met, schematic |
-| model gain against transistors | at most 1 | | dB | | | open: no model yet |
-| IF -3 dB bandwidth (stretch) | at least 10 | 9.50 | MHz | slow | 9.50 to 12.46 | missed, schematic |
-| flicker corner (stretch) | at most 100 | 243 | kHz | tt | 243 | missed, schematic |
-| VREF buffer phase margin (the project's own row) | at least 55 | 61.6 | deg | fast | 61.6 to 64.9 | met, schematic |
+| IF tone at typical (`downconverts_tt`) | 1.98 to 2.02 | MHz | 1.9998 (tt) | 2.0002 (tt) | | met |
+| IF tone at every corner | 1.98 to 2.02 | MHz | 1.9998 (tt) | 1.9998 (slow) | 1.9998 to 2.0002 | met |
+| conversion gain, -40 dBm, referred to the RF port | at least 12 | dB | 16.63 (slow) | 16.35 (slow) | 16.35 to 17.51 | met |
+| the same row in `signoff/autora_quad.toml` (`quad_extracted_gain`) | at least 12 | dB | | 16.35 (slow) | 16.35 to 17.51 | met |
+| gain change from -40 to -20 dBm | at most 1 | dB | 0.077 (fast) | 0.072 (fast) | 0.030 to 0.072 | met |
+| DSB noise figure at 2 MHz (estimate, frozen switches, T1 figure) | at most 12 | dB | 10.53 (tt) | 10.55 (tt) | | met |
+| LO-to-RF isolation, 20 seeds | at least 30 | dB | 45.77 (seed 8) | 39.00 (seed 16) | 39.00 to 42.70 | met |
+| IF offset, 20 seeds | at most 60 | mV | 3.01 (seed 5) | 8.05 (seed 18) | 3.11 to 8.05 | met |
+| TIA phase margin, states A, B and LO stopped | at least 55 | deg | 74.8 (slow) | 74.9 (slow) | 74.9 to 89.9 | met |
+| total power | at most 6 at tt | mW | 4.91 (tt) | 5.08 (tt) | | met |
+| start-up settle | at most 10 | us | 6.33 (tt) | 6.33 (tt) | 5.94 to 6.33 | met |
+| model gain against transistors | at most 1 | dB | | | | open: no model yet |
+| IF -3 dB bandwidth (stretch) | at least 10 | MHz | 13.06 (slow) | 12.95 (slow) | 12.95 to 17.03 | met |
+| flicker corner (stretch) | at most 100 | kHz | 279 (tt) | 280 (tt) | | missed |
+| VREF buffer phase margin (the project's own row) | at least 55 | deg | 62.1 (fast) | 62.1 (fast) | 62.1 to 64.3 | met |
 
-At tt the LO buffer takes 2.20 mW of the 5.31 mW. The NF estimate may be optimistic: see
-`nf_reference_check` in `signoff/pending`, which lists everything not met or not built yet.
+At tt the LO buffer takes 2.27 mW of the 5.08 mW with the extracted quad (2.11 of 4.91 mW on the
+schematic). The extracted quad costs 0.3 dB of gain at slow, 6.8 dB of worst-seed isolation (still
+9 dB inside the limit) and 5 mV of offset; the neutralisers were sized on the schematic and have not
+been resized against the extraction.
+
+The noise figure is an estimate from `.noise` with the switches frozen in each LO state, referred to
+a 290 K source and scaled down by the gap between the switching circuit's conversion gain and the
+frozen network's, both measured in the same deck (design review T1). Offset and isolation over the
+seeds, as mean and 3 sigma, are in `doc/mismatch.md`; the corner crossings (ss and ff against the
+supply, the temperature and the passives) in `doc/crossings.md`, which is from the extracted quad;
+`doc/crossings_schematic_1c9ac3f.md` keeps the same run on the schematics of commit 1c9ac3f, before
+the RF tuning capacitors and the 0.9 kohm feedback resistor. `signoff/pending` lists everything not
+met or not built yet.
+
+### The quad's layout
+
+![quad layout](doc/autora_quad_layout.png)
+
+`layout/plot.py` draws this picture from `build/gds/autora_quad.gds`, which `layout/autora_quad.py`
+writes (the layout script as of commit 67daa3e; `make layout` builds and extracts it). The top cell's
+bounding box is 99.9 um x 75.83 um, 7575.4 um2. The wiring capacitors of the extraction (the `Cw`
+lines of `build/extracted/autora_quad.joined.spice`, `make layout` at commit 6d7292c) add up to
+260.41 fF, 23.87 fF of it on RFP and 24.41 fF on RFN. The legs' columns run A B B A, the nMOS row below
+the channel and the pMOS row above it, dummies at the row ends, the IF trunk on Metal5 with equal
+branches to every leg, each gate's cap_cmim and rppd mirrored between the phases, the neutralisers and
+the RF tuning capacitors beside their legs. DRC is clean in the kit's KLayout deck and LVS matches
+(`signoff run signoff/autora_quad.toml`).
+
+### Application notes
+
+- RF balun: 1:3 voltage ratio, 3 nH primary, coupling 0.85 and Q 10, as the benches' `ports.inc`
+  models it. The quad's 0.3 pF from each of RFP and RFN to VSS tunes out the half-winding's leakage
+  reactance with this primary: the half-winding then reads about 172 + j12 ohm at 2.44 GHz with the
+  quad on it. Another balun needs the tuning capacitors resized.
+- LO: 0 dBm from 50 ohm through an unterminated 1:1 balun; the buffer swings LOA and LOB rail to rail.
+- VREF: about 0.42 VDD, buffered, returns the IF current through the RF balun's centre tap.
+- IREF: 10 uA into the pin.
 
 ## Set-up, main job and tests
 
-On a fresh machine of this kind (Debian, with ngspice, the IHP kit under `$PDK_ROOT` and `signoff`
-installed), from the repository's root:
+On a fresh machine of this kind (Debian, with ngspice, KLayout's Python module, Magic, the IHP kit
+under `$PDK_ROOT` and `signoff` installed), from the repository's root, two commands set everything
+up (the Python packages, the gm/ID tables, the quad's layout and its extraction):
 
 ```
 apt-get update && apt-get install -y make
 make setup
 ```
 
-The main job simulates the whole circuit at typical and prints the IF frequency, the gain and the
-power:
+`make run` and `make test` each do the part of this set-up that they need, so on a machine with
+`make` they can also be typed first. The main job simulates the whole circuit at typical, with the
+extracted quad, and prints the IF frequency, the gain and the power (about 6 minutes):
 
 ```
 make run
 ```
 
-The tests (pytest on the measurement code, then `signoff run` on every configuration in
-`signoff/`, then the pending list):
+The tests: pytest on the measurement code, then `signoff run` on every configuration in `signoff/`
+(all at once), then the pending list:
 
 ```
 make test
 ```
 
 `.ci/run` installs what it uses, calls `make setup` and `make test`, and prints its wall time.
-Runs too long for CI (the corner crossings) are listed in `signoff/pending` until they are make
-targets with recorded results.
+Two runs are too long for CI and are make targets whose results are recorded in `doc/`, failures too:
+`make crossings` (each block's shortest bench at four corner crossings, `doc/crossings.md`) and
+`make mismatch` (the 20-seed `lo_only` run at tt, mean and 3 sigma of offset and isolation,
+`doc/mismatch.md`).
 
 ## Sign-off
 
 `signoff` is a tool that this project needs and does not contain: it is the project's sign-off, and
-`make test` runs it whole on `signoff/autora.toml`. Its last line decides. Only SIGNOFF PASS is
+`make test` runs it whole on `signoff/autora.toml` (the whole circuit, every row of the
+specification) and on `signoff/autora_quad.toml` (the quad alone: DRC, LVS, extraction and the
+conversion gain at every corner on the extracted quad). Its last line decides. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
 prints, with the reason for each row.
 
-`signoff/autora.limits.toml` is an exact copy of the specification's locked rows.
-`signoff/autora.toml` adds the blocks and the benches.
+`signoff/autora.limits.toml` and `signoff/autora_quad.limits.toml` are exact copies of the
+specification's locked rows. `signoff/autora.toml` and `signoff/autora_quad.toml` add the blocks,
+the layout, the benches and the planted faults (`tests/faults/`: the TIA's nulling resistor drawn a
+decade too long, which the TIA phase-margin row catches, and a quad gate capacitor wired to the
+wrong phase, which LVS catches).
 
 ## Layout of the repository
 
@@ -89,11 +142,13 @@ prints, with the reason for each row.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `autora_quad`, `autora_bias`, `autora_lobuf`, `autora_tia`, and `autora_top`, which wires them |
 | `sizing/` | gm/ID tables made with ngspice (`gmid.py`) and one sizing script a block |
-| `benches/` | plain ngspice decks, one a bench, with the lumped baluns and 50 ohm ports in `ports.inc` |
-| `autora/` | the measurement module that reads each deck's raw file and prints its figures |
-| `tests/` | pytest on the measurement module; inputs written by the project are in `tests/cases/` |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | design failures, the design review and its results |
+| `layout/` | the quad's gdstk script, the extraction's configuration, the finger joiner for Magic's netlist, and the picture's script |
+| `benches/` | plain ngspice decks, one a bench, with the lumped baluns and 50 ohm ports in `ports.inc`; `blocks.inc` includes every block |
+| `autora/` | the measurement module that reads each deck's raw file and prints its figures, and the records of the long runs |
+| `tests/` | pytest on the measurement and record code; inputs written by the project are in `tests/cases/`, the planted faults in `tests/faults/` |
+| `signoff/` | the signoff configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the corner crossings that `make crossings` runs |
+| `doc/` | design failures, the design review and its results, the step study, the records of the long runs, the layout picture |
 
 ## Ports of the top level
 
