@@ -450,10 +450,7 @@ def nf(folder, vdd, temperature=None):
 
     tran = raw.read(folder / "nf_tran.raw")[0]
     t = tran["time"]
-    end = float(t[-1])
-    start = end - 1 / F_IF
-    if start <= t[0]:
-        raise MeasureError("nf_tran.raw is shorter than one IF period")
+    start, end = _last_window(t, periods=1.0)
     tone = known_tone(t, tran["v(ifout)"], F_IF, start, end)
     port = abs(amplitude_at(t, tran["v(rfport)"], F_RF, start, round(F_RF / F_IF)))
     if port <= 0:
