@@ -28,7 +28,7 @@ def value(text):
 
 def join(lines):
     """The netlist's lines with the fingers of each device joined, in the order of their first finger."""
-    devices, order, out = {}, [], []
+    devices, out = {}, []
     for line in lines:
         words = line.split()
         if not words or not words[0].upper().startswith("X") or len(words) < 6 or words[5] not in MOS:
@@ -45,7 +45,6 @@ def join(lines):
         if key not in devices:
             devices[key] = {"name": words[0], "drain": drain, "source": source, "fingers": 0,
                             "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             out.append(key)
         device = devices[key]
         flipped = drain != device["drain"]
