@@ -3,9 +3,9 @@ CONFIG := signoff/autora.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INSTALLED := build/installed
 
-.PHONY: setup tables sizing layout run test pytest signoff crossings mismatch clean
+.PHONY: setup tables sizing layout model run test pytest signoff crossings mismatch clean
 
-setup: $(INSTALLED) tables layout
+setup: $(INSTALLED) tables layout model
 
 $(INSTALLED): requirements.txt
 	mkdir -p build
@@ -30,16 +30,22 @@ build/extracted/autora_quad.joined.spice: build/gds/autora_quad.gds layout/finge
 	signoff extract layout/extract.toml autora_quad
 	$(PYTHON) layout/fingers.py build/extracted/autora_quad.spice $@
 
+model: build/model/autora.osdi
+
+build/model/autora.osdi: model/autora.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # the whole circuit at typical: gain, if frequency and power
 run: $(INSTALLED) layout
 	signoff sim $(CONFIG) conv --corner tt --samples 0
 
-pytest: $(INSTALLED)
+pytest: $(INSTALLED) model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run whole, all at once so that the short one fills the long one's idle cores;
 # each log is printed when its run ends, and a failure in one does not stop the others
-signoff: $(INSTALLED) layout
+signoff: $(INSTALLED) layout model
 	@mkdir -p build/logs; runs=""; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \

@@ -1,0 +1,340 @@
+"""The model bench: the blocks at this corner, the model's parameters fitted to them, and the model against the transistors."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import measure, raw
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "autora.osdi"
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+PIECES = (ROOT / "benches" / "ports.inc", ROOT / "benches" / "frozen_parts.inc")
+TOP = ROOT / "cells" / "autora_top.sp"
+
+DELTA = 10e-3
+PAIR_LARGE_V = 0.2
+LIVE_START, LIVE_PERIODS = 50e-9, 24
+PHASE_POINTS = 128
+LEAK_UNIT = 1e-15
+NO_COMPRESSION_V = 10.0
+FLICKER_AT = 10e3
+
+BLOCK_VALUES = ("req", "source_share", "pair_small", "pair_large", "tia_offset", "vref_level", "iref_level",
+                "y_on_re", "y_on_im", "y_off_re", "y_off_im")
+
+
+# running ngspice
+
+def write_spiceinit(folder, osdi=OSDI):
+    """The kit's compiled models and the project's own, for ngspice runs in folder."""
+    if not Path(osdi).is_file():
+        raise MeasureError(f"{osdi}: the compiled model is missing (make model)")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi '{kit / name}'" for name in KIT_OSDI]
+    lines.append(f"osdi '{Path(osdi).resolve()}'")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def write_deck(folder, deck, includes, extra=""):
+    """A bench deck copied into folder with the includes (and any extra lines) after its title line."""
+    title, _, body = Path(deck).read_text().partition("\n")
+    lines = [title] + [f".include {Path(path).resolve()}" for path in includes]
+    path = Path(folder) / Path(deck).name
+    path.write_text("\n".join(lines) + "\n" + extra + body)
+    return path
+
+
+def simulate(deck):
+    """ngspice in batch mode in the deck's folder; fails on its exit status or any error line."""
+    folder = deck.parent
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
+    if status or errors:
+        raise MeasureError(f"{deck.name}: ngspice exit {status}: {'; '.join(errors[:3]) or 'see ' + log.name}")
+    return text
+
+
+def printed(text, names):
+    """Values that a deck printed as 'name = number', each exactly once and finite."""
+    values = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition("=")
+        name = name.strip()
+        if sep and name in names:
+            if name in values:
+                raise MeasureError(f"{name} is printed twice")
+            try:
+                values[name] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{name} is printed as '{value.strip()}', not a number") from None
+            if not math.isfinite(values[name]):
+                raise MeasureError(f"{name} is printed as {values[name]}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return values
+
+
+# fits
+
+def switching(theta, amplitude, v_on, v_edge):
+    """Conductance share of the a legs at LO phase theta, for an LO of this amplitude at the pins."""
+    return (1 + np.tanh((amplitude * np.cos(theta) - v_on) / v_edge)) / 2
+
+
+def fit_switching(theta, conductance, amplitude):
+    """r_pair, v_on and v_edge of the switching that best fits one phase's conductance over the LO period.
+
+    theta is the LO phase of each sample; the fit aligns the conductance's fundamental with the LO's, since
+    only its shape enters the conversion and the buffer's delay does not.
+    """
+    theta, conductance = np.asarray(theta, float), np.asarray(conductance, float)
+    if len(theta) < 32 or len(theta) != len(conductance):
+        raise MeasureError("too few conductance samples for a switching fit")
+    if not amplitude > 0:
+        raise MeasureError(f"LO amplitude {amplitude} at the pins")
+    peak = float(conductance.max())
+    if not peak > 0 or conductance.mean() < 0.05 * peak:
+        raise MeasureError(f"the legs hardly conduct (peak {peak:.3g} S, mean {conductance.mean():.3g} S)")
+    fundamental = np.mean(conductance * np.exp(-1j * theta))
+    aligned = theta + np.angle(fundamental)
+
+    def error(x):
+        r_pair, v_on, v_edge = x
+        return (switching(aligned, amplitude, v_on, v_edge) / r_pair - conductance) / peak
+
+    duty = np.mean(conductance > 0.5 * peak)
+    v_on = amplitude * math.cos(math.pi * duty)
+    fit = least_squares(error, [1 / peak, v_on, 0.2 * amplitude],
+                        bounds=([1e-3 / peak, -amplitude, 1e-3 * amplitude], [1e3 / peak, amplitude, 10 * amplitude]))
+    rms = float(np.sqrt(np.mean(fit.fun ** 2)))
+    if not fit.success or rms > 0.1:
+        raise MeasureError(f"the switching fit leaves {rms:.1%} of the peak conductance")
+    r_pair, v_on, v_edge = (float(value) for value in fit.x)
+    return {"r_pair": r_pair, "v_on": v_on, "v_edge": v_edge, "switching_fit_rms": rms}
+
+
+def switching_fundamental(amplitude, v_on, v_edge, points=4096):
+    """a1: the LO fundamental of s = on_a - on_b, the model's switching function (4/pi when it is square)."""
+    theta = 2 * math.pi * np.arange(points) / points
+    s = switching(theta, amplitude, v_on, v_edge) - switching(theta + math.pi, amplitude, v_on, v_edge)
+    return float(2 * np.mean(s * np.cos(theta)))
+
+
+def conversion_gain(params, amplitude, f_if_hz=measure.F_IF):
+    """G, IF amplitude over the RF amplitude at the quad from an ideal source: k a1 / 2 with k = z_t / (2 r_pair)."""
+    k = params["z_t"] / (2 * params["r_pair"])
+    a1 = switching_fundamental(amplitude, params["v_on"], params["v_edge"])
+    return k * a1 / 2 / math.hypot(1, f_if_hz / params["f_if"])
+
+
+def compression_voltage(pair_small, pair_large, v_large=PAIR_LARGE_V):
+    """v_c from the pair resistance at a small and a large voltage: r(v) = r(0) (1 + (v / v_c)^2).
+
+    A pair that does not rise in resistance gets NO_COMPRESSION_V, which keeps the gain flat far past the RF range.
+    """
+    if not (pair_small > 0 and pair_large > 0):
+        raise MeasureError(f"pair resistances {pair_small:.3g} and {pair_large:.3g} ohm")
+    rise = pair_large / pair_small - 1
+    if rise <= (v_large / NO_COMPRESSION_V) ** 2:
+        return NO_COMPRESSION_V
+    return v_large / math.sqrt(rise)
+
+
+def transimpedance(freq, response, at=measure.F_IF):
+    """z_t and f_if of one pole that meets |z| at the IF exactly and falls 3 dB where the response does."""
+    freq, magnitude = np.asarray(np.real(freq), float), np.abs(np.asarray(response))
+    if len(freq) < 4 or not freq[0] < at < freq[-1]:
+        raise MeasureError("the transimpedance sweep does not span the IF")
+    low = magnitude[0]
+    below = np.nonzero(magnitude < low / math.sqrt(2))[0]
+    if not len(below) or below[0] == 0:
+        raise MeasureError("the transimpedance has no -3 dB point in the sweep")
+    k = below[0]
+    target = math.log(low / math.sqrt(2))
+    fraction = (math.log(magnitude[k - 1]) - target) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    f_if = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+    at_if = float(np.exp(np.interp(math.log(at), np.log(freq), np.log(magnitude))))
+    return {"z_t": at_if * math.hypot(1, at / f_if), "f_if": f_if}
+
+
+def output_noise(plots, sources=("rqa_src", "rqb_src", "rqa_loss", "rqb_loss")):
+    """White density and 1/f corner of the circuit's own output noise, the balun and its source taken out, mean of both LO states."""
+    if len(plots) != 2:
+        raise MeasureError(f"{len(plots)} noise spectra, not one for each LO state")
+    own = []
+    for plot in plots:
+        total = np.real(plot["onoise_spectrum"]) ** 2
+        outside = np.real(measure._source_part(plot, list(sources))) ** 2
+        own.append(total - outside)
+    freq = np.real(plots[0]["frequency"])
+    density = np.mean(own, axis=0)
+    if np.any(density <= 0):
+        raise MeasureError("the circuit's own output noise is not positive")
+    white = measure._density_at(freq, np.sqrt(density), measure.F_IF) ** 2
+    return {"noise_white": white, "noise_corner": measure.flicker_corner(freq, density)}
+
+
+def live_conductance(plot, delta=DELTA, start=LIVE_START, periods=LIVE_PERIODS, points=PHASE_POINTS):
+    """The a legs' conductance and the LO at the pins over whole LO periods of the live-legs run.
+
+    Returns the LO phase of each sample, the conductance, the LO amplitude and the pin admittance.
+    """
+    t = plot["time"]
+    current = (plot["i(v.xdown.vpa)"] - plot["i(v.xup.vpa)"]) / (2 * delta)
+    grid, conductance = measure.window(t, current, start, start + periods / measure.F_LO, 1 / (measure.F_LO * points))
+    lo = measure.amplitude_at(t, plot["v(xup.loip)"] - plot["v(xup.loin)"], measure.F_LO, start, periods)
+    pin = measure.amplitude_at(t, plot["v(xup.loip)"], measure.F_LO, start, periods)
+    pin_current = measure.amplitude_at(t, plot["i(v.xup.vlop)"], measure.F_LO, start, periods)
+    theta = 2 * math.pi * measure.F_LO * grid + np.angle(lo)
+    return theta, conductance, abs(lo), pin_current / pin
+
+
+def fit(values, live, transimpedance_sweep, noise_plots, vdd, omega=2 * math.pi * measure.F_LO):
+    """The model's parameters from the block results: printed values, the live legs, the TIA sweep and its noise."""
+    for name in BLOCK_VALUES:
+        if name not in values or not math.isfinite(values[name]):
+            raise MeasureError(f"block result {name} is missing")
+    theta, conductance, amplitude, pin_admittance = live
+    params = fit_switching(theta, conductance, amplitude)
+    params.update(transimpedance(*transimpedance_sweep))
+    params.update(output_noise(noise_plots))
+    params["v_c"] = compression_voltage(values["pair_small"], values["pair_large"])
+    params["v_os"] = values["tia_offset"]
+    if not (values["y_off_im"] > 0 and values["y_off_re"] > 0):
+        raise MeasureError(f"rf terminal admittance {values['y_off_re']:.3g} + j{values['y_off_im']:.3g} S is not a lossy capacitance")
+    params["c_rf"] = values["y_off_im"] / omega
+    params["r_rf"] = 1 / values["y_off_re"]
+    if not (pin_admittance.real > 0 and pin_admittance.imag > 0):
+        raise MeasureError(f"lo pin admittance {pin_admittance:.3g} S is not a lossy capacitance")
+    params["c_lo"] = pin_admittance.imag / omega
+    params["r_lo"] = 1 / pin_admittance.real
+    if not 0 < values["vref_level"] < vdd:
+        raise MeasureError(f"vref at {values['vref_level']:.3g} V with a {vdd:g} V supply")
+    params["vref_ratio"] = values["vref_level"] / vdd
+    params["r_iref"] = values["iref_level"] / 10e-6
+    params["lo_amplitude"] = amplitude
+    return params
+
+
+MODEL_PARAMETERS = ("r_pair", "v_on", "v_edge", "v_c", "z_t", "f_if", "v_os", "c_rf", "r_rf", "c_lo", "r_lo", "c_leak",
+                    "noise_white", "noise_corner", "vref_ratio", "r_iref")
+
+
+def model_card(name, params, **changes):
+    values = dict(params, **changes)
+    return f".model {name} autora " + " ".join(f"{key}={values[key]:.6g}" for key in MODEL_PARAMETERS) + "\n"
+
+
+def leak_capacitance(plot, block_port, start=LIVE_START, periods=LIVE_PERIODS):
+    """c_leak that puts the block's LO amplitude at the model's RF port, from the model with none and with LEAK_UNIT."""
+    t = plot["time"]
+    none = measure.amplitude_at(t, plot["v(rfport0)"], measure.F_LO, start, periods)
+    unit = measure.amplitude_at(t, plot["v(rfport1)"], measure.F_LO, start, periods) - none
+    if abs(unit) == 0:
+        raise MeasureError("the model's coupling puts no LO at its RF port")
+    return LEAK_UNIT * abs(block_port) / abs(unit)
+
+
+# gain of a short conv run
+
+def short_gain(t, out, port):
+    """IF amplitude over the RF port amplitude over the last IF period, at the known IF."""
+    start, end = measure._last_window(t, periods=1.0)
+    tone = measure.known_tone(t, out, measure.F_IF, start, end)
+    amplitude = abs(measure.amplitude_at(t, port, measure.F_RF, start, round(measure.F_RF / measure.F_IF)))
+    if amplitude <= 0:
+        raise MeasureError("no RF at the port")
+    return 20 * math.log10(tone.amplitude / amplitude), tone
+
+
+def model_figures(plot, noise_plot, temperature):
+    """Gain, compression, isolation and offset of the model's own conv run, and its noise figure estimate."""
+    t = plot["time"]
+    figures = {}
+    figures["model_gain_db"], tone = short_gain(t, plot["v(ifout1)"], plot["v(rfport1)"])
+    large, _ = short_gain(t, plot["v(ifout2)"], plot["v(rfport2)"])
+    figures["model_comp_dev_db"] = abs(large - figures["model_gain_db"])
+    start, end = measure._last_window(t, periods=1.0)
+    periods = int((end - start) * measure.F_LO)
+    figures["model_iso_db"] = measure.isolation_db(measure.amplitude_at(t, plot["v(rfport3)"], measure.F_LO, end - periods / measure.F_LO, periods))
+    figures["model_offset_mv"] = 1e3 * measure.average(t, plot["v(ifout3)"] - plot["v(vref3)"], start, end)
+    own = measure._density_at(noise_plot["frequency"], noise_plot["onoise_spectrum"], measure.F_IF) ** 2
+    gain_emf = tone.amplitude / measure.emf_peak(-40)
+    source = 2 * 4 * measure.BOLTZMANN * measure.T0 * measure.R_SOURCE * gain_emf ** 2
+    figures["model_nf_db"] = 10 * math.log10(1 + own / source)
+    figures["model_input_noise_nv"] = 1e9 * math.sqrt(own) / (tone.amplitude / abs(measure.amplitude_at(
+        t, plot["v(rfport1)"], measure.F_RF, start, round(measure.F_RF / measure.F_IF))))
+    return figures
+
+
+def run(folder, vdd, temperature):
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"{path}: missing")
+    write_spiceinit(folder)
+    benches = ROOT / "benches"
+
+    # blocks
+    text = simulate(write_deck(folder, benches / "model_blocks.sp", (header, netlist) + PIECES))
+    values = printed(text, BLOCK_VALUES)
+    lo_plot = raw.read(folder / "model_lo.raw")[0]
+    live = live_conductance(lo_plot)
+    zt_plot = raw.read(folder / "model_zt.raw")[0]
+    noise_plots = [plot for plot in raw.read(folder / "model_noise.raw") if "onoise_spectrum" in plot.data]
+    params = fit(values, live, (zt_plot["frequency"], zt_plot["v(ifout)"]), noise_plots, vdd)
+    block_port = measure.amplitude_at(lo_plot["time"], lo_plot["v(leakport)"], measure.F_LO, LIVE_START, LIVE_PERIODS)
+    params["block_iso_db"] = measure.isolation_db(block_port)
+
+    # lo coupling
+    cards = model_card("autora_leak_none", params, c_leak=0) + model_card("autora_leak_unit", params, c_leak=LEAK_UNIT)
+    simulate(write_deck(folder, benches / "model_leak.sp", (header, PIECES[0]), cards))
+    params["c_leak"] = leak_capacitance(raw.read(folder / "model_leak.raw")[0], block_port)
+
+    # the model, then the transistors
+    simulate(write_deck(folder, benches / "model_conv.sp", (header, PIECES[0]), model_card("autora_model", params)))
+    figures = model_figures(raw.read(folder / "model_conv.raw")[0], raw.read(folder / "model_conv_noise.raw")[0], temperature)
+    simulate(write_deck(folder, benches / "model_tran.sp", (header, netlist, PIECES[0], TOP)))
+    tran = raw.read(folder / "model_tran.raw")[0]
+    figures["tran_gain_db"], _ = short_gain(tran["time"], tran["v(ifout)"], tran["v(rfport)"])
+    figures["gain_err_db"] = abs(figures["model_gain_db"] - figures["tran_gain_db"])
+    figures["quad_gain_db"] = 20 * math.log10(conversion_gain(params, params["lo_amplitude"]))
+    for key, value in params.items():
+        figures[key] = value
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"error: no run folder ({folder})", file=sys.stderr)
+        return 2
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        figures = run(folder, vdd, temperature)
+    except KeyError as error:
+        print(f"error: model: {error} is not set", file=sys.stderr)
+        return 2
+    except (MeasureError, raw.RawError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
