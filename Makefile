@@ -3,7 +3,7 @@ CONFIG := signoff/autora.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INSTALLED := build/installed
 
-.PHONY: setup tables sizing layout run test pytest signoff crossings mismatch clean
+.PHONY: setup tables sizing layout run test pytest signoff crossings mismatch plots clean
 
 setup: $(INSTALLED) tables layout
 
@@ -67,6 +67,13 @@ MISMATCH_RUN := signoff sim $(CONFIG) lo_only --corner tt -j 4 --out build/misma
 mismatch:
 	-$(MISMATCH_RUN)
 	$(PYTHON) -m autora.records mismatch build/mismatch --command "$(MISMATCH_RUN)" --commit $(RUN_COMMIT)
+
+# the datasheet's curves at typical, doc/datasheet_*.png
+PLOTS_RUN := signoff sim $(CONFIG) ifbw nf stb vref_stb startup --corner tt --samples 0 -j 2 --out build/plots
+
+plots: $(INSTALLED) layout
+	$(PLOTS_RUN)
+	$(PYTHON) doc/plots.py build/plots $(RUN_COMMIT)
 
 clean:
 	rm -rf build

@@ -233,6 +233,31 @@ def flicker_corner(freq, density, white_band=(1e6, 3e6)):
     return float(math.exp(x0 + (x1 - x0) * y0 / (y0 - y1)))
 
 
+def bandwidth_3db(freq, gain, reference=100e3):
+    """Frequency of the first fall of |gain| 3 dB under its level at reference, and that level in dB.
+
+    The crossing that the ifbw deck's own measure finds, interpolated in log frequency.
+    """
+    freq, magnitude = np.asarray(np.real(freq), float), np.abs(np.asarray(gain))
+    if len(freq) < 2 or len(freq) != len(magnitude):
+        raise MeasureError(f"{len(freq)} frequencies and {len(magnitude)} gains make no response")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(magnitude)) and np.all(magnitude > 0)):
+        raise MeasureError("the response holds a value that is not a finite, non-zero number")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency does not increase")
+    if not freq[0] <= reference <= freq[-1]:
+        raise MeasureError(f"the reference {reference:.3g} Hz lies outside the sweep {freq[0]:.3g}..{freq[-1]:.3g} Hz")
+    level = 20 * np.log10(magnitude)
+    flat = float(np.interp(math.log(reference), np.log(freq), level))
+    below = level - (flat - 3.0)
+    falls = np.nonzero((below[:-1] > 0) & (below[1:] <= 0))[0]
+    if not len(falls):
+        raise MeasureError(f"the gain never falls 3 dB under its {flat:.3g} dB at {reference:.3g} Hz up to {freq[-1]:.3g} Hz")
+    k = falls[0]
+    x0, x1 = math.log(freq[k]), math.log(freq[k + 1])
+    return float(math.exp(x0 + (x1 - x0) * below[k] / (below[k] - below[k + 1]))), flat
+
+
 # the benches
 
 def _last_window(t, periods=2.0):
@@ -362,6 +387,24 @@ def margins(path, states):
         found.append(margin)
     figures["pm_deg"] = worst(found)
     return figures
+
+
+def loop_gains(path, states):
+    """Frequency and loop gain of each broken loop in a double-injection raw file, paired as margins pairs them."""
+    plots = raw.read(path)
+    if len(plots) % 2:
+        raise MeasureError(f"{path} holds {len(plots)} plots, not pairs of injection runs")
+    pairs = list(zip(plots[0::2], plots[1::2]))
+    curves = {}
+    for state, name in states:
+        holding = [pair for pair in pairs if f"v({name}_x)" in pair[0].data]
+        if len(holding) != 1:
+            raise MeasureError(f"{path}: the loop {name} is in {len(holding)} injection pairs, not one")
+        voltage_run, current_run = holding[0]
+        freq = np.real(voltage_run["frequency"])
+        curves[state] = freq, loop_gain(voltage_run[f"v({name}_x)"], voltage_run[f"v({name}_y)"],
+                                        current_run[f"i(v.{name}.vinj)"])
+    return curves
 
 
 def stb(folder, vdd):

@@ -52,6 +52,7 @@ end
 
 alter @v.xf.vsig[acmag] = 1
 ac dec 50 10k 3g
+write ifbw.raw v(ifout)
 meas ac g0_db find vdb(ifout) at=100k
 let g3 = g0_db - 3
 meas ac bw_hz when vdb(ifout)=$&g3 fall=1
