@@ -3,7 +3,7 @@ CONFIG := signoff/autora.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INSTALLED := build/installed
 
-.PHONY: setup tables sizing layout model run test pytest signoff crossings mismatch plots clean
+.PHONY: setup tables sizing layout model run test pytest signoff crossings mismatch linearity plots clean
 
 setup: $(INSTALLED) tables layout model
 
@@ -73,6 +73,13 @@ MISMATCH_RUN := signoff sim $(CONFIG) lo_only --corner tt -j 4 --out build/misma
 mismatch:
 	-$(MISMATCH_RUN)
 	$(PYTHON) -m autora.records mismatch build/mismatch --command "$(MISMATCH_RUN)" --commit $(RUN_COMMIT)
+
+# gain against rf power, the 1 db point and two tones, from the model fitted at each corner: about 10 minutes
+LINEARITY_RUN := signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 3 --out build/linearity
+
+linearity: $(INSTALLED) layout model
+	-$(LINEARITY_RUN)
+	$(PYTHON) -m autora.linearity build/linearity --command "$(LINEARITY_RUN)" --commit $(RUN_COMMIT)
 
 # the datasheet's curves at typical, doc/datasheet_*.png
 PLOTS_RUN := signoff sim $(CONFIG) ifbw nf stb vref_stb startup --corner tt --samples 0 -j 2 --out build/plots

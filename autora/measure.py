@@ -363,34 +363,12 @@ def lo_only(folder, vdd):
     return figures
 
 
-def margins(path, states):
-    """Phase margin and crossover of each broken loop in a double-injection raw file, and the worst margin.
+def loop_gains(path, states):
+    """Frequency and loop gain of each broken loop in a double-injection raw file.
 
     The file holds pairs of AC plots, a voltage-injection run then a current-injection run; a loop's
     vectors may sit in any one pair.
     """
-    plots = raw.read(path)
-    if len(plots) % 2:
-        raise MeasureError(f"{path} holds {len(plots)} plots, not pairs of injection runs")
-    pairs = list(zip(plots[0::2], plots[1::2]))
-    figures, found = {}, []
-    for state, name in states:
-        holding = [pair for pair in pairs if f"v({name}_x)" in pair[0].data]
-        if len(holding) != 1:
-            raise MeasureError(f"{path}: the loop {name} is in {len(holding)} injection pairs, not one")
-        voltage_run, current_run = holding[0]
-        freq = np.real(voltage_run["frequency"])
-        gain = loop_gain(voltage_run[f"v({name}_x)"], voltage_run[f"v({name}_y)"], current_run[f"i(v.{name}.vinj)"])
-        margin, crossing = phase_margin(freq, gain)
-        figures[f"pm_{state}_deg"], figures[f"fc_{state}_mhz"] = margin, crossing / 1e6
-        figures[f"t0_{state}_db"] = 20 * math.log10(abs(gain[0]))
-        found.append(margin)
-    figures["pm_deg"] = worst(found)
-    return figures
-
-
-def loop_gains(path, states):
-    """Frequency and loop gain of each broken loop in a double-injection raw file, paired as margins pairs them."""
     plots = raw.read(path)
     if len(plots) % 2:
         raise MeasureError(f"{path} holds {len(plots)} plots, not pairs of injection runs")
@@ -405,6 +383,18 @@ def loop_gains(path, states):
         curves[state] = freq, loop_gain(voltage_run[f"v({name}_x)"], voltage_run[f"v({name}_y)"],
                                         current_run[f"i(v.{name}.vinj)"])
     return curves
+
+
+def margins(path, states):
+    """Phase margin and crossover of each broken loop in a double-injection raw file, and the worst margin."""
+    figures, found = {}, []
+    for state, (freq, gain) in loop_gains(path, states).items():
+        margin, crossing = phase_margin(freq, gain)
+        figures[f"pm_{state}_deg"], figures[f"fc_{state}_mhz"] = margin, crossing / 1e6
+        figures[f"t0_{state}_db"] = 20 * math.log10(abs(gain[0]))
+        found.append(margin)
+    figures["pm_deg"] = worst(found)
+    return figures
 
 
 def stb(folder, vdd):

@@ -169,6 +169,19 @@ def transimpedance(freq, response, at=measure.F_IF):
     return {"z_t": at_if * math.hypot(1, at / f_if), "f_if": f_if}
 
 
+def output_swing(current, out, reference):
+    """v_up and v_down: how far IFOUT goes above and below its level at no current, once the sweep has clipped it."""
+    current, level = np.asarray(np.real(current), float), np.asarray(out, float) - np.asarray(reference, float)
+    if len(current) < 8 or np.any(np.diff(current) <= 0) or not current[0] < 0 < current[-1]:
+        raise MeasureError("the swing sweep does not run through zero current")
+    slope = np.gradient(level, current)
+    middle = abs(float(np.interp(0.0, current, slope)))
+    if not middle > 0 or max(abs(slope[0]), abs(slope[-1])) > 0.1 * middle:
+        raise MeasureError("the swing sweep does not drive IFOUT into its limits at both ends")
+    rest = float(np.interp(0.0, current, level))
+    return {"v_up": float(level.max()) - rest, "v_down": rest - float(level.min())}
+
+
 def output_noise(plots, sources=("rqa_src", "rqb_src", "rqa_loss", "rqb_loss")):
     """White density and 1/f corner of the circuit's own output noise, the balun and its source taken out, mean of both LO states."""
     if len(plots) != 2:
@@ -201,14 +214,15 @@ def live_conductance(plot, delta=DELTA, start=LIVE_START, periods=LIVE_PERIODS, 
     return theta, conductance, abs(lo), pin_current / pin
 
 
-def fit(values, live, transimpedance_sweep, noise_plots, vdd, omega=2 * math.pi * measure.F_LO):
-    """The model's parameters from the block results: printed values, the live legs, the TIA sweep and its noise."""
+def fit(values, live, transimpedance_sweep, swing_sweep, noise_plots, vdd, omega=2 * math.pi * measure.F_LO):
+    """The model's parameters from the block results: printed values, the live legs, the TIA's sweeps and its noise."""
     for name in BLOCK_VALUES:
         if name not in values or not math.isfinite(values[name]):
             raise MeasureError(f"block result {name} is missing")
     theta, conductance, amplitude, pin_admittance = live
     params = fit_switching(theta, conductance, amplitude)
     params.update(transimpedance(*transimpedance_sweep))
+    params.update(output_swing(*swing_sweep))
     params.update(output_noise(noise_plots))
     params["v_c"] = compression_voltage(values["pair_small"], values["pair_large"])
     params["v_os"] = values["tia_offset"]
@@ -228,8 +242,8 @@ def fit(values, live, transimpedance_sweep, noise_plots, vdd, omega=2 * math.pi 
     return params
 
 
-MODEL_PARAMETERS = ("r_pair", "v_on", "v_edge", "v_c", "z_t", "f_if", "v_os", "c_rf", "r_rf", "c_lo", "r_lo", "c_leak",
-                    "noise_white", "noise_corner", "vref_ratio", "r_iref")
+MODEL_PARAMETERS = ("r_pair", "v_on", "v_edge", "v_c", "z_t", "f_if", "v_os", "v_up", "v_down", "c_rf", "r_rf",
+                    "c_lo", "r_lo", "c_leak", "noise_white", "noise_corner", "vref_ratio", "r_iref")
 
 
 def model_card(name, params, **changes):
@@ -253,14 +267,22 @@ def short_gain(t, out, port):
     """IF amplitude over the RF port amplitude over the last IF period, at the known IF."""
     start, end = measure._last_window(t, periods=1.0)
     tone = measure.known_tone(t, out, measure.F_IF, start, end)
+    if tone.amplitude < 1e-6:
+        raise MeasureError(f"no IF tone: {tone.amplitude:.3g} V at {measure.F_IF / 1e6:g} MHz")
     amplitude = abs(measure.amplitude_at(t, port, measure.F_RF, start, round(measure.F_RF / measure.F_IF)))
     if amplitude <= 0:
         raise MeasureError("no RF at the port")
     return 20 * math.log10(tone.amplitude / amplitude), tone
 
 
-def model_figures(plot, noise_plot, temperature):
-    """Gain, compression, isolation and offset of the model's own conv run, and its noise figure estimate."""
+def model_figures(plot, noise_plot, temperature, source_share):
+    """Gain, compression, isolation and offset of the model's own conv run, and its noise figure estimate.
+
+    The model's noise is the circuit's own, so the balun's loss, which the model's .noise does not convert,
+    is added as its share of the frozen R_eq at the circuit's temperature, as the nf bench counts it.
+    """
+    if not 0 < source_share <= 1:
+        raise MeasureError(f"source share {source_share:.3g} of R_eq")
     t = plot["time"]
     figures = {}
     figures["model_gain_db"], tone = short_gain(t, plot["v(ifout1)"], plot["v(rfport1)"])
@@ -273,7 +295,8 @@ def model_figures(plot, noise_plot, temperature):
     own = measure._density_at(noise_plot["frequency"], noise_plot["onoise_spectrum"], measure.F_IF) ** 2
     gain_emf = tone.amplitude / measure.emf_peak(-40)
     source = 2 * 4 * measure.BOLTZMANN * measure.T0 * measure.R_SOURCE * gain_emf ** 2
-    figures["model_nf_db"] = 10 * math.log10(1 + own / source)
+    loss = (temperature + 273.15) / measure.T0 * (1 - source_share) / source_share
+    figures["model_nf_db"] = 10 * math.log10(1 + own / source + loss)
     figures["model_input_noise_nv"] = 1e9 * math.sqrt(own) / (tone.amplitude / abs(measure.amplitude_at(
         t, plot["v(rfport1)"], measure.F_RF, start, round(measure.F_RF / measure.F_IF))))
     return figures
@@ -293,8 +316,10 @@ def run(folder, vdd, temperature):
     lo_plot = raw.read(folder / "model_lo.raw")[0]
     live = live_conductance(lo_plot)
     zt_plot = raw.read(folder / "model_zt.raw")[0]
+    swing = raw.read(folder / "model_swing.raw")[0]
     noise_plots = [plot for plot in raw.read(folder / "model_noise.raw") if "onoise_spectrum" in plot.data]
-    params = fit(values, live, (zt_plot["frequency"], zt_plot["v(ifout)"]), noise_plots, vdd)
+    params = fit(values, live, (zt_plot["frequency"], zt_plot["v(ifout)"]),
+                 (swing["i(i-sweep)"], swing["v(ifout)"], swing["v(xf.vref)"]), noise_plots, vdd)
     block_port = measure.amplitude_at(lo_plot["time"], lo_plot["v(leakport)"], measure.F_LO, LIVE_START, LIVE_PERIODS)
     params["block_iso_db"] = measure.isolation_db(block_port)
 
@@ -305,7 +330,8 @@ def run(folder, vdd, temperature):
 
     # the model, then the transistors
     simulate(write_deck(folder, benches / "model_conv.sp", (header, PIECES[0]), model_card("autora_model", params)))
-    figures = model_figures(raw.read(folder / "model_conv.raw")[0], raw.read(folder / "model_conv_noise.raw")[0], temperature)
+    figures = model_figures(raw.read(folder / "model_conv.raw")[0], raw.read(folder / "model_conv_noise.raw")[0], temperature,
+                            values["source_share"])
     simulate(write_deck(folder, benches / "model_tran.sp", (header, netlist, PIECES[0], TOP)))
     tran = raw.read(folder / "model_tran.raw")[0]
     figures["tran_gain_db"], _ = short_gain(tran["time"], tran["v(ifout)"], tran["v(rfport)"])

@@ -1,5 +1,4 @@
 autora model blocks: the lo path driving the quad, the quad's legs and terminals, the tia with its real source
-.param vdd=1.2
 
 * the lo path driving the quad; the a legs take +-delta from rfp to if, so the difference of the two
 * copies' currents is their conductance over the lo period, with the lo feedthrough cancelled
@@ -54,11 +53,29 @@ meas tran p_on min v(xup.xquad.gpa1) from=50n to=60n
 meas tran n_off min v(xup.xquad.gnb1) from=50n to=60n
 meas tran p_off max v(xup.xquad.gpb1) from=50n to=60n
 set live = "$curplot"
+
+* the nf bench's freeze for the noise: each gate's mean over its on and its off half period, last 24 lo periods
+linearize v(xup.xquad.gna1) v(xup.xquad.gpa1)
+let points = length(time)
+let first = points - floor(24/(2.44e9*(time[1]-time[0])))
+let gate_n = v(xup.xquad.gna1)[first,points-1]
+let gate_p = v(xup.xquad.gpa1)[first,points-1]
+let high_n = gate_n gt mean(gate_n)
+let high_p = gate_p gt mean(gate_p)
+let mean_n_on = mean(gate_n*high_n)/mean(high_n)
+let mean_n_off = mean(gate_n*(1-high_n))/(1-mean(high_n))
+let mean_p_on = mean(gate_p*(1-high_p))/(1-mean(high_p))
+let mean_p_off = mean(gate_p*high_p)/mean(high_p)
+set levels = "$curplot"
 setplot const
 let n_on = {$live}.n_on
 let p_on = {$live}.p_on
 let n_off = {$live}.n_off
 let p_off = {$live}.p_off
+let mean_n_on = {$levels}.mean_n_on
+let mean_p_on = {$levels}.mean_p_on
+let mean_n_off = {$levels}.mean_n_off
+let mean_p_off = {$levels}.mean_p_off
 
 * frozen in state a at the peak levels
 reset
@@ -122,16 +139,24 @@ ac dec 20 10k 1g
 write model_zt.raw v(ifout)
 alter iinj acmag = 0
 
-* output noise, state a then state b
+* tia output swing, the same current driven far past it
+dc iinj -2m 2m 20u
+write model_swing.raw v(ifout) v(xf.vref)
+
+* output noise at the nf bench's freeze, state a then state b
+alter vna dc = $&const.mean_n_on
+alter vpa dc = $&const.mean_p_on
+alter vnb dc = $&const.mean_n_off
+alter vpb dc = $&const.mean_p_off
 save all
 noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
 setplot previous
 write model_noise.raw all
 set appendwrite
-alter vna dc = $&const.n_off
-alter vpa dc = $&const.p_off
-alter vnb dc = $&const.n_on
-alter vpb dc = $&const.p_on
+alter vna dc = $&const.mean_n_off
+alter vpa dc = $&const.mean_p_off
+alter vnb dc = $&const.mean_n_on
+alter vpb dc = $&const.mean_p_on
 save all
 noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
 setplot previous

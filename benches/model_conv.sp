@@ -1,5 +1,4 @@
 autora model conv: the behavioural model in the conv bench's ports at -40 dbm, at -20 dbm and with no rf
-.param vdd=1.2
 
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}
@@ -32,7 +31,8 @@ rnoise nin 0 1k
 .control
 set num_threads=1
 save v(ifout1) v(rfport1) v(ifout2) v(rfport2) v(ifout3) v(vref3) v(rfport3) v(loip1) v(loin1)
-tran 20p 650n 0 20p
+* the smooth model lets ngspice take its whole step: 5 ps keeps the port amplitude within 0.1% once interpolated
+tran 5p 650n 0 5p
 write model_conv.raw
 save all
 noise v(ifout1) vnoise dec 20 1k 100meg 1

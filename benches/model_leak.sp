@@ -1,5 +1,4 @@
 autora model leak: the model's lo at the quiet rf port with no coupling and with 1 ff of it
-.param vdd=1.2
 
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}

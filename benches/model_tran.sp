@@ -1,5 +1,4 @@
 autora model tran: the transistors' own conversion gain, conv's circuit over 150 ns and one if period
-.param vdd=1.2
 
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}

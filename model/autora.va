@@ -5,6 +5,7 @@
 module autora(RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS);
     inout RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS;
     electrical RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS;
+    electrical filtered;
 
     // quad and tia
     parameter real r_pair = 80 from (0:inf);          // one phase's two legs in parallel, fully on
@@ -14,6 +15,8 @@ module autora(RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS);
     parameter real z_t = 890 from (0:inf);            // tia transimpedance at low if, with its real source
     parameter real f_if = 15e6 from (0:inf);          // if -3 db bandwidth
     parameter real v_os = 0.0;                        // if offset
+    parameter real v_up = 0.6 from (0:inf);           // ifout's swing above vref, and below it
+    parameter real v_down = 0.45 from (0:inf);
 
     // port loads
     parameter real c_rf = 0.33e-12 from [0:inf);      // each rf terminal to vss, legs off
@@ -31,7 +34,7 @@ module autora(RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS);
     parameter real r_vref = 10 from (0:inf);
     parameter real r_iref = 50e3 from (0:inf);
 
-    real v_lo, on_a, on_b, v_a, v_b, g_a, g_b, i_if;
+    real v_lo, on_a, on_b, v_a, v_b, g_a, g_b, i_if, v_if;
 
     analog begin
         // ifout = vref + k v_rf s / (1 + (v_rf / v_c)^2) + v_os with k = z_t / (2 r_pair) and s = on_a - on_b,
@@ -50,8 +53,14 @@ module autora(RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS);
         I(RFP, VREF) <+ g_a * v_a;
         I(RFN, VREF) <+ g_b * v_b;
 
-        // if output, one pole
-        V(IFOUT, VREF) <+ z_t * i_if + v_os - ddt(V(IFOUT, VREF)) / (2 * `M_PI * f_if);
+        // if output: one pole, then the tia's swing as a sharp soft limit, flat to 0.01 db at half the swing
+        V(filtered, VREF) <+ z_t * i_if + v_os - ddt(V(filtered, VREF)) / (2 * `M_PI * f_if);
+        v_if = V(filtered, VREF);
+        if (v_if > 0)
+            v_if = v_if / pow(1 + pow(v_if / v_up, 6), 1.0 / 6);
+        else
+            v_if = v_if / pow(1 + pow(-v_if / v_down, 6), 1.0 / 6);
+        V(IFOUT, VREF) <+ v_if;
         V(IFOUT, VREF) <+ white_noise(noise_white, "white") + flicker_noise(noise_white * noise_corner, 1, "flicker");
 
         // port loads
