@@ -25,6 +25,7 @@ F_TWO = measure.F_RF + 1e6
 SETTLE = 150e-9
 SPAN = 1e-6
 FLOOR_V = 1e-6
+SUMMARY_DBM = -25
 
 TWO_TONE_PORT = """
 * two tones of dbm available power each from 50 ohm, through the rf balun
@@ -59,7 +60,7 @@ def sweep_deck(header, params, powers, two_tone=False):
                   f"ndut{k} rfp{k} rfn{k} loip{k} loin{k} ifout{k} vref{k} iref{k} vdd vddlo 0 autora_model",
                   f"cload{k} ifout{k} 0 1p"]
         saves += [f"v(ifout{k})", f"v(rfport{k})"]
-    end = SETTLE + SPAN + 2e-9 if two_tone else SETTLE + 1 / measure.F_IF
+    end = SETTLE + (SPAN if two_tone else 1 / measure.F_IF) + 2e-9
     lines += [".control", "set num_threads=1", "save " + " ".join(saves), f"tran 5p {end:.4g} 0 5p",
               "write sweep.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -75,9 +76,17 @@ def simulate(folder, name, text):
 
 
 def gain_curve(plot, powers):
-    """Conversion gain at each RF power, as the model bench measures it."""
+    """Conversion gain at each RF power: the IF fundamental over one IF period, which stays defined once the output clips."""
     t = plot["time"]
-    return [model.short_gain(t, plot[f"v(ifout{k})"], plot[f"v(rfport{k})"])[0] for k in range(len(powers))]
+    span = 1 / measure.F_IF
+    gains = []
+    for k in range(len(powers)):
+        out, = if_tones(t, plot[f"v(ifout{k})"], [measure.F_IF], SETTLE, span)
+        port = abs(measure.amplitude_at(t, plot[f"v(rfport{k})"], measure.F_RF, SETTLE, round(measure.F_RF * span)))
+        if not (out > FLOOR_V and port > 0):
+            raise MeasureError(f"no IF tone ({out:.3g} V) or no RF at the port ({port:.3g} V) at {powers[k]} dBm")
+        gains.append(20 * math.log10(out / port))
+    return gains
 
 
 def compression_point(powers, gains):
@@ -153,7 +162,7 @@ def draw(curves, two_tone, run_text, folder):
     axis.set_ylim(max(-160, levels.min() - 10), levels.max() + 10)
     axis.set_xlabel("IF frequency (MHz)")
     axis.set_ylabel("IFOUT (dBV, peak)")
-    axis.set_title(f"IF spectrum, two tones of {dbm} dBm at 2.442 and 2.443 GHz, behavioural model, tt")
+    axis.set_title(f"IF spectrum, two tones of {dbm} dBm at 2.442 and 2.443 GHz (model, tt)", fontsize=10)
     axis.grid(True, alpha=0.3)
     figure.text(0.01, 0.01, run_text, fontsize=7, color="0.3")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
@@ -204,13 +213,18 @@ def markdown(tables, failures, command, commit):
     if failures:
         lines += ["## Failures", ""] + [f"- {text}" for text in failures] + [""]
     if tables:
-        lines += ["## Summary", "", "| corner | gain at -50 dBm (dB) | input 1 dB point (dBm) | IIP3 (dBm) | tia swing up / down (V) |",
-                  "|---|---|---|---|---|"]
+        lines += ["## Summary", "",
+                  f"| corner | gain at {SINGLE_DBM[0]} dBm (dB) | input 1 dB point (dBm) | IM3 at {SUMMARY_DBM} dBm a tone (dBc) "
+                  f"| IIP3 read there (dBm) | TIA swing up / down (V) |", "|---|---|---|---|---|---|"]
         for corner, (gains, p1db, rows, params) in tables.items():
-            low = next((row["iip3_dbm"] for row in rows if row["iip3_dbm"] is not None), None)
-            lines.append(f"| {corner} | {gains[0]:.2f} | {number(p1db, 1)} | {number(low, 1)} | "
+            row = next(row for row in rows if row["dbm"] == SUMMARY_DBM)
+            im3 = 20 * math.log10(row["im3_uv"] * 1e-3 / row["wanted_mv"])
+            lines.append(f"| {corner} | {gains[0]:.2f} | {number(p1db, 1)} | {im3:.1f} | {number(row['iip3_dbm'], 1)} | "
                          f"{params['v_up']:.3f} / {params['v_down']:.3f} |")
-        lines += ["", "IIP3 is taken at the lowest tone power whose third-order products stand above 1 uV.", ""]
+        lines += ["", "The model's distortion comes from the TIA's swing, which it limits sharply, and from the legs' v_c, so",
+                  "its third-order products rise faster than 3 dB for each dB of tone power once they leave the numerical",
+                  "floor (about 1 uV), and an intercept read from them falls with the power at which it is read. The table",
+                  "of two tones gives every power.", ""]
         lines += ["## Gain against RF power", "", "| RF power (dBm) | " + " | ".join(tables) + " |",
                   "|---|" + "---|" * len(tables)]
         for k, dbm in enumerate(SINGLE_DBM):
