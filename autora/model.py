@@ -52,17 +52,25 @@ def write_deck(folder, deck, includes, extra=""):
     return path
 
 
-def simulate(deck):
-    """ngspice in batch mode in the deck's folder; fails on its exit status or any error line."""
-    folder = deck.parent
-    log = folder / (deck.stem + ".log")
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
+def start(deck):
+    """ngspice in batch mode in the deck's folder, in the background, its output in the deck's log."""
+    with open(deck.parent / (deck.stem + ".log"), "w") as stream:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
+
+
+def finish(deck, process):
+    """The log of a run that start began; fails on its exit status or any error line."""
+    status = process.wait()
+    text = (deck.parent / (deck.stem + ".log")).read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
     if status or errors:
-        raise MeasureError(f"{deck.name}: ngspice exit {status}: {'; '.join(errors[:3]) or 'see ' + log.name}")
+        raise MeasureError(f"{deck.name}: ngspice exit {status}: {'; '.join(errors[:3]) or 'see ' + deck.stem + '.log'}")
     return text
+
+
+def simulate(deck):
+    """ngspice in batch mode in the deck's folder; fails on its exit status or any error line."""
+    return finish(deck, start(deck))
 
 
 def printed(text, names):
@@ -308,6 +316,27 @@ def run(folder, vdd, temperature):
         if not path.is_file():
             raise MeasureError(f"{path}: missing")
     write_spiceinit(folder)
+
+    # the transistors' run is the longest, so it goes beside the blocks and the model
+    tran_deck = write_deck(folder, ROOT / "benches" / "model_tran.sp", (header, netlist, PIECES[0], TOP))
+    transistors = start(tran_deck)
+    try:
+        figures, params = blocks_and_model(folder, header, netlist, vdd, temperature)
+    except BaseException:
+        transistors.kill()
+        transistors.wait()
+        raise
+    finish(tran_deck, transistors)
+    tran = raw.read(folder / "model_tran.raw")[0]
+    figures["tran_gain_db"], _ = short_gain(tran["time"], tran["v(ifout)"], tran["v(rfport)"])
+    figures["gain_err_db"] = abs(figures["model_gain_db"] - figures["tran_gain_db"])
+    figures["quad_gain_db"] = 20 * math.log10(conversion_gain(params, params["lo_amplitude"]))
+    for key, value in params.items():
+        figures[key] = value
+    return figures
+
+
+def blocks_and_model(folder, header, netlist, vdd, temperature):
     benches = ROOT / "benches"
 
     # blocks
@@ -328,18 +357,11 @@ def run(folder, vdd, temperature):
     simulate(write_deck(folder, benches / "model_leak.sp", (header, PIECES[0]), cards))
     params["c_leak"] = leak_capacitance(raw.read(folder / "model_leak.raw")[0], block_port)
 
-    # the model, then the transistors
+    # the model
     simulate(write_deck(folder, benches / "model_conv.sp", (header, PIECES[0]), model_card("autora_model", params)))
     figures = model_figures(raw.read(folder / "model_conv.raw")[0], raw.read(folder / "model_conv_noise.raw")[0], temperature,
                             values["source_share"])
-    simulate(write_deck(folder, benches / "model_tran.sp", (header, netlist, PIECES[0], TOP)))
-    tran = raw.read(folder / "model_tran.raw")[0]
-    figures["tran_gain_db"], _ = short_gain(tran["time"], tran["v(ifout)"], tran["v(rfport)"])
-    figures["gain_err_db"] = abs(figures["model_gain_db"] - figures["tran_gain_db"])
-    figures["quad_gain_db"] = 20 * math.log10(conversion_gain(params, params["lo_amplitude"]))
-    for key, value in params.items():
-        figures[key] = value
-    return figures
+    return figures, params
 
 
 def main():

@@ -68,6 +68,25 @@ circuit's gain and the frozen network's.
 | 3, 3 nH primary and 0.4 pF | 13.68 dB; the gain to the source EMF rose 1.3 dB, yet R_eq read 38.7 ohm | the bench took R_eq from the balun with its RF terminals open, without the quad's own load, so the frozen network's source was not the one that the switching circuit sees | `nf` takes R_eq from the half-winding loaded by the quad (legs off) in the same run |
 | 4, 3 nH primary and 14 um x 14 um cap_cmim (about 0.3 pF) from each RF node to VSS inside the quad, R_eq with the quad's load | met: 10.18 dB at Rf 1.1 kohm (gap 0.83 dB) but 19.1 dB of gain, above the plan's 18 dB window; 10.55 dB at Rf 0.9 kohm with 17.5 dB (gap 0.83 dB; 10.11 dB at slow and 11.56 dB at fast) | the half-winding reads 172 + j12 ohm at tt with the quad on it, and 77% of its real part is the source's | kept: Rf 0.9 kohm; the balun's primary inductance and the on-chip tuning go into the application notes |
 
+## LO edges at the quad gates (the plan's 40 ps)
+
+Each attempt is a 50 ns transient of the LO buffer on its own supply driving the extracted quad, wired as
+`live_quad` wires them, with a 2 ps step (a 1 ps step moved no edge by more than 0.1 ps at tt). Edges are
+10-90% of each node's own swing over the last 10 LO periods at LOA, LOB and the gates gna1, gpa1, gnb1 and
+gpb1. The total power is the 5.08 mW of `conv` at tt less the buffer's 2.27 mW plus the new buffer's, and the
+one variant run through `conv` read 6.242 mW against 6.24 mW so estimated. No cell was changed.
+
+| attempt | what failed | cause | fix or next step |
+|---|---|---|---|
+| 0, the buffer as drawn, on the extracted quad | 57.9 to 66.4 ps at tt (52.1 to 58.0 ps in the same deck with the quad's schematic), 85 to 95 ps at slow, 46 to 49 ps at fast; 2.27 mW at tt | the driver takes 1.24 mW of the 2.27 mW, switching about 176 fF a phase, and the extraction's wiring adds 6 to 8 ps | a wider driver |
+| 1, driver twice as wide (21/42 um a phase) | 49.9 to 53.6 ps at tt with 2.78 mW (5.59 mW in all) | under twice the load the predriver's own edge slows from 69/50 to 116/101 ps, and the driver follows its input | a wider predriver |
+| 2, predriver twice as wide (9/18 um) | 53.6 to 63.1 ps at tt with 2.48 mW (5.29 mW in all) | the predriver's edge is now 47/40 ps, but the driver alone is too weak for the quad | both together |
+| 3, predriver and driver each twice as wide, then trimmed | 39.8 to 45.2 ps at tt with 3.01 mW (5.82 mW in all), and 64 to 71 ps at slow; the best under 6 mW, the driver's p:n at 2.4, gives 41.6 to 43.2 ps (5.96 mW) | the rise is always the slower edge, from the pull-up; at slow the second self-biased stage cannot drive the larger predriver (112 to 116 ps at its output) | 40 ps at every gate and at LOA and LOB at tt needs a 3x predriver and a 2.43x driver (35.8 to 40.9 ps, 3.43 mW in the buffer, and `conv` reads 6.24 mW and 18.00 dB at tt) or 3x and 3x (35.3 to 39.5 ps, 6.53 mW). Both miss the 6 mW limit, so the buffer stays as drawn and the figure stays listed as out of reach within the power |
+
+The phases never overlap, in the drawn buffer or in any attempt: each LO edge leaves a short gap with both
+phases' legs off (4.7 ps at tt, 28 ps at slow from the clamped pMOS bias, 1.8 ps at fast). What 40 ps would buy
+is small, about 0.5 dB of gain at tt, which is already inside the plan's window.
+
 ## Benches
 
 | what failed | cause | fix |
