@@ -68,6 +68,19 @@ circuit's gain and the frozen network's.
 | 3, 3 nH primary and 0.4 pF | 13.68 dB; the gain to the source EMF rose 1.3 dB, yet R_eq read 38.7 ohm | the bench took R_eq from the balun with its RF terminals open, without the quad's own load, so the frozen network's source was not the one that the switching circuit sees | `nf` takes R_eq from the half-winding loaded by the quad (legs off) in the same run |
 | 4, 3 nH primary and 14 um x 14 um cap_cmim (about 0.3 pF) from each RF node to VSS inside the quad, R_eq with the quad's load | met: 10.18 dB at Rf 1.1 kohm (gap 0.83 dB) but 19.1 dB of gain, above the plan's 18 dB window; 10.55 dB at Rf 0.9 kohm with 17.5 dB (gap 0.83 dB; 10.11 dB at slow and 11.56 dB at fast) | the half-winding reads 172 + j12 ohm at tt with the quad on it, and 77% of its real part is the source's | kept: Rf 0.9 kohm; the balun's primary inductance and the on-chip tuning go into the application notes |
 
+## Behavioural model
+
+Each attempt is the model bench (`signoff sim signoff/autora.toml model --corner CORNER --samples 0`), judged on
+`model.gain_err_db` against the transistors' own 650 ns conv run in the same bench.
+
+| what failed | cause | fix |
+|---|---|---|
+| the model's gain from the RF terminals, z_t / (pi r_pair) with the frozen pair resistance, read 2.8 dB above the transistors' at tt | the terminal voltage is the balun's average over both LO states, while the legs conduct only in one; a linear input impedance cannot say which | the legs are written as switched conductances into the TIA's virtual ground, so the balun in the model's bench sees the switched load |
+| a switching function tanh(v_lo / v_edge) could not fit the live legs' conductance (a 4.4 mS rms residual) | the live conductance is a pulse of about 43% duty, because the gates sit near threshold and each edge leaves a gap with both phases off; its fundamental over its mean is 1.48, above the 4/pi of any symmetric tanh | an offset v_on in each phase's tanh, fitted with r_pair and v_edge to the live conductance over the LO period (2.8% rms residual of the peak at tt) |
+| the model's first runs at slow read 17.58 dB against the transistors' 18.14 dB, both wrong | the model decks kept their own `.param vdd=1.2` after the corner's header, which overrode the header's 1.08 V | no supply parameter in the model decks; the header's stands |
+| the model compressed 1.19 dB at -20 dBm at slow (the transistors 0.03 dB) | a tanh limit for the TIA's swing bends early, and it sat before the IF pole, where the legs' RF current still flows | a limit flat to 0.01 dB at half the swing, after the pole: 0.004 to 0.011 dB at -20 dBm |
+| the model's gain is 0.26 to 0.54 dB under the transistors', and its gain from the source EMF about 1.1 dB under (so its noise figure reads about 1.1 dB above the nf bench's 10.55 dB at tt) | the model loads the balun more than the switching quad: the primary reads 37 + j15 ohm against 41 + j13 ohm at tt. A live measurement of the RF terminal's admittance (about 6.1 + j5.9 mS with the LO running, against 5.4 + j5.1 mS in the model) did not close the gap when put into the model (33 + j11 ohm) | kept as it is: the row holds with 0.46 dB to spare at worst; the noise figure of record stays the nf bench's |
+
 ## LO edges at the quad gates (the plan's 40 ps)
 
 Each attempt is a 50 ns transient of the LO buffer on its own supply driving the extracted quad, wired as
