@@ -24,10 +24,9 @@ LIVE_START, LIVE_PERIODS = 50e-9, 24
 PHASE_POINTS = 128
 LEAK_UNIT = 1e-15
 NO_COMPRESSION_V = 10.0
-FLICKER_AT = 10e3
 
 BLOCK_VALUES = ("req", "source_share", "pair_small", "pair_large", "tia_offset", "vref_level", "iref_level",
-                "y_on_re", "y_on_im", "y_off_re", "y_off_im")
+                "y_off_re", "y_off_im")
 
 
 # running ngspice
@@ -36,7 +35,7 @@ def write_spiceinit(folder, osdi=OSDI):
     """The kit's compiled models and the project's own, for ngspice runs in folder."""
     if not Path(osdi).is_file():
         raise MeasureError(f"{osdi}: the compiled model is missing (make model)")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi '{kit / name}'" for name in KIT_OSDI]
     lines.append(f"osdi '{Path(osdi).resolve()}'")

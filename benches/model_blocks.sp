@@ -111,13 +111,9 @@ let pair_large = 200m/abs(i(v.xp.vpa))
 print pair_large
 alter v.xp.vpa dc = 1m
 
-* rf terminal admittance at the lo, a legs on and off
+* rf terminal admittance at the lo, its legs off
 alter v.xp.vpa acmag = 1
 save i(v.xp.vpa)
-ac lin 1 2.44g 2.44g
-let y_on_re = real(-i(v.xp.vpa))
-let y_on_im = imag(-i(v.xp.vpa))
-print y_on_re y_on_im
 alter vna dc = $&const.n_off
 alter vpa dc = $&const.p_off
 alter vnb dc = $&const.n_on

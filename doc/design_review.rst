@@ -67,7 +67,8 @@ each run is in ``doc/review.md``.
      - The model applied the square wave's 2/pi twice and read 3.9 dB low.
      - Medium
      - Model core K v_rf tanh(v_lo/V_lo) with K = 2G/a1.
-     - Not built yet; listed in ``signoff/pending``.
+     - pytest on the compiled model: 1 mV at 2.442 GHz gives G x 1 mV at 2 MHz; ``model_gain`` at
+       every corner.
    * - R9
      - A start-up transient with the LO running, and separate isolation and offset benches, broke
        the CI time.

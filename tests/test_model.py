@@ -162,7 +162,7 @@ def test_output_noise_takes_out_the_source(tmp_path):
 
 def block_values():
     return {"req": 139.0, "source_share": 0.77, "pair_small": 77.0, "pair_large": 80.0, "tia_offset": 7e-4,
-            "vref_level": 0.51, "iref_level": 0.35, "y_on_re": 0.0135, "y_on_im": 0.0053, "y_off_re": 4.6e-4,
+            "vref_level": 0.51, "iref_level": 0.35, "y_off_re": 4.6e-4,
             "y_off_im": 0.0051}
 
 

@@ -23,7 +23,8 @@ from the LO.
 The quad is drawn (`layout/autora_quad.py`, picture below) and every bench simulates its
 capacitance-only extraction; the LO buffer, the bias block and the TIA are transistor schematics.
 The extracted column is from the whole `signoff run` of both configurations in `.ci/run` on a clean
-clone of commit 6d7292c (2026-12-23, 1116 s on 8 cores). The schematic column is the same
+clone of commit b2b80ae (2026-12-23); the datasheet (`doc/datasheet.md`) gives the same run's figures at
+each corner. The schematic column is the same
 benches with every block as its schematic: `signoff sim signoff/autora.toml conv comp stb vref_stb
 startup ifbw --corner tt,slow,fast --schematic --samples 0` and `... nf --corner tt --schematic` at
 commit 3b454be, and `... lo_only --corner tt --schematic` (the 20 seeds) at commit 66ceeb0, whose
@@ -46,7 +47,8 @@ the row names.
 | TIA phase margin, states A, B and LO stopped | at least 55 | deg | 74.8 (slow) | 74.9 (slow) | 74.9 to 89.9 | met |
 | total power | at most 6 at tt | mW | 4.91 (tt) | 5.08 (tt) | | met |
 | start-up settle | at most 10 | us | 6.33 (tt) | 6.33 (tt) | 5.94 to 6.33 | met |
-| model gain against transistors | at most 1 | dB | | | | open: no model yet |
+| model gain against transistors (`model_gain`) | at most 1 | dB | | 0.54 (slow) | 0.26 to 0.54 | met |
+| model's own gain (the project's row `model_conv_gain`) | at least 12 | dB | | 15.77 (slow) | 15.77 to 17.15 | met |
 | IF -3 dB bandwidth (stretch) | at least 10 | MHz | 13.06 (slow) | 12.95 (slow) | 12.95 to 17.03 | met |
 | flicker corner (stretch) | at most 100 | kHz | 279 (tt) | 280 (tt) | | missed |
 | VREF buffer phase margin (the project's own row) | at least 55 | deg | 62.1 (fast) | 62.1 (fast) | 62.1 to 64.3 | met |
@@ -63,7 +65,19 @@ seeds, as mean and 3 sigma, are in `doc/mismatch.md`; the corner crossings (ss a
 supply, the temperature and the passives) in `doc/crossings.md`, which is from the extracted quad;
 `doc/crossings_schematic_1c9ac3f.md` keeps the same run on the schematics of commit 1c9ac3f, before
 the RF tuning capacitors and the 0.9 kohm feedback resistor. `signoff/pending` lists everything not
-met or not built yet.
+met: the stretch flicker corner and the plan's 40 ps LO edges, which the LO buffer cannot reach within
+the 6 mW (`doc/failures.md`).
+
+### Behavioural model and datasheet
+
+`model/autora.va` is a Verilog-A model of the whole downconverter for OpenVAF, with the pins of
+`autora_top`. The `model` bench fits its parameters at each corner to block runs (the legs' conductance
+with the LO buffer driving the extracted quad, the TIA with the frozen quad as its source, the RF and LO
+pins' loads, the LO leakage) and compares its conversion gain with the transistors' in the same run:
+0.26 to 0.54 dB under them, against the 1 dB limit. Gain against RF power to past the 1 dB point
+(about -11.7 dBm at the RF port's available power) and two-tone products come from the model,
+`make linearity`, recorded in `doc/linearity.md`. The datasheet, `doc/datasheet.md`, has the figures at
+each corner, the model's parameters, the main curves and the application notes.
 
 ### The quad's layout
 
@@ -91,9 +105,10 @@ the RF tuning capacitors beside their legs. DRC is clean in the kit's KLayout de
 
 ## Set-up, main job and tests
 
-On a fresh machine of this kind (Debian, with ngspice, KLayout's Python module, Magic, the IHP kit
-under `$PDK_ROOT` and `signoff` installed), from the repository's root, two commands set everything
-up (the Python packages, the gm/ID tables, the quad's layout and its extraction):
+On a fresh machine of this kind (Debian, with ngspice, OpenVAF, KLayout's Python module, Magic, the
+IHP kit under `$PDK_ROOT` and `signoff` installed), from the repository's root, two commands set
+everything up (the Python packages, the gm/ID tables, the quad's layout and its extraction, the
+compiled model):
 
 ```
 apt-get update && apt-get install -y make
@@ -116,10 +131,12 @@ make test
 ```
 
 `.ci/run` installs what it uses, calls `make setup` and `make test`, and prints its wall time.
-Two runs are too long for CI and are make targets whose results are recorded in `doc/`, failures too:
-`make crossings` (each block's shortest bench at four corner crossings, `doc/crossings.md`) and
+Runs too long for CI are make targets whose results are recorded in `doc/`, failures too:
+`make crossings` (each block's shortest bench at four corner crossings, `doc/crossings.md`),
 `make mismatch` (the 20-seed `lo_only` run at tt, mean and 3 sigma of offset and isolation,
-`doc/mismatch.md`).
+`doc/mismatch.md`), `make linearity` (the model's gain against RF power and two tones at each corner,
+`doc/linearity.md` and two of the datasheet's curves) and `make plots` (the datasheet's transistor
+curves at tt, `doc/datasheet_*.png`).
 
 ## Sign-off
 
@@ -127,14 +144,16 @@ Two runs are too long for CI and are make targets whose results are recorded in 
 `make test` runs it whole on `signoff/autora.toml` (the whole circuit, every row of the
 specification) and on `signoff/autora_quad.toml` (the quad alone: DRC, LVS, extraction and the
 conversion gain at every corner on the extracted quad). Its last line decides. Only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
+signed off, and the CI run that the results name read SIGNOFF PASS on both configurations. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
 prints, with the reason for each row.
 
 `signoff/autora.limits.toml` and `signoff/autora_quad.limits.toml` are exact copies of the
 specification's locked rows. `signoff/autora.toml` and `signoff/autora_quad.toml` add the blocks,
 the layout, the benches and the planted faults (`tests/faults/`: the TIA's nulling resistor drawn a
-decade too long, which the TIA phase-margin row catches, and a quad gate capacitor wired to the
-wrong phase, which LVS catches).
+decade too long, which the TIA phase-margin row catches; the TIA's feedback resistor drawn twice as
+wide, which halves the transimpedance that the model bench fits, so the model's gain row fails with
+the transistors' gain 6 dB down; and a quad gate capacitor wired to the wrong phase, which LVS
+catches). The specification has no logic block, so the project has no OpenROAD flow.
 
 ## Layout of the repository
 
@@ -144,11 +163,12 @@ wrong phase, which LVS catches).
 | `sizing/` | gm/ID tables made with ngspice (`gmid.py`) and one sizing script a block |
 | `layout/` | the quad's gdstk script, the extraction's configuration, the finger joiner for Magic's netlist, and the picture's script |
 | `benches/` | plain ngspice decks, one a bench, with the lumped baluns and 50 ohm ports in `ports.inc`; `blocks.inc` includes every block |
-| `autora/` | the measurement module that reads each deck's raw file and prints its figures, and the records of the long runs |
+| `model/` | the Verilog-A behavioural model |
+| `autora/` | the measurement module that reads each deck's raw file and prints its figures, the model bench, and the records of the long runs |
 | `tests/` | pytest on the measurement and record code; inputs written by the project are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the signoff configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings that `make crossings` runs |
-| `doc/` | design failures, the design review and its results, the step study, the records of the long runs, the layout picture |
+| `doc/` | the datasheet and its curves, design failures, the design review and its results, the step study, the records of the long runs, the layout picture |
 
 ## Ports of the top level
 

@@ -68,6 +68,21 @@ circuit's gain and the frozen network's.
 | 3, 3 nH primary and 0.4 pF | 13.68 dB; the gain to the source EMF rose 1.3 dB, yet R_eq read 38.7 ohm | the bench took R_eq from the balun with its RF terminals open, without the quad's own load, so the frozen network's source was not the one that the switching circuit sees | `nf` takes R_eq from the half-winding loaded by the quad (legs off) in the same run |
 | 4, 3 nH primary and 14 um x 14 um cap_cmim (about 0.3 pF) from each RF node to VSS inside the quad, R_eq with the quad's load | met: 10.18 dB at Rf 1.1 kohm (gap 0.83 dB) but 19.1 dB of gain, above the plan's 18 dB window; 10.55 dB at Rf 0.9 kohm with 17.5 dB (gap 0.83 dB; 10.11 dB at slow and 11.56 dB at fast) | the half-winding reads 172 + j12 ohm at tt with the quad on it, and 77% of its real part is the source's | kept: Rf 0.9 kohm; the balun's primary inductance and the on-chip tuning go into the application notes |
 
+## Flicker corner (stretch, at most 100 kHz at tt)
+
+Each attempt is an `nf` run at tt and an `stb` run at tt, slow and fast at 06d0772 with the extracted quad
+(`signoff sim signoff/autora.toml nf --corner tt --samples 0` and `... stb --corner tt,slow,fast --samples 0`),
+judged on `nf.fc_khz`, with `nf.nf_dsb_db` and `stb.pm_deg` held to their rows. The shares are of the IF output
+noise power in LO state A, read from the `onoise_` vectors of `nf.raw`. No attempt was kept, so the cells are
+as they were, and `conv`, `vref_stb` and `startup` were not run on any of them.
+
+| attempt | what failed | cause | fix or next step |
+|---|---|---|---|
+| 0, the circuit as it is (pair 2400/0.5 um, mirror 200/1 um) | 280 kHz, with NF 10.55 dB and a worst margin of 74.9 degrees (slow, LO stopped) | at 10 kHz the pair makes 35% of the output noise, the mirror 30% and the VREF buffer 24%. At 100 kHz the VREF divider's thermal noise, low-passed at 180 kHz, makes 28%, as much as the pair, and reaches IFOUT with a gain of about 1 because the TIA's + input and the source return both sit at VREF. Taking every flicker term out of the spectrum leaves the divider alone holding the corner at 144 kHz (a subtraction in the simulated spectrum, not a simulation) | attempts on the pair, then on the reference path |
+| 1, pair at L = 1 um and W = 4400 um (gm/ID 20.7, 3.7 times the area) | 244 kHz and NF 10.50 dB, but 48.1 degrees at fast with the LO stopped (52.1 degrees with xcif removed) | the pair's flicker fell 3.5 times, and its gates (27 pF a device against 8 pF) moved the C_IF pole further below the Rf Cf zero, so the LO-stopped crossover fell from 51 to 33 MHz into that lag. The mirror (40% at 10 kHz) and the VREF path (49% at 100 kHz) now lead | not kept; a smaller pair area |
+| 2, pair at L = 0.5 um and W = 4800 um (twice the area) | 265 kHz, NF 10.03 dB, 61.7 degrees at fast | the pair's flicker halved, but its white noise fell too (gm/ID 24), so the white floor fell from 15.3 to 14.5 nV/rtHz and the corner moved little. The VREF divider makes 33% of the noise at 100 kHz | this pair, and work on the mirror and the divider |
+| 3, attempt 2's pair, the mirror at 300/1.5 um (2.25 times the area, replica xm9 at 8.25/1.5 um) and the VREF divider at a quarter of its resistance (6.1 kohm and 48 uA, corner 720 kHz with the same 44 pF) | 204 kHz, NF 10.09 dB, 56.1 degrees at fast | the VREF buffer's flicker is now the largest term at 10 kHz (39%) and the pair the largest at 100 kHz (28%). The mirror's larger gates cost 5.6 degrees at fast, so neither the pair nor the mirror can grow further without new compensation | the row is left missed. A noiseless VREF would give 83 kHz, and a VREF buffer with a quarter of its flicker and a divider with a quarter of its noise about 109 kHz; the buffer has 7 degrees of margin to spare, and at a fixed start-up time the divider's noise falls only with more filter capacitance (its 44 pF already takes about 29,400 um2 of MIM) |
+
 ## Behavioural model
 
 Each attempt is the model bench (`signoff sim signoff/autora.toml model --corner CORNER --samples 0`), judged on

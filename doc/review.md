@@ -2,19 +2,19 @@
 
 Each finding of the design review (`doc/design_review.rst`) with the test or run that shows it
 closed, and its result now. Figures are from the whole `signoff run` of both configurations in
-`.ci/run` on a clean clone of commit 6d7292c (2026-12-23), with the quad's extracted layout
+`.ci/run` on a clean clone of commit b2b80ae (2026-12-23), with the quad's extracted layout
 and the other blocks as schematics, unless the line names another run.
 
 | finding | test or run | result now |
 |---|---|---|
-| R1 LO buffer power | `conv.power_mw` and `conv.lobuf_power_mw` at tt | 5.08 mW in all at tt, 2.27 mW of it in the LO buffer (limit 6 mW; 4.91 and 2.11 mW with the quad's schematic). The buffer's edges at the quad gates were 56 to 62 ps at tt with the quad's schematic, against the plan's 40 ps (listed), and were not measured again with the extracted quad |
+| R1 LO buffer power | `conv.power_mw` and `conv.lobuf_power_mw` at tt | 5.08 mW in all at tt, 2.27 mW of it in the LO buffer (limit 6 mW; 4.91 and 2.11 mW with the quad's schematic). The buffer's edges at the quad gates are 57.9 to 66.4 ps at tt on the extracted quad, against the plan's 40 ps, which takes 6.24 mW in all at tt; listed as out of reach within the power, with the attempts in `doc/failures.md` |
 | R2 gain referred to the port, 12 to 18 dB window | `conv.gain_db`, `comp.gain_dev_db` at tt, slow and fast; the four crossings in `doc/crossings.md` | 16.35 to 17.51 dB over tt, slow and fast, inside the plan's 12 to 18 dB window; gain change at -20 dBm at most 0.072 dB. At the crossings (`make crossings` at da6a11f, `doc/crossings.md`) 14.20 dB (ss, 1.08 V, -20 C, bcs passives) to 19.02 dB (ff, 1.32 V, 85 C, wcs passives), gain change at most 0.092 dB: that last crossing is 1.0 dB above the window, whose upper bound guards the -20 dBm swing at the low supply; at 1.32 V the swing has room and `comp` holds |
 | R3 offset budget | `lo_only.if_offset_mv`, 20 seeds at tt; `make mismatch` (`doc/mismatch.md`) | worst 8.05 mV (seed 18) against 60 mV (3.01 mV with the quad's schematic); mean and 3 sigma in `doc/mismatch.md` |
 | R4 VREF carries the IF current | `comp.vref_ripple_large_mv` at every corner; VREF's noise inside `nf` | VREF ripple 4.6 to 5.3 mV peak to peak at -20 dBm |
 | R5 frozen benches must freeze | `stb`, `nf`, `ifbw` print the leg resistances and fail when the off legs are under 100 times the on legs | on 145 to 202 ohm, off at least 7.3 Mohm over the three corners |
 | R6 source noise in frozen benches | `nf` with R_eq from the half-winding loaded by the quad in the same run, split into the 50 ohm source's share and the balun's own loss; pytest on a resistor network | R_eq 139 ohm at tt with the quad on the half-winding (172 + j12 ohm), 77% of it the source's; the judged figure is now T1's |
 | R7 a dead mixer must not pass | pytest: a 1.97 MHz tone reads 1.97, a line or an exponential with no tone fails, an unsettled tone fails | passes |
-| R8 model square wave counted twice | pytest on the model | the model is not built yet (listed in `signoff/pending`) |
+| R8 model square wave counted twice | pytest: 1 mV at 2.442 GHz from an ideal source gives G x 1 mV at 2 MHz in the compiled model, with G = k a1 / 2; `model.gain_err_db` at every corner | pytest passes; the model's gain is 0.26 to 0.54 dB under the transistors' at tt, slow and fast (limit 1 dB) |
 | R9 start-up and mismatch CPU time | `startup` at every corner; `lo_only` carries both isolation and offset; CI wall time printed by `.ci/run` | settle at most 6.33 us (limit 10); `.ci/run` 1116 s on 8 cores, both configurations at once |
 | S1 VREF buffer inside the TIA loop | `stb` with the real bias block driving VREF and the centre tap; `vref_stb` row at every corner | TIA at least 74.9 degrees; VREF buffer at least 62.1 degrees (55.0 degrees at fast before its decoupling was raised). Both benches now take a fresh operating point after their gate-level transient: before that, state A of `vref_stb` had settled on a second solution and the planted fault's `stb` hung (`doc/failures.md`) |
 | S2 VREF buffer current | `comp` at every corner; `comp` once at tt with the kit's mismatch libraries and seed 7 (run by hand from the deck that signoff wrote, 2026-12-22, on the schematics of the first circuit) | gain change at most 0.072 dB at -20 dBm over the corners, VREF ripple at most 5.3 mV peak to peak. The seed-7 `comp` run (0.003 dB) was on the first circuit and was not repeated on this one |
