@@ -23,8 +23,8 @@ from the LO.
 The quad is drawn (`layout/autora_quad.py`, picture below) and every bench simulates its
 capacitance-only extraction; the LO buffer, the bias block and the TIA are transistor schematics.
 The extracted column is from the whole `signoff run` of both configurations in `.ci/run` on a clean
-clone of commit b2b80ae (2026-12-23); the datasheet (`doc/datasheet.md`) gives the same run's figures at
-each corner. The schematic column is the same
+clone of commit c778d5b (2026-12-23, 1482 s on 8 cores); the datasheet (`doc/datasheet.md`) gives the
+same run's figures at each corner. The schematic column is the same
 benches with every block as its schematic: `signoff sim signoff/autora.toml conv comp stb vref_stb
 startup ifbw --corner tt,slow,fast --schematic --samples 0` and `... nf --corner tt --schematic` at
 commit 3b454be, and `... lo_only --corner tt --schematic` (the 20 seeds) at commit 66ceeb0, whose
@@ -144,7 +144,14 @@ curves at tt, `doc/datasheet_*.png`).
 `make test` runs it whole on `signoff/autora.toml` (the whole circuit, every row of the
 specification) and on `signoff/autora_quad.toml` (the quad alone: DRC, LVS, extraction and the
 conversion gain at every corner on the extracted quad). Its last line decides. Only SIGNOFF PASS is
-signed off, and the CI run that the results name read SIGNOFF PASS on both configurations. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
+signed off, and the CI run that the results name read SIGNOFF PASS on both configurations.
+
+The release bars were run once, `signoff run signoff/autora.toml --release` in a checkout of commit
+c778d5b after `make setup` (2026-12-23): SIGNOFF PASS, with the lock, the specification's 13 items and
+the 2 planted faults passed (1052 s for the rows, 261 s for the faults). The two rows that stay in
+`signoff/pending` are the project's own, the stretch flicker corner and the plan's 40 ps LO edges, each
+out of reach with its best figure and the records named. `signoff/autora_quad.toml` was not run with
+`--release`. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
 prints, with the reason for each row.
 
 `signoff/autora.limits.toml` and `signoff/autora_quad.limits.toml` are exact copies of the

@@ -74,7 +74,7 @@ supply, temperature and passives) are recorded in `doc/crossings.md`.
 
 Unless a line says otherwise, every figure below is from the transistors with the quad's capacitance-only
 extraction and the other three blocks as schematics, from the whole `signoff run` of `signoff/autora.toml` in
-`.ci/run` on a clean clone of commit b2b80ae (2026-12-23). Gain is the IF amplitude over the RF port voltage
+`.ci/run` on a clean clone of commit c778d5b (2026-12-23). Gain is the IF amplitude over the RF port voltage
 (the balun primary), at -40 dBm and 2.442 GHz with 0 dBm of LO at 2.440 GHz and 1 pF on IFOUT. The
 specification's limit is given where it has one.
 
@@ -109,8 +109,9 @@ extracted quad (`doc/failures.md`, LO edges at the quad gates).
 ### Mismatch
 
 The offset and the isolation depend on device mismatch. They are measured by `lo_only` (LO running, RF port
-terminated) at tt over 20 fixed seeds of the kit's mismatch models, with the extracted quad, in the same CI run;
-the same run's record with mean and 3 sigma is `doc/mismatch.md` (`make mismatch` at cf7cbd9, the same cells).
+terminated) at tt over 20 fixed seeds of the kit's mismatch models, with the extracted quad, in the same CI run.
+`doc/mismatch.md` records `make mismatch` at cf7cbd9 on the same cells, with the same figures. Sigma is the
+sample standard deviation over the seeds.
 
 | parameter | mean | 3 sigma | worst (seed) | limit | unit |
 |---|---|---|---|---|---|
@@ -255,4 +256,5 @@ DRC, LVS, extraction and gain (`signoff/autora_quad.toml`); `make test` runs bot
 signed off. Two planted circuit faults (the TIA's nulling resistor and its feedback resistor drawn wrong) and a
 planted layout fault (a gate capacitor on the wrong phase) are caught. What is not met is listed in
 `signoff/pending`: the stretch flicker corner and the plan's 40 ps LO edges, each with its best figure and
-records. The specification has no logic block, so there is no OpenROAD flow.
+records. `signoff run signoff/autora.toml --release` at commit c778d5b read SIGNOFF PASS. The specification has
+no logic block, so there is no OpenROAD flow.

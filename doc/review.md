@@ -2,7 +2,7 @@
 
 Each finding of the design review (`doc/design_review.rst`) with the test or run that shows it
 closed, and its result now. Figures are from the whole `signoff run` of both configurations in
-`.ci/run` on a clean clone of commit b2b80ae (2026-12-23), with the quad's extracted layout
+`.ci/run` on a clean clone of commit c778d5b (2026-12-23, 1482 s on 8 cores), with the quad's extracted layout
 and the other blocks as schematics, unless the line names another run.
 
 | finding | test or run | result now |
@@ -15,7 +15,7 @@ and the other blocks as schematics, unless the line names another run.
 | R6 source noise in frozen benches | `nf` with R_eq from the half-winding loaded by the quad in the same run, split into the 50 ohm source's share and the balun's own loss; pytest on a resistor network | R_eq 139 ohm at tt with the quad on the half-winding (172 + j12 ohm), 77% of it the source's; the judged figure is now T1's |
 | R7 a dead mixer must not pass | pytest: a 1.97 MHz tone reads 1.97, a line or an exponential with no tone fails, an unsettled tone fails | passes |
 | R8 model square wave counted twice | pytest: 1 mV at 2.442 GHz from an ideal source gives G x 1 mV at 2 MHz in the compiled model, with G = k a1 / 2; `model.gain_err_db` at every corner | pytest passes; the model's gain is 0.26 to 0.54 dB under the transistors' at tt, slow and fast (limit 1 dB) |
-| R9 start-up and mismatch CPU time | `startup` at every corner; `lo_only` carries both isolation and offset; CI wall time printed by `.ci/run` | settle at most 6.33 us (limit 10); `.ci/run` 1116 s on 8 cores, both configurations at once |
+| R9 start-up and mismatch CPU time | `startup` at every corner; `lo_only` carries both isolation and offset; CI wall time printed by `.ci/run` | settle at most 6.33 us (limit 10); `.ci/run` 1482 s on 8 cores at c778d5b, both configurations at once, with the model bench and its planted fault |
 | S1 VREF buffer inside the TIA loop | `stb` with the real bias block driving VREF and the centre tap; `vref_stb` row at every corner | TIA at least 74.9 degrees; VREF buffer at least 62.1 degrees (55.0 degrees at fast before its decoupling was raised). Both benches now take a fresh operating point after their gate-level transient: before that, state A of `vref_stb` had settled on a second solution and the planted fault's `stb` hung (`doc/failures.md`) |
 | S2 VREF buffer current | `comp` at every corner; `comp` once at tt with the kit's mismatch libraries and seed 7 (run by hand from the deck that signoff wrote, 2026-12-22, on the schematics of the first circuit) | gain change at most 0.072 dB at -20 dBm over the corners, VREF ripple at most 5.3 mV peak to peak. The seed-7 `comp` run (0.003 dB) was on the first circuit and was not repeated on this one |
 | T1 noise figure optimistic by construction | `nf.nf_dsb_db` (judged), `nf.gain_gap_db`, `nf.nf_frozen_db` at tt; pytest: a 2.5 dB gap multiplies F - 1 by 1.78 | 10.55 dB at tt (limit 12, aim 10.5; 10.53 dB with the quad's schematic): frozen 9.66 dB, gain gap 0.83 dB (10.93 dB switching against 11.76 dB frozen, both to the source EMF). The first circuit read 13.10 dB on this figure; the attempts are in `doc/failures.md`. pytest passes |
