@@ -451,6 +451,19 @@ def known_tone(t, y, freq, start, end, min_snr_db=20.0):
     return tone
 
 
+def last_period_gain(t, out, port):
+    """Gain of the IF tone over the RF port amplitude, both over the run's last IF period, at the known IF.
+
+    Returns the gain in dB, the IF tone and the port's amplitude.
+    """
+    start, end = _last_window(t, periods=1.0)
+    tone = known_tone(t, out, F_IF, start, end)
+    amplitude = abs(amplitude_at(t, port, F_RF, start, round(F_RF / F_IF)))
+    if amplitude <= 0:
+        raise MeasureError("no RF at the port")
+    return 20 * math.log10(tone.amplitude / amplitude), tone, amplitude
+
+
 NF_RF_DBM = -40.0
 
 
@@ -482,14 +495,8 @@ def nf(folder, vdd, temperature=None):
     frozen_gain = math.sqrt(source / 2 / (2 * 4 * BOLTZMANN * kelvin * R_SOURCE))
 
     tran = raw.read(folder / "nf_tran.raw")[0]
-    t = tran["time"]
-    start, end = _last_window(t, periods=1.0)
-    tone = known_tone(t, tran["v(ifout)"], F_IF, start, end)
-    port = abs(amplitude_at(t, tran["v(rfport)"], F_RF, start, round(F_RF / F_IF)))
-    if port <= 0:
-        raise MeasureError("no RF at the port in nf_tran.raw")
+    figures["gain_tran_db"], tone, _ = last_period_gain(tran["time"], tran["v(ifout)"], tran["v(rfport)"])
     switching_gain = tone.amplitude / emf_peak(NF_RF_DBM)
-    figures["gain_tran_db"] = 20 * math.log10(tone.amplitude / port)
     figures["gain_tran_emf_db"] = 20 * math.log10(switching_gain)
     figures["gain_frozen_emf_db"] = 20 * math.log10(frozen_gain)
     figures["gain_gap_db"] = figures["gain_frozen_emf_db"] - figures["gain_tran_emf_db"]

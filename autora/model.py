@@ -271,15 +271,12 @@ def leak_capacitance(plot, block_port, start=LIVE_START, periods=LIVE_PERIODS):
 # gain of a short conv run
 
 def short_gain(t, out, port):
-    """IF amplitude over the RF port amplitude over the last IF period, at the known IF."""
-    start, end = measure._last_window(t, periods=1.0)
-    tone = measure.known_tone(t, out, measure.F_IF, start, end)
+    """measure.last_period_gain, failing on a tone under 1 uV: the model's smooth output leaves no residual
+    for the tone's own signal-to-residual floor to catch a dead output."""
+    gain, tone, amplitude = measure.last_period_gain(t, out, port)
     if tone.amplitude < 1e-6:
         raise MeasureError(f"no IF tone: {tone.amplitude:.3g} V at {measure.F_IF / 1e6:g} MHz")
-    amplitude = abs(measure.amplitude_at(t, port, measure.F_RF, start, round(measure.F_RF / measure.F_IF)))
-    if amplitude <= 0:
-        raise MeasureError("no RF at the port")
-    return 20 * math.log10(tone.amplitude / amplitude), tone
+    return gain, tone, amplitude
 
 
 def model_figures(plot, noise_plot, temperature, source_share):
@@ -292,8 +289,8 @@ def model_figures(plot, noise_plot, temperature, source_share):
         raise MeasureError(f"source share {source_share:.3g} of R_eq")
     t = plot["time"]
     figures = {}
-    figures["model_gain_db"], tone = short_gain(t, plot["v(ifout1)"], plot["v(rfport1)"])
-    large, _ = short_gain(t, plot["v(ifout2)"], plot["v(rfport2)"])
+    figures["model_gain_db"], tone, port = short_gain(t, plot["v(ifout1)"], plot["v(rfport1)"])
+    large, _, _ = short_gain(t, plot["v(ifout2)"], plot["v(rfport2)"])
     figures["model_comp_dev_db"] = abs(large - figures["model_gain_db"])
     start, end = measure._last_window(t, periods=1.0)
     periods = int((end - start) * measure.F_LO)
@@ -304,8 +301,7 @@ def model_figures(plot, noise_plot, temperature, source_share):
     source = 2 * 4 * measure.BOLTZMANN * measure.T0 * measure.R_SOURCE * gain_emf ** 2
     loss = (temperature + 273.15) / measure.T0 * (1 - source_share) / source_share
     figures["model_nf_db"] = 10 * math.log10(1 + own / source + loss)
-    figures["model_input_noise_nv"] = 1e9 * math.sqrt(own) / (tone.amplitude / abs(measure.amplitude_at(
-        t, plot["v(rfport1)"], measure.F_RF, start, round(measure.F_RF / measure.F_IF))))
+    figures["model_input_noise_nv"] = 1e9 * math.sqrt(own) / (tone.amplitude / port)
     return figures
 
 
@@ -327,7 +323,7 @@ def run(folder, vdd, temperature):
         raise
     finish(tran_deck, transistors)
     tran = raw.read(folder / "model_tran.raw")[0]
-    figures["tran_gain_db"], _ = short_gain(tran["time"], tran["v(ifout)"], tran["v(rfport)"])
+    figures["tran_gain_db"], _, _ = short_gain(tran["time"], tran["v(ifout)"], tran["v(rfport)"])
     figures["gain_err_db"] = abs(figures["model_gain_db"] - figures["tran_gain_db"])
     figures["quad_gain_db"] = 20 * math.log10(conversion_gain(params, params["lo_amplitude"]))
     for key, value in params.items():
