@@ -3,7 +3,7 @@ CONFIG := signoff/autora.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INSTALLED := build/installed
 
-.PHONY: setup tables sizing layout model run test pytest signoff crossings mismatch linearity plots clean
+.PHONY: setup tables sizing layout antenna model run test pytest signoff crossings mismatch linearity plots clean
 
 setup: $(INSTALLED) tables layout model
 
@@ -20,15 +20,20 @@ build/gmid/nmos_tt.npz: sizing/gmid.py $(INSTALLED)
 sizing: tables
 	for block in quad bias lobuf tia; do $(PYTHON) sizing/$$block.py || exit 1; done
 
-layout: build/extracted/autora_quad.joined.spice
+# every drawn block: its gdstk script, its extraction (capacitance only) with each transistor's fingers
+# joined, which the benches simulate, and the kit's antenna deck as the project's own check
+DRAWN := quad rftune
+layout: $(foreach block,$(DRAWN),build/extracted/autora_$(block).joined.spice)
 
-build/gds/autora_quad.gds: layout/autora_quad.py cells/autora_quad.sp $(INSTALLED)
-	$(PYTHON) layout/autora_quad.py
+build/gds/autora_%.gds: layout/autora_%.py layout/kit.py cells/autora_%.sp $(INSTALLED)
+	$(PYTHON) layout/autora_$*.py
 
-# magic's extraction with each transistor's fingers joined, which the benches simulate
-build/extracted/autora_quad.joined.spice: build/gds/autora_quad.gds layout/fingers.py layout/extract.toml
-	signoff extract layout/extract.toml autora_quad
-	$(PYTHON) layout/fingers.py build/extracted/autora_quad.spice $@
+build/extracted/autora_%.joined.spice: build/gds/autora_%.gds layout/fingers.py layout/extract.toml
+	signoff extract layout/extract.toml autora_$*
+	$(PYTHON) layout/fingers.py build/extracted/autora_$*.spice $@
+
+antenna: $(foreach block,$(DRAWN),build/gds/autora_$(block).gds)
+	$(PYTHON) layout/antenna.py $(foreach block,$(DRAWN),autora_$(block))
 
 model: build/model/autora.osdi
 
@@ -53,7 +58,7 @@ signoff: $(INSTALLED) layout model
 	  wait $$pid || status=1; echo "--- signoff run signoff/$$name.toml"; cat build/logs/signoff-$$name.log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest antenna signoff
 
 RUN_COMMIT := $(shell git describe --always --dirty)
 
@@ -82,7 +87,7 @@ linearity: $(INSTALLED) layout model
 	$(PYTHON) -m autora.linearity build/linearity --command "$(LINEARITY_RUN)" --commit $(RUN_COMMIT)
 
 # the datasheet's curves at typical, doc/datasheet_*.png
-PLOTS_RUN := signoff sim $(CONFIG) ifbw nf stb vref_stb startup --corner tt --samples 0 -j 2 --out build/plots
+PLOTS_RUN := signoff sim $(CONFIG) ifresp nf stb vref_stb startup --corner tt --samples 0 -j 2 --out build/plots
 
 plots: $(INSTALLED) layout
 	$(PLOTS_RUN)

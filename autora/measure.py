@@ -360,6 +360,10 @@ def lo_only(folder, vdd):
     isolations = [isolation_db(amplitude_at(t, plot["v(rfport)"], F_LO, begin, periods)) for begin in (first, second)]
     offset = average(t, plot["v(ifout)"] - plot["v(vref)"], second, end)
     figures.update({"lo_rf_iso_db": worst(isolations), "if_offset_mv": abs(offset) * 1e3, "if_offset_signed_mv": offset * 1e3})
+    # the lo at rf in phase with loa: its sign tells an over-neutralised quad from an under-neutralised one
+    port = amplitude_at(t, plot["v(rfport)"], F_LO, second, periods)
+    drive = amplitude_at(t, plot["v(xdut.loa)"], F_LO, second, periods)
+    figures["lo_rf_inphase_mv"] = 1e3 * float((port * np.conj(drive) / abs(drive)).real)
     return figures
 
 
@@ -462,6 +466,85 @@ def last_period_gain(t, out, port):
     if amplitude <= 0:
         raise MeasureError("no RF at the port")
     return 20 * math.log10(tone.amplitude / amplitude), tone, amplitude
+
+
+F_RF2 = 2.450e9
+
+
+def two_tone_gains(t, out, port, freqs=(F_RF, F_RF2)):
+    """Gain at each RF tone's IF over the run's last period of the lowest IF, both IF tones fitted together.
+
+    Every RF and IF tone must fill a whole number of its periods in that window, so that the fits do not mix.
+    """
+    ifs = [freq - F_LO for freq in freqs]
+    span = 1 / min(ifs)
+    for freq in list(freqs) + ifs:
+        if abs(freq * span - round(freq * span)) > 1e-6:
+            raise MeasureError(f"{freq / 1e6:.6g} MHz does not fill whole periods of the {span * 1e9:.4g} ns window")
+    end = float(t[-1])
+    start = end - span
+    _check_window(t, start, end)
+    grid, smooth = lo_average(t, out, start, end)
+    middle = 0.5 * (grid[0] + grid[-1])
+    columns = [np.ones_like(grid), grid - middle]
+    for freq in ifs:
+        columns += [np.cos(2 * math.pi * freq * grid), np.sin(2 * math.pi * freq * grid)]
+    basis = np.column_stack(columns)
+    coeffs, *_ = np.linalg.lstsq(basis, smooth, rcond=None)
+    residual = float(np.sqrt(np.mean((smooth - basis @ coeffs) ** 2)))
+    gains = []
+    for k, freq in enumerate(freqs):
+        tone = Tone(ifs[k], float(math.hypot(coeffs[2 + 2 * k], coeffs[3 + 2 * k])), float(coeffs[0]), float(coeffs[1]),
+                    residual)
+        if tone.snr_db < 20.0:
+            raise MeasureError(f"no tone at {ifs[k] / 1e6:.4g} MHz: {tone.amplitude:.3g} stands only {tone.snr_db:.1f} dB "
+                               f"over the residual")
+        amplitude = abs(amplitude_at(t, port, freq, start, round(freq * span)))
+        if amplitude <= 0:
+            raise MeasureError(f"no RF at the port at {freq / 1e9:.6g} GHz")
+        gains.append(20 * math.log10(tone.amplitude / amplitude))
+    return gains
+
+
+def one_pole_bandwidth(f_low, gain_low_db, f_high, gain_high_db):
+    """-3 dB frequency of the one-pole response that passes through both gains."""
+    ratio = 10 ** ((gain_high_db - gain_low_db) / 10)
+    if ratio >= 1:
+        raise MeasureError(f"the gain does not fall from {f_low / 1e6:.3g} to {f_high / 1e6:.3g} MHz, "
+                           "so a one-pole fit gives no bandwidth")
+    if ratio * f_high ** 2 <= f_low ** 2:
+        raise MeasureError(f"the gain falls {10 * math.log10(1 / ratio):.3g} dB from {f_low / 1e6:.3g} to "
+                           f"{f_high / 1e6:.3g} MHz, faster than one pole can")
+    return math.sqrt((ratio * f_high ** 2 - f_low ** 2) / (1 - ratio))
+
+
+def ifbw(folder, vdd):
+    """The switching circuit's gain at 2 and 10 MHz of IF, and the -3 dB bandwidth of a one-pole fit through them."""
+    plot = raw.read(folder / "ifbw.raw")[0]
+    low, high = two_tone_gains(plot["time"], plot["v(ifout)"], plot["v(rfport)"])
+    bandwidth = one_pole_bandwidth(F_RF - F_LO, low, F_RF2 - F_LO, high)
+    return {"gain_2mhz_db": low, "gain_10mhz_db": high, "drop_10mhz_db": low - high, "bw_mhz": bandwidth / 1e6}
+
+
+SUPPLY_WINDOW = 40e-9
+
+
+def supply(folder, vdd):
+    """Peak-to-peak of each on-chip supply against the chip's own ground over the run's last SUPPLY_WINDOW."""
+    plot = raw.read(folder / "supply.raw")[0]
+    t = np.asarray(plot["time"], float)
+    start = float(t[-1]) - SUPPLY_WINDOW
+    _check_window(t, start, float(t[-1]))
+    ground = np.asarray(plot["v(vss)"], float)
+    figures = {}
+    for name in ("vdd", "vddlo"):
+        values = (np.asarray(plot[f"v({name})"], float) - ground)[t >= start]
+        if len(values) < 100:
+            raise MeasureError(f"only {len(values)} points of {name} in the last {SUPPLY_WINDOW * 1e9:.3g} ns")
+        figures[f"{name}_pp_mv"] = 1e3 * float(values.max() - values.min())
+        figures[f"{name}_mean_v"] = float(values.mean())
+    figures["ripple_mv"] = worst([figures["vdd_pp_mv"], figures["vddlo_pp_mv"]], lowest_is_worst=False)
+    return figures
 
 
 NF_RF_DBM = -40.0
@@ -582,7 +665,8 @@ def startup(folder, vdd):
     return figures
 
 
-BENCHES = {"conv": conv, "comp": comp, "lo_only": lo_only, "nf": nf, "stb": stb, "vref_stb": vref_stb, "startup": startup}
+BENCHES = {"conv": conv, "comp": comp, "lo_only": lo_only, "nf": nf, "stb": stb, "vref_stb": vref_stb, "startup": startup,
+           "ifbw": ifbw, "supply": supply}
 
 
 def main(argv):

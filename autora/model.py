@@ -24,6 +24,8 @@ LIVE_START, LIVE_PERIODS = 50e-9, 24
 PHASE_POINTS = 128
 LEAK_UNIT = 1e-15
 NO_COMPRESSION_V = 10.0
+COMP_DBM = -12.0                      # near the transistors' 1 dB point; model_knee.sp takes the same
+KNEE_TRIALS = (1.5, 2.0, 3.0, 4.0, 6.0, 10.0)
 
 BLOCK_VALUES = ("req", "source_share", "pair_small", "pair_large", "tia_offset", "vref_level", "iref_level",
                 "y_off_re", "y_off_im")
@@ -249,7 +251,7 @@ def fit(values, live, transimpedance_sweep, swing_sweep, noise_plots, vdd, omega
     return params
 
 
-MODEL_PARAMETERS = ("r_pair", "v_on", "v_edge", "v_c", "z_t", "f_if", "v_os", "v_up", "v_down", "c_rf", "r_rf",
+MODEL_PARAMETERS = ("r_pair", "v_on", "v_edge", "v_c", "z_t", "f_if", "v_os", "v_up", "v_down", "n_lim", "c_rf", "r_rf",
                     "c_lo", "r_lo", "c_leak", "noise_white", "noise_corner", "vref_ratio", "r_iref")
 
 
@@ -266,6 +268,35 @@ def leak_capacitance(plot, block_port, start=LIVE_START, periods=LIVE_PERIODS):
     if abs(unit) == 0:
         raise MeasureError("the model's coupling puts no LO at its RF port")
     return LEAK_UNIT * abs(block_port) / abs(unit)
+
+
+def knee_sharpness(trials, compressions, target):
+    """n_lim at which the model's compression at COMP_DBM equals target, interpolated in log n between trials.
+
+    A softer limit (smaller n) compresses more, so the compressions must fall as n rises.
+    """
+    trials, compressions = np.asarray(trials, float), np.asarray(compressions, float)
+    if len(trials) < 2 or len(trials) != len(compressions) or np.any(np.diff(trials) <= 0):
+        raise MeasureError("the knee trials are not a rising list with one compression each")
+    if np.any(np.diff(compressions) >= 0):
+        raise MeasureError(f"the model's compression does not fall as its limit sharpens: {np.round(compressions, 3)}")
+    if not compressions[-1] <= target <= compressions[0]:
+        raise MeasureError(f"the transistors compress {target:.3g} dB at {COMP_DBM:g} dBm, outside the model's "
+                           f"{compressions[-1]:.3g} to {compressions[0]:.3g} dB over n = {trials[0]:g} to {trials[-1]:g}")
+    return float(math.exp(np.interp(-target, -compressions, np.log(trials))))
+
+
+def fit_knee(folder, header, params, target):
+    """The swing limit's sharpness that gives the transistors' compression at COMP_DBM, from one run of model copies."""
+    cards = model_card("autora_knee0", params, n_lim=KNEE_TRIALS[-1])
+    cards += "".join(model_card(f"autora_knee{k + 1}", params, n_lim=n) for k, n in enumerate(KNEE_TRIALS))
+    simulate(write_deck(folder, ROOT / "benches" / "model_knee.sp", (header, PIECES[0]), cards))
+    plot = raw.read(folder / "model_knee.raw")[0]
+    t = plot["time"]
+    small, _, _ = short_gain(t, plot["v(ifout0)"], plot["v(rfport0)"])
+    compressions = [small - short_gain(t, plot[f"v(ifout{k + 1})"], plot[f"v(rfport{k + 1})"])[0]
+                    for k in range(len(KNEE_TRIALS))]
+    return knee_sharpness(KNEE_TRIALS, compressions, target)
 
 
 # gain of a short conv run
@@ -312,18 +343,21 @@ def run(folder, vdd, temperature):
             raise MeasureError(f"{path}: missing")
     write_spiceinit(folder)
 
-    # the transistors' run is the longest, so it goes beside the blocks and the model
-    tran_deck = write_deck(folder, ROOT / "benches" / "model_tran.sp", (header, netlist, PIECES[0], TOP))
-    transistors = start(tran_deck)
+    # the transistors' runs are the longest, so they go beside the blocks, at -40 dbm and near compression
+    runs = []
+    for name, dbm in (("small", -40.0), ("large", COMP_DBM)):
+        (Path(folder) / name).mkdir(exist_ok=True)
+        write_spiceinit(Path(folder) / name)
+        deck = write_deck(Path(folder) / name, ROOT / "benches" / "model_tran.sp", (header, netlist, PIECES[0], TOP),
+                          f".param rf_dbm={dbm:g}\n")
+        runs.append((deck, start(deck)))
     try:
-        figures, params = blocks_and_model(folder, header, netlist, vdd, temperature)
-    except BaseException:
-        transistors.kill()
-        transistors.wait()
-        raise
-    finish(tran_deck, transistors)
-    tran = raw.read(folder / "model_tran.raw")[0]
-    figures["tran_gain_db"], _, _ = short_gain(tran["time"], tran["v(ifout)"], tran["v(rfport)"])
+        figures, params = blocks_and_model(folder, header, netlist, vdd, temperature, runs)
+    finally:
+        for _, process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     figures["gain_err_db"] = abs(figures["model_gain_db"] - figures["tran_gain_db"])
     figures["quad_gain_db"] = 20 * math.log10(conversion_gain(params, params["lo_amplitude"]))
     for key, value in params.items():
@@ -331,7 +365,17 @@ def run(folder, vdd, temperature):
     return figures
 
 
-def blocks_and_model(folder, header, netlist, vdd, temperature):
+def transistor_gains(runs):
+    """Gain of the transistors' runs at -40 dBm and at COMP_DBM, once both have finished."""
+    gains = []
+    for deck, process in runs:
+        finish(deck, process)
+        plot = raw.read(deck.parent / "model_tran.raw")[0]
+        gains.append(short_gain(plot["time"], plot["v(ifout)"], plot["v(rfport)"])[0])
+    return gains
+
+
+def blocks_and_model(folder, header, netlist, vdd, temperature, runs):
     benches = ROOT / "benches"
 
     # blocks
@@ -352,10 +396,14 @@ def blocks_and_model(folder, header, netlist, vdd, temperature):
     simulate(write_deck(folder, benches / "model_leak.sp", (header, PIECES[0]), cards))
     params["c_leak"] = leak_capacitance(raw.read(folder / "model_leak.raw")[0], block_port)
 
-    # the model
+    # the swing limit's sharpness from the transistors' compression, then the model
+    small, large = transistor_gains(runs)
+    params["n_lim"] = fit_knee(folder, header, params, small - large)
     simulate(write_deck(folder, benches / "model_conv.sp", (header, PIECES[0]), model_card("autora_model", params)))
     figures = model_figures(raw.read(folder / "model_conv.raw")[0], raw.read(folder / "model_conv_noise.raw")[0], temperature,
                             values["source_share"])
+    figures["tran_gain_db"] = small
+    figures["tran_comp_db"] = small - large
     return figures, params
 
 

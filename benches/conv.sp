@@ -1,13 +1,13 @@
 autora conv: whole circuit, 0 dbm lo at 2.440 ghz, -40 dbm rf at 2.442 ghz, 1 pf on ifout
 .include blocks.inc
 .include ports.inc
-.param vdd=1.2
+.param vdd=1.2 lo_dbm=0
 
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}
 iref vdd iref 10u
 
-xlo loip loin lo_port
+xlo loip loin lo_port amp={sqrt(8*50*1e-3*10**(lo_dbm/10))}
 xrf rfport rfp rfn vref rf_port dbm=-40
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p

@@ -5,8 +5,9 @@
 iref vdd iref 10u
 xlo loip loin lo_port
 xbuf loip loin loa lob vdd 0 autora_lobuf
-xbias iref vbna vbnb vbpa vbpb vref itia vdd 0 autora_bias
-xquad vref vref vref loa lob vbna vbnb vbpa vbpb vdd 0 autora_quad
+xbias iref vbna vbnb vbpa vbpb vref vref itia vdd 0 autora_bias
+xquad vref vref vref loa lob lob loa vbna vbnb vbpa vbpb vdd 0 autora_quad
+xtune vref vref 0 autora_rftune
 * itia's load: the TIA's bias diode (its xm8), without which the sink pulls itia to 0 V and the operating point wanders
 xitia itia itia vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 .ends live_quad
@@ -19,7 +20,8 @@ rsrc port 0 50
 xbal port ct sp sn balun n={n_rf} lp={lp_rf}
 vct ct 0 {0.42*vdd}
 itest ct sp dc 0 ac 1
-xquad sp sn ct 0 0 0 0 vdd vdd vdd 0 autora_quad
+xquad sp sn ct 0 0 0 0 0 0 vdd vdd vdd 0 autora_quad
+xtune sp sn 0 autora_rftune
 .ends half_winding
 
 * quad frozen by its bias ports; each rf terminal returns to vref through r_eq,
@@ -27,50 +29,53 @@ xquad sp sn ct 0 0 0 0 vdd vdd vdd 0 autora_quad
 * vsig is a baseband source in series with the rfp side; lo pins held at ground as the buffer holds them
 .subckt frozen_tia ifout vbna vbnb vbpa vbpb vdd
 iref vdd iref 10u
-xbias iref bias_na bias_nb bias_pa bias_pb vref itia vdd 0 autora_bias
-xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+xbias iref bias_na bias_nb bias_pa bias_pb vref vref itia vdd 0 autora_bias
+xquad rfp rfn if 0 0 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+xtune rfp rfn 0 autora_rftune
 vsig sigp vref dc 0 ac 0
 rqa_loss rfp qa 50
 rqa_src qa sigp 50
 rqb_loss rfn qb 50
 rqb_src qb vref 50
-xtia if vref ifout itia vdd 0 autora_tia
+xtia if vref ifout ifout itia vdd 0 autora_tia
 cload ifout 0 1p
 .ends frozen_tia
 
 * 1 mv across each pair of legs at the frozen levels: the pair resistance is 1 mv over the current
 .subckt leg_probe vbna vbnb vbpa vbpb vdd
 iref vdd iref 10u
-xbias iref bias_na bias_nb bias_pa bias_pb vref itia vdd 0 autora_bias
-xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+xbias iref bias_na bias_nb bias_pa bias_pb vref vref itia vdd 0 autora_bias
+xquad rfp rfn if 0 0 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+xtune rfp rfn 0 autora_rftune
 vpa rfp vref 1m
 vpb rfn vref 1m
 vif if vref 0
 .ends leg_probe
 
-* the tia loop broken at the op-amp output: vinj in series from x to y, iinj into y
+* the tia loop broken between the op-amp output (ifout) and the feedback's far end (iffb): vinj in series from x to y, iinj into y
 * bias_* bring out the bias block's own gate levels, for the lo-stopped state
 .subckt stb_loop x y vbna vbnb vbpa vbpb vdd bias_na bias_nb bias_pa bias_pb
 iref vdd iref 10u
-xbias iref bias_na bias_nb bias_pa bias_pb vref itia vdd 0 autora_bias
+xbias iref bias_na bias_nb bias_pa bias_pb vref vref itia vdd 0 autora_bias
 xrf port rfp rfn vref rf_quiet
-xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
-xamp if vref x itia vdd 0 autora_tia_amp
+xquad rfp rfn if 0 0 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+xtune rfp rfn 0 autora_rftune
+xtia if vref x y itia vdd 0 autora_tia
 vinj x y dc 0 ac 1
 iinj 0 y dc 0 ac 0
-xfb if y 0 autora_tia_fb
 cload y 0 1p
 .ends stb_loop
 
-* the vref buffer's loop broken at its output, with its whole load: tia input, centre tap, quad and tia loop
+* the vref buffer's loop broken between its output (vref) and its sense input (vrefs), with its whole load:
+* tia input, centre tap, quad and tia loop
 .subckt vref_loop x y vbna vbnb vbpa vbpb vdd bias_na bias_nb bias_pa bias_pb
 iref vdd iref 10u
-xcore iref bias_na bias_nb bias_pa bias_pb y itia vdd 0 f pb ob autora_bias_core
-xbuf f y x pb ob vdd 0 autora_vref_amp
+xbias iref bias_na bias_nb bias_pa bias_pb x y itia vdd 0 autora_bias
 vinj x y dc 0 ac 1
 iinj 0 y dc 0 ac 0
 xrf port rfp rfn y rf_quiet
-xquad rfp rfn if 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
-xtia if y ifout itia vdd 0 autora_tia
+xquad rfp rfn if 0 0 0 0 vbna vbnb vbpa vbpb vdd 0 autora_quad
+xtune rfp rfn 0 autora_rftune
+xtia if y ifout ifout itia vdd 0 autora_tia
 cload ifout 0 1p
 .ends vref_loop

@@ -8,8 +8,9 @@ xlo los_p los_n lo_port
 vlop los_p loip 0
 vlon los_n loin 0
 xbuf loip loin loa lob vdd 0 autora_lobuf
-xbias iref vbna vbnb vbpa vbpb vref itia vdd 0 autora_bias
-xquad rfp vref if loa lob vbna vbnb vbpa vbpb vdd 0 autora_quad
+xbias iref vbna vbnb vbpa vbpb vref vref itia vdd 0 autora_bias
+xquad rfp vref if loa lob lob loa vbna vbnb vbpa vbpb vdd 0 autora_quad
+xtune rfp vref 0 autora_rftune
 vpa rfp vref {delta}
 vif if vref 0
 xitia itia itia vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
@@ -20,9 +21,10 @@ xitia itia itia vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 iref vdd iref 10u
 xlo loip loin lo_port
 xbuf loip loin loa lob vdd 0 autora_lobuf
-xbias iref vbna vbnb vbpa vbpb vref itia vdd 0 autora_bias
+xbias iref vbna vbnb vbpa vbpb vref vref itia vdd 0 autora_bias
 xrf port rfp rfn vref rf_quiet
-xquad rfp rfn if loa lob vbna vbnb vbpa vbpb vdd 0 autora_quad
+xquad rfp rfn if loa lob lob loa vbna vbnb vbpa vbpb vdd 0 autora_quad
+xtune rfp rfn 0 autora_rftune
 vif if vref 0
 xitia itia itia vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 .ends live_port

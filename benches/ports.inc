@@ -32,3 +32,11 @@ brf s 0 v = {sqrt(8*50*1e-7)}*sin(2*3.14159265*f_rf*time)*(time < step ? 1 : 10)
 rrf s port 50
 xbal port ct rfp rfn balun n={n_rf} lp={lp_rf}
 .ends rf_step
+
+* two rf tones of dbm available power each from one 50 ohm source, at f_rf and f_rf2
+.subckt rf_two port rfp rfn ct dbm=-40 f_rf2=2.450g
+vrf s m dc 0 sin(0 {sqrt(8*50*1e-3*10**(dbm/10))} {f_rf})
+vrf2 m 0 dc 0 sin(0 {sqrt(8*50*1e-3*10**(dbm/10))} {f_rf2})
+rrf s port 50
+xbal port ct rfp rfn balun n={n_rf} lp={lp_rf}
+.ends rf_two

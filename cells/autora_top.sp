@@ -3,7 +3,10 @@
 
 .subckt autora_top RFP RFN LOIP LOIN IFOUT VREF IREF VDD VDDLO VSS
 xlobuf LOIP LOIN loa lob VDDLO VSS autora_lobuf
-xquad RFP RFN if loa lob vbna vbnb vbpa vbpb VDD VSS autora_quad
-xbias IREF vbna vbnb vbpa vbpb VREF itia VDD VSS autora_bias
-xtia if VREF IFOUT itia VDD VSS autora_tia
+* 50 % mode: the a legs' nmos and the b legs' pmos on loa, the other two gate groups on lob
+xquad RFP RFN if loa lob lob loa vbna vbnb vbpa vbpb VDD VSS autora_quad
+xtune RFP RFN VSS autora_rftune
+* the vref buffer senses vref here, at the load; the tia's feedback closes at the ifout pin
+xbias IREF vbna vbnb vbpa vbpb VREF VREF itia VDD VSS autora_bias
+xtia if VREF IFOUT IFOUT itia VDD VSS autora_tia
 .ends autora_top

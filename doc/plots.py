@@ -61,7 +61,7 @@ def save(figure, name):
 
 
 def if_response(out, commit):
-    plot = raw.read(run_folder(out, "ifbw") / "ifbw.raw")[0]
+    plot = raw.read(run_folder(out, "ifresp") / "ifresp.raw")[0]
     freq, gain = np.real(plot["frequency"]), plot["v(ifout)"]
     corner, flat = measure.bandwidth_3db(freq, gain)
     shown = (freq >= 1e4) & (freq <= 1e9)
@@ -78,7 +78,7 @@ def if_response(out, commit):
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8, loc="lower left")
     figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.22)
-    footnote(figure, "ifbw", commit)
+    footnote(figure, "ifresp", commit)
     save(figure, "datasheet_if_response.png")
     return corner
 

@@ -1,18 +1,11 @@
-import os
-import sys
-import tempfile
-from datetime import datetime
+"""Layout of autora_quad: four N+P legs meeting at IF, their gate capacitors and bias resistors, the neutralisers.
 
-import gdstk
+python3 layout/autora_quad.py writes build/gds/autora_quad.gds.
+"""
+
+from kit import Drawing
 
 OUT = "build/gds/autora_quad.gds"
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
-          "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-VIAS = ["V1", "V2", "V3", "V4", "TV1"]
 
 # kit cells, drawn once each by the kit's own pcells
 VARIANTS = {
@@ -23,7 +16,6 @@ VARIANTS = {
     "cmim_n": ("cmim", {"w": "14.7u", "l": "14.7u"}),
     "cmim_p": ("cmim", {"w": "18.39u", "l": "18.39u"}),
     "cmim_k": ("cmim", {"w": "2.32u", "l": "2.32u"}),
-    "cmim_t": ("cmim", {"w": "14u", "l": "14u"}),
     "rppd_n": ("rppd", {"w": "0.5u", "l": "64.1u", "b": "0"}),
     "rppd_p": ("rppd", {"w": "0.5u", "l": "37.5u", "b": "0"}),
     "ptap": ("ptap1", {"w": "43u", "l": "1u"}),
@@ -31,65 +23,8 @@ VARIANTS = {
 }
 
 
-def kit_cells():
-    sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
-
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    for name, (pcell, params) in VARIANTS.items():
-        proxy = layout.create_cell(pcell, "SG13_dev", params)
-        layout.cell(layout.convert_cell_to_static(proxy.cell_index())).name = "autora_quad_" + name
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "kit.gds")
-        layout.write(path, options)
-        cells = gdstk.read_gds(path).cells
-    return {cell.name[len("autora_quad_"):]: cell for cell in cells if cell.name.startswith("autora_quad_")}
-
-
-KITCELLS = kit_cells()
-top = gdstk.Cell("autora_quad")
-
-
-def snap(value):
-    return round(value * 200) / 200
-
-
-def box(layer, x1, y1, x2, y2):
-    corner = (snap(min(x1, x2)), snap(min(y1, y2)))
-    top.add(gdstk.rectangle(corner, (snap(max(x1, x2)), snap(max(y1, y2))), *LAYERS[layer]))
-
-
-def place(name, x, y, **kwargs):
-    top.add(gdstk.Reference(KITCELLS[name], (snap(x), snap(y)), **kwargs))
-
-
-def label(layer, text, x, y):
-    number = LAYERS[layer][0]
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=25))
-    top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), number, 2))
-
-
-def via(level, x, y):
-    """Two cuts from METALS[level] to the metal above, side by side in x, or one TopVia1."""
-    lower, upper, cut = METALS[level], METALS[level + 1], VIAS[level]
-    if cut == "TV1":
-        box("TV1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-        box("M5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-        box("TM1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-        return
-    for dx in (-0.205, 0.205):
-        box(cut, x + dx - 0.095, y - 0.095, x + dx + 0.095, y + 0.095)
-    for metal in (lower, upper):
-        box(metal, x - 0.4, y - 0.3, x + 0.4, y + 0.3)
-
-
-def stack(x, y, lower, upper):
-    for level in range(METALS.index(lower), METALS.index(upper)):
-        via(level, x, y)
+drawing = Drawing("autora_quad", VARIANTS)
+box, place, label, via, stack = drawing.box, drawing.place, drawing.label, drawing.via, drawing.stack
 
 
 # core geometry: columns of legs, nmos row below the channel, pmos row above
@@ -163,7 +98,7 @@ for y in (-1.2, 1.2):
     box("M4", -17.8, y - 0.3, 17.8, y + 0.3)
 
 # rf down and if up to the edges
-BOTTOM, TOPEDGE = -45.72, 30.09
+BOTTOM, TOPEDGE = -35.6, 30.09
 vertical(0.0, 0.0, TOPEDGE - 0.3)
 stack(0.0, 0.0, "M3", "M5")
 for x, net in ((-1.5, "RFP"), (1.5, "RFN")):
@@ -207,9 +142,12 @@ for x in (-4.0 - 2 * N_CAP, -4.0 - N_CAP, 4.0, 4.0 + N_CAP):
     place("cmim_n", x + 0.6, -10.5 - N_CAP + 0.6)
 for x in (-4.0 - 2 * P_CAP, -4.0 - P_CAP, 4.0, 4.0 + P_CAP):
     place("cmim_p", x + 0.6, 10.5 + 0.6)
-for side, lo in ((-1, "LOA"), (1, "LOB")):
-    box("M5", side * 35.8, -10.6, side * 30.0, 10.6)
-    label("M5", lo, side * 33.0, 0.0)
+# the gate groups' sheets: nmos a and pmos b on the left, nmos b and pmos a on the right, nmos below
+for side, nmos, pmos in ((-1, "LONA", "LOPB"), (1, "LONB", "LOPA")):
+    box("M5", side * 35.8, -10.6, side * 30.0, -0.5)
+    box("M5", side * 35.8, 0.5, side * 30.0, 10.6)
+    label("M5", nmos, side * 33.0, -5.0)
+    label("M5", pmos, side * 33.0, 5.0)
 
 # neutralisers, top plate to rf
 for side in (-1, 1):
@@ -217,16 +155,6 @@ for side in (-1, 1):
     y = -10.5 - N_CAP - K_CAP / 2
     stack(side * 2.0, y, "M3", "TM1")
     box("TM1", side * 1.18, y - 0.82, side * 6.39, y + 0.82)
-
-# rf tuning under the neutralisers: top plate to rf, bottom plates to vss down the middle
-T_CAP = 15.2
-box("M1", -0.5, -2.0, 0.5, BOTTOM + 0.6)
-stack(0.0, BOTTOM + 0.9, "M1", "M5")
-box("M5", -3.5, BOTTOM + 0.6, 3.5, BOTTOM + 1.2)
-for side in (-1, 1):
-    place("cmim_t", (2.9 if side > 0 else -2.9 - T_CAP) + 0.6, BOTTOM + 0.6)
-    stack(side * 2.0, -33.0, "M3", "TM1")
-    box("TM1", side * 1.18, -33.82, side * 4.9, -32.18)
 
 # bias resistors, a column for each phase: gate end at the track's level or the column's foot
 END = 0.28                            # rppd contact centre beyond the body
@@ -252,7 +180,4 @@ for names, text, y in ((("na1", "na2"), "VBNA", N_BIAS), (("nb1", "nb2"), "VBNB"
     box("M1", min(xs) - 0.4, y - 0.15, max(xs) + 0.4, y + 0.15)
     label("M1", text, sum(xs) / 2, y)
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-library = gdstk.Library("autora_quad")
-library.add(top, *top.dependencies(True))
-library.write_gds(OUT, timestamp=datetime(2000, 1, 1))
+drawing.write(OUT)

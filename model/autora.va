@@ -17,6 +17,7 @@ module autora(RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS);
     parameter real v_os = 0.0;                        // if offset
     parameter real v_up = 0.6 from (0:inf);           // ifout's swing above vref, and below it
     parameter real v_down = 0.45 from (0:inf);
+    parameter real n_lim = 6 from (1:inf);            // sharpness of the swing limit, fitted to the transistors near compression
 
     // port loads
     parameter real c_rf = 0.33e-12 from [0:inf);      // each rf terminal to vss, legs off
@@ -53,13 +54,13 @@ module autora(RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS);
         I(RFP, VREF) <+ g_a * v_a;
         I(RFN, VREF) <+ g_b * v_b;
 
-        // if output: one pole, then the tia's swing as a sharp soft limit, flat to 0.01 db at half the swing
+        // if output: one pole, then the tia's swing as a soft limit of sharpness n_lim
         V(filtered, VREF) <+ z_t * i_if + v_os - ddt(V(filtered, VREF)) / (2 * `M_PI * f_if);
         v_if = V(filtered, VREF);
         if (v_if > 0)
-            v_if = v_if / pow(1 + pow(v_if / v_up, 6), 1.0 / 6);
+            v_if = v_if / pow(1 + pow(v_if / v_up, n_lim), 1.0 / n_lim);
         else
-            v_if = v_if / pow(1 + pow(-v_if / v_down, 6), 1.0 / 6);
+            v_if = v_if / pow(1 + pow(-v_if / v_down, n_lim), 1.0 / n_lim);
         V(IFOUT, VREF) <+ v_if;
         V(IFOUT, VREF) <+ white_noise(noise_white, "white") + flicker_noise(noise_white * noise_corner, 1, "flicker");
 

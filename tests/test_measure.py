@@ -354,3 +354,9 @@ def test_stb_file_with_an_odd_plot_count_fails(tmp_path):
     rawfile.write(tmp_path / "stb.raw", [("AC Analysis", {"frequency": freq + 0j, "v(xs_x)": freq + 0j})])
     with pytest.raises(MeasureError, match="pairs"):
         measure.stb(tmp_path, 1.2)
+
+
+@pytest.mark.parametrize("leak", [0.004, -0.0025])
+def test_lo_at_rf_in_phase_with_loa_keeps_its_sign(tmp_path, leak):
+    write_lo_only(tmp_path, leak, leak)
+    assert measure.lo_only(tmp_path, 1.2)["lo_rf_inphase_mv"] == pytest.approx(leak * 1e3, rel=0.01)

@@ -9,7 +9,7 @@ from autora.measure import MeasureError
 import rawfile
 
 PARAMS = {"r_pair": 80.0, "v_on": 0.12, "v_edge": 0.09, "v_c": 10.0, "z_t": 900.0, "f_if": 1e12, "v_os": 0.0,
-          "v_up": 0.6, "v_down": 0.45,
+          "v_up": 0.6, "v_down": 0.45, "n_lim": 6.0,
           "c_rf": 0.3e-12, "r_rf": 2e3, "c_lo": 50e-15, "r_lo": 3e3, "c_leak": 0.0, "noise_white": 1e-16,
           "noise_corner": 1e5, "vref_ratio": 0.42, "r_iref": 35e3}
 LO_AMPLITUDE = 0.47
@@ -263,3 +263,21 @@ def test_model_figures_fail_on_a_dead_output(tmp_path):
     plot, noise = model_run(tmp_path)
     with pytest.raises(MeasureError):
         model.model_figures(plot, noise, 27.0, 0.0)
+
+
+def test_knee_sharpness_interpolates_in_log_n():
+    trials = (2.0, 4.0, 8.0)
+    assert model.knee_sharpness(trials, (2.0, 1.0, 0.5), 1.0) == pytest.approx(4.0)
+    assert model.knee_sharpness(trials, (2.0, 1.0, 0.5), 0.75) == pytest.approx(math.sqrt(32.0))
+
+
+def test_knee_sharpness_out_of_reach_fails():
+    with pytest.raises(MeasureError):
+        model.knee_sharpness((2.0, 4.0, 8.0), (2.0, 1.0, 0.5), 2.5)
+    with pytest.raises(MeasureError):
+        model.knee_sharpness((2.0, 4.0, 8.0), (2.0, 1.0, 0.5), 0.2)
+
+
+def test_knee_sharpness_needs_falling_compression():
+    with pytest.raises(MeasureError):
+        model.knee_sharpness((2.0, 4.0, 8.0), (0.5, 1.0, 2.0), 1.0)

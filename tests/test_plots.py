@@ -116,18 +116,18 @@ def test_loop_gains_of_a_truncated_file_fail(tmp_path):
         measure.loop_gains(tmp_path / "stb.raw", (("a", "xa"),))
 
 
-def write_ifbw_run(out, cells="* autora_quad, extracted by the project\n", poles=(10e6,)):
-    folder = out / "spec" / "ifbw" / "tt"
+def write_ifresp_run(out, cells="* autora_quad, extracted by the project\n", poles=(10e6,)):
+    folder = out / "spec" / "ifresp" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(cells)
     freq = np.geomspace(1e4, 3e9, 50 * 6 + 1)
-    rawfile.write(folder / "ifbw.raw", [("AC Analysis", {"frequency": freq + 0j, "v(ifout)": low_pass(freq, poles=poles)})])
+    rawfile.write(folder / "ifresp.raw", [("AC Analysis", {"frequency": freq + 0j, "v(ifout)": low_pass(freq, poles=poles)})])
     return folder
 
 
 def test_if_response_figure_of_a_known_run(tmp_path, monkeypatch):
     plots = load_plots()
-    write_ifbw_run(tmp_path / "run")
+    write_ifresp_run(tmp_path / "run")
     monkeypatch.setattr(plots, "DOC", tmp_path)
     corner = plots.if_response(tmp_path / "run", "8edc837")
     assert corner == pytest.approx(10e6 * math.sqrt(10 ** 0.3 - 1), rel=0.002)
@@ -138,7 +138,7 @@ def test_if_response_figure_of_a_known_run(tmp_path, monkeypatch):
 
 def test_figures_of_a_schematic_run_fail(tmp_path, monkeypatch):
     plots = load_plots()
-    write_ifbw_run(tmp_path / "run", cells="* autora_quad\n")
+    write_ifresp_run(tmp_path / "run", cells="* autora_quad\n")
     monkeypatch.setattr(plots, "DOC", tmp_path)
     with pytest.raises(plots.PlotError, match="schematic"):
         plots.if_response(tmp_path / "run", "8edc837")
@@ -146,7 +146,7 @@ def test_figures_of_a_schematic_run_fail(tmp_path, monkeypatch):
 
 def test_figures_need_a_commit(tmp_path, monkeypatch):
     plots = load_plots()
-    write_ifbw_run(tmp_path / "run")
+    write_ifresp_run(tmp_path / "run")
     monkeypatch.setattr(plots, "DOC", tmp_path)
     with pytest.raises(plots.PlotError, match="commit"):
         plots.if_response(tmp_path / "run", "")
@@ -155,4 +155,4 @@ def test_figures_need_a_commit(tmp_path, monkeypatch):
 def test_script_fails_on_a_missing_run(tmp_path, capsys):
     plots = load_plots()
     assert plots.main(["plots.py", str(tmp_path / "nothing"), "8edc837"]) == 1
-    assert "no run of ifbw" in capsys.readouterr().err
+    assert "no run of ifresp" in capsys.readouterr().err
