@@ -8,16 +8,27 @@ xmib v1 INP tl tl sg13_lv_pmos w=480u l=0.35u ng=24
 * loads l = 1 um: low flicker and gm/id 7 against the pair's noise
 xmla d d VSS VSS sg13_lv_nmos w=32u l=1u ng=4
 xmlb v1 d VSS VSS sg13_lv_nmos w=32u l=1u ng=4
-* 40 kohm sets the first-stage gain (zout at dc) against the phase margin
-xrld v1 d VSS rppd w=0.5u l=78u b=0
+* 40 kohm sets the first-stage gain (zout at dc) against the phase margin, folded in two
+xrld1 v1 dm VSS rppd w=0.5u l=38.86u b=0
+xrld2 dm d VSS rppd w=0.5u l=38.86u b=0
 
 * push-pull output, 150-200 ua quiescent, l = 0.13 um for speed
 xmn OUT v1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * 15x the ob diode; gate ac-coupled from v1 so both halves drive above 400 khz
 xmp OUT pg VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6
 xmob2 OB OB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xrob OB pg VSS rppd w=0.5u l=400u b=0
+* 200 kohm folded into eight units
+xrob1 OB ob1 VSS rppd w=0.5u l=49.75u b=0
+xrob2 ob1 ob2 VSS rppd w=0.5u l=49.75u b=0
+xrob3 ob2 ob3 VSS rppd w=0.5u l=49.75u b=0
+xrob4 ob3 ob4 VSS rppd w=0.5u l=49.75u b=0
+xrob5 ob4 ob5 VSS rppd w=0.5u l=49.75u b=0
+xrob6 ob5 ob6 VSS rppd w=0.5u l=49.75u b=0
+xrob7 ob6 ob7 VSS rppd w=0.5u l=49.75u b=0
+xrob8 ob7 pg VSS rppd w=0.5u l=49.75u b=0
 xcob v1 pg cap_cmim w=36u l=36u
+* pg reaches only gates and xcob's metal5 plate: the diode keeps the antenna ratio legal
+xdant VSS pg dantenna w=0.78u l=0.78u
 .ends autora_vref_amp
 
 * everything but the vref buffer
@@ -42,9 +53,29 @@ xmcs vc pb VDD VDD sg13_lv_pmos w=20u l=0.35u ng=1
 xmct vc vc cb VSS sg13_lv_nmos w=4u l=0.5u ng=1
 xmcb cb cb VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
-* vref divider, 0.42 vdd from the slow headroom, 20 kohm thevenin
-xrt VDD f VSS rppd w=0.5u l=112u b=0
-xrb f VSS VSS rppd w=0.5u l=81u b=0
+* vref divider, 11 top and 8 bottom units of 9.9 um interleaved: 8/19 = 0.421 vdd from the slow headroom,
+* 24 kohm thevenin; unit ends cancel in the ratio
+xrt1 VDD t1 VSS rppd w=0.5u l=9.9u b=0
+xrt2 t1 t2 VSS rppd w=0.5u l=9.9u b=0
+xrt3 t2 t3 VSS rppd w=0.5u l=9.9u b=0
+xrt4 t3 t4 VSS rppd w=0.5u l=9.9u b=0
+xrt5 t4 t5 VSS rppd w=0.5u l=9.9u b=0
+xrt6 t5 t6 VSS rppd w=0.5u l=9.9u b=0
+xrt7 t6 t7 VSS rppd w=0.5u l=9.9u b=0
+xrt8 t7 t8 VSS rppd w=0.5u l=9.9u b=0
+xrt9 t8 t9 VSS rppd w=0.5u l=9.9u b=0
+xrt10 t9 t10 VSS rppd w=0.5u l=9.9u b=0
+xrt11 t10 f VSS rppd w=0.5u l=9.9u b=0
+xrb1 f b1 VSS rppd w=0.5u l=9.9u b=0
+xrb2 b1 b2 VSS rppd w=0.5u l=9.9u b=0
+xrb3 b2 b3 VSS rppd w=0.5u l=9.9u b=0
+xrb4 b3 b4 VSS rppd w=0.5u l=9.9u b=0
+xrb5 b4 b5 VSS rppd w=0.5u l=9.9u b=0
+xrb6 b5 b6 VSS rppd w=0.5u l=9.9u b=0
+xrb7 b6 b7 VSS rppd w=0.5u l=9.9u b=0
+xrb8 b7 VSS VSS rppd w=0.5u l=9.9u b=0
+xrd1 VSS VSS VSS rppd w=0.5u l=9.9u b=0
+xrd2 VSS VSS VSS rppd w=0.5u l=9.9u b=0
 * 44 pf: corner near 180 khz, 1.6 nv/rthz left at 2 mhz
 xcf1 f VSS cap_cmim w=70u l=70u
 xcf2 f VSS cap_cmim w=70u l=70u
@@ -79,11 +110,16 @@ xcnb VBNB VSS cap_cmim w=36u l=36u
 xcpa VBPA VSS cap_cmim w=36u l=36u
 xcpb VBPB VSS cap_cmim w=36u l=36u
 
-* estimated wire load: vref runs about 200 um to the tia input and the balun's centre tap
-cw_vref VREF VSS 30f
+* supply decoupling: 29 pf against the bond wire's 1 nh
+xcd1 VDD VSS cap_cmim w=70u l=70u
+xcd2 VDD VSS cap_cmim w=70u l=70u
+xcd3 VDD VSS cap_cmim w=70u l=70u
+xcd4 VDD VSS cap_cmim w=70u l=70u
 .ends autora_bias_core
 
-.subckt autora_bias IREF VBNA VBNB VBPA VBPB VREF ITIA VDD VSS
+* vrefs is the vref buffer's sense input: the top ties it to vref at the load (tia input and centre tap),
+* so that the wire from the buffer sits inside its loop, and a bench can break the loop there
+.subckt autora_bias IREF VBNA VBNB VBPA VBPB VREF VREFS ITIA VDD VSS
 xcore IREF VBNA VBNB VBPA VBPB VREF ITIA VDD VSS f pb ob autora_bias_core
-xbuf f VREF VREF pb ob VDD VSS autora_vref_amp
+xbuf f VREFS VREF pb ob VDD VSS autora_vref_amp
 .ends autora_bias

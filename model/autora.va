@@ -57,10 +57,11 @@ module autora(RFP, RFN, LOIP, LOIN, IFOUT, VREF, IREF, VDD, VDDLO, VSS);
         // if output: one pole, then the tia's swing as a soft limit of sharpness n_lim
         V(filtered, VREF) <+ z_t * i_if + v_os - ddt(V(filtered, VREF)) / (2 * `M_PI * f_if);
         v_if = V(filtered, VREF);
+        // the floor keeps pow's log (a real exponent) away from zero, whose nan stalls the whole model
         if (v_if > 0)
-            v_if = v_if / pow(1 + pow(v_if / v_up, n_lim), 1.0 / n_lim);
+            v_if = v_if / pow(1 + pow(max(v_if / v_up, 1e-9), n_lim), 1.0 / n_lim);
         else
-            v_if = v_if / pow(1 + pow(-v_if / v_down, n_lim), 1.0 / n_lim);
+            v_if = v_if / pow(1 + pow(max(-v_if / v_down, 1e-9), n_lim), 1.0 / n_lim);
         V(IFOUT, VREF) <+ v_if;
         V(IFOUT, VREF) <+ white_noise(noise_white, "white") + flicker_noise(noise_white * noise_corner, 1, "flicker");
 

@@ -7,6 +7,7 @@ from gmid import Table
 SLOW_VDD = 1.08
 IREF = 10e-6
 K_BOLTZMANN_4T = 4 * 1.380649e-23 * 300.0
+RPPD_PER_UM, RPPD_ENDS = 507.8, 140.2
 
 # replica densities, changed here when the quad's bias point moves
 J_NMOS = 2.0e-6
@@ -60,6 +61,39 @@ def divider(k):
     print(f"  top {top/1e3:.1f} kohm (l {top/sheet:.0f} um), bottom {bottom/1e3:.1f} kohm (l {bottom/sheet:.0f} um), {1.2/(top+bottom)*1e6:.1f} uA at tt")
     print(f"  {units} x 70x70 um cap_cmim = {units*cap_per_unit*1e12:.1f} pF, corner {corner/1e3:.0f} kHz")
     print(f"  thevenin noise {noise*1e9:.1f} nV/rtHz, {noise*corner/2e6*1e9:.2f} nV/rtHz left at 2 MHz")
+    top_units, bottom_units = unit_counts(k)
+    unit = thevenin * (top_units + bottom_units) / (top_units * bottom_units)
+    print(f"  drawn as {top_units} top and {bottom_units} bottom units of {rppd_length(unit):.2f} um interleaved:"
+          f" ratio {bottom_units/(top_units+bottom_units):.4f}, thevenin {unit*top_units*bottom_units/(top_units+bottom_units)/1e3:.1f} kohm")
+
+
+def rppd_length(resistance):
+    """Length in um of an rppd, w 0.5 um at typ, from its slope and its two contacts (fitted at 10 and 100 um)."""
+    return (resistance - RPPD_ENDS) / RPPD_PER_UM
+
+
+def unit_counts(k, tolerance=0.003):
+    """The fewest equal units whose count ratio gives k within tolerance: the units' contacts then cancel in it."""
+    pairs = [(top, bottom) for total in range(2, 40) for bottom in range(1, total) for top in [total - bottom]]
+    return next(pair for pair in pairs if abs(pair[1] / sum(pair) - k) <= tolerance * k)
+
+
+def folded():
+    print("folded resistors, each unit with its own two contacts")
+    for name, resistance, units in (("rob", 203.3e3, 8), ("rld", 39.75e3, 2)):
+        print(f"  {name} {resistance/1e3:.1f} kohm: {units} units of {rppd_length(resistance / units):.2f} um")
+
+
+def decoupling():
+    """Supply decoupling against a 1 nH, 0.2 ohm bond wire."""
+    wire_l, wire_r = 1e-9, 0.2
+    units = 4
+    cap = units * 70 * 70 * 1.5e-15
+    resonance = 1 / (2 * np.pi * np.sqrt(wire_l * cap))
+    print(f"supply decoupling: {units} x 70x70 um cap_cmim = {cap*1e12:.1f} pF, resonance with the wire {resonance/1e6:.0f} MHz,"
+          f" q {np.sqrt(wire_l/cap)/wire_r:.0f}")
+    for freq in (2.44e9, 4.88e9):
+        print(f"  at {freq/1e9:.2f} GHz: |z| of the chip's vdd {1/(2*np.pi*freq*cap):.2f} ohm against the wire's {2*np.pi*freq*wire_l:.1f} ohm")
 
 
 def buffer():
@@ -128,7 +162,9 @@ def budget():
 if __name__ == "__main__":
     ratio = headroom()
     divider(ratio)
+    folded()
     replicas()
     itia_mirror()
     buffer()
     budget()
+    decoupling()
