@@ -31,6 +31,6 @@ xrnb2 gnb2 VBNB VSS rppd w=0.5u l=64.1u b=0 ; as xrna1
 xrpb1 gpb1 VBPB VSS rppd w=0.5u l=37.5u b=0 ; as xrpa1
 xrpb2 gpb2 VBPB VSS rppd w=0.5u l=37.5u b=0 ; as xrpa1
 * neutralisers: rfp takes more lo from its pmos gates than from its nmos gates; each follows the nmos drive of its legs
-xkp RFP LONA cap_cmim w=2.32u l=2.32u ; 8.4 ff: ratio (cp - cn) to the terminal, lo at rf centred between slow and fast
-xkn RFN LONB cap_cmim w=2.32u l=2.32u ; as xkp, the other phase
+xkp RFP LONA cap_cmim w=1.8u l=1.8u ; 5.2 ff, sized on the extracted quad: lo at rf near zero at tt and centred between slow and fast
+xkn RFN LONB cap_cmim w=1.8u l=1.8u ; as xkp, the other phase
 .ends autora_quad

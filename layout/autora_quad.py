@@ -15,7 +15,7 @@ VARIANTS = {
     "pmos_dummy": ("pmos", {"w": "3.8u", "l": "0.13u", "ng": "2"}),
     "cmim_n": ("cmim", {"w": "14.7u", "l": "14.7u"}),
     "cmim_p": ("cmim", {"w": "18.39u", "l": "18.39u"}),
-    "cmim_k": ("cmim", {"w": "2.32u", "l": "2.32u"}),
+    "cmim_k": ("cmim", {"w": "1.8u", "l": "1.8u"}),
     "rppd_n": ("rppd", {"w": "0.5u", "l": "64.1u", "b": "0"}),
     "rppd_p": ("rppd", {"w": "0.5u", "l": "37.5u", "b": "0"}),
     "ptap": ("ptap1", {"w": "43u", "l": "1u"}),
@@ -137,7 +137,7 @@ for c, n, p in COLUMNS:
         box("TM1", lead - 0.82, min(y, plate), lead + 0.82, max(y, plate))
 
 # capacitors: one Metal5 sheet for each phase
-N_CAP, P_CAP, K_CAP = 15.9, 19.59, 3.52
+N_CAP, P_CAP, K_CAP = 15.9, 19.59, 3.00
 for x in (-4.0 - 2 * N_CAP, -4.0 - N_CAP, 4.0, 4.0 + N_CAP):
     place("cmim_n", x + 0.6, -10.5 - N_CAP + 0.6)
 for x in (-4.0 - 2 * P_CAP, -4.0 - P_CAP, 4.0, 4.0 + P_CAP):
@@ -151,7 +151,7 @@ for side, nmos, pmos in ((-1, "LONA", "LOPB"), (1, "LONB", "LOPA")):
 
 # neutralisers, top plate to rf
 for side in (-1, 1):
-    place("cmim_k", -6.92 if side < 0 else 4.6, -10.5 - N_CAP - K_CAP + 0.6)
+    place("cmim_k", -6.40 if side < 0 else 4.6, -10.5 - N_CAP - K_CAP + 0.6)
     y = -10.5 - N_CAP - K_CAP / 2
     stack(side * 2.0, y, "M3", "TM1")
     box("TM1", side * 1.18, y - 0.82, side * 6.39, y + 0.82)
