@@ -392,7 +392,9 @@ def blocks_and_model(folder, header, netlist, vdd, temperature, runs):
     params["block_iso_db"] = measure.isolation_db(block_port)
 
     # lo coupling
-    cards = model_card("autora_leak_none", params, c_leak=0) + model_card("autora_leak_unit", params, c_leak=LEAK_UNIT)
+    # with no rf the swing limit's sharpness does not matter yet
+    cards = model_card("autora_leak_none", params, c_leak=0, n_lim=KNEE_TRIALS[-1])
+    cards += model_card("autora_leak_unit", params, c_leak=LEAK_UNIT, n_lim=KNEE_TRIALS[-1])
     simulate(write_deck(folder, benches / "model_leak.sp", (header, PIECES[0]), cards))
     params["c_leak"] = leak_capacitance(raw.read(folder / "model_leak.raw")[0], block_port)
 
