@@ -196,6 +196,14 @@ def record(out, command, commit, doc=ROOT / "doc"):
     return not failures
 
 
+def transistor_point(params):
+    """The transistors' compression at COMP_DBM and the 1 dB point that a third-order growth from it gives."""
+    compression = params.get("tran_comp_db")
+    if compression is None or not compression > 0:
+        raise records.RecordError(f"the model bench printed no positive tran_comp_db ({compression})")
+    return compression, model.COMP_DBM - 10 * math.log10(compression)
+
+
 def number(value, digits=2):
     return "not reached" if value is None else f"{value:.{digits}f}"
 
@@ -214,14 +222,22 @@ def markdown(tables, failures, command, commit):
         lines += ["## Failures", ""] + [f"- {text}" for text in failures] + [""]
     if tables:
         lines += ["## Summary", "",
-                  f"| corner | gain at {SINGLE_DBM[0]} dBm (dB) | input 1 dB point (dBm) | IM3 at {SUMMARY_DBM} dBm a tone (dBc) "
-                  f"| IIP3 read there (dBm) | TIA swing up / down (V) |", "|---|---|---|---|---|---|"]
+                  f"| corner | gain at {SINGLE_DBM[0]} dBm (dB) | input 1 dB point (dBm) | compression at {model.COMP_DBM:g} dBm, "
+                  f"model / transistors (dB) | transistors' 1 dB point, estimate (dBm) | IM3 at {SUMMARY_DBM} dBm a tone (dBc) "
+                  f"| IIP3 read there (dBm) | TIA swing up / down (V) |", "|---|---|---|---|---|---|---|---|"]
         for corner, (gains, p1db, rows, params) in tables.items():
             row = next(row for row in rows if row["dbm"] == SUMMARY_DBM)
             im3 = 20 * math.log10(row["im3_uv"] * 1e-3 / row["wanted_mv"])
-            lines.append(f"| {corner} | {gains[0]:.2f} | {number(p1db, 1)} | {im3:.1f} | {number(row['iip3_dbm'], 1)} | "
+            model_comp = gains[0] - gains[SINGLE_DBM.index(int(model.COMP_DBM))]
+            tran = transistor_point(params)
+            lines.append(f"| {corner} | {gains[0]:.2f} | {number(p1db, 1)} | {model_comp:.2f} / {tran[0]:.2f} | "
+                         f"{number(tran[1], 1)} | {im3:.1f} | {number(row['iip3_dbm'], 1)} | "
                          f"{params['v_up']:.3f} / {params['v_down']:.3f} |")
-        lines += ["", "The model's distortion comes from the TIA's swing, which it limits sharply, and from the legs' v_c, so",
+        lines += ["", f"The transistors' compression at {model.COMP_DBM:g} dBm is the model bench's own run of the whole circuit",
+                  "(`model.tran_comp_db`), to which the model's swing limit is fitted (`n_lim`). Their 1 dB point is",
+                  "estimated from that one run, taking the compression in dB to grow in proportion to the power, as a",
+                  "third-order term makes it; no transistor sweep through the 1 dB point was run.", "",
+                  "The model's distortion comes from the TIA's swing, which it limits softly, and from the legs' v_c, so",
                   "its third-order products rise faster than 3 dB for each dB of tone power once they leave the numerical",
                   "floor (about 1 uV), and an intercept read from them falls with the power at which it is read. The table",
                   "of two tones gives every power.", ""]

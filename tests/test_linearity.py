@@ -61,3 +61,16 @@ def test_fitted_parameters_need_every_one(tmp_path):
     (tmp_path / "command.log").write_text("error: model: ngspice exit 1\n")
     with pytest.raises(records.RecordError):
         linearity.fitted(tmp_path)
+
+
+def test_transistor_point_from_third_order_growth():
+    compression, point = linearity.transistor_point({"tran_comp_db": 0.5})
+    assert compression == 0.5
+    assert point == pytest.approx(-12 + 10 * math.log10(2), abs=1e-9)
+    assert linearity.transistor_point({"tran_comp_db": 2.0})[1] == pytest.approx(-12 - 10 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("params", [{}, {"tran_comp_db": 0.0}, {"tran_comp_db": -0.3}])
+def test_transistor_point_needs_a_compression(params):
+    with pytest.raises(records.RecordError):
+        linearity.transistor_point(params)
