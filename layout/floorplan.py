@@ -28,10 +28,10 @@ WIRES = {
     "vbpa": ("M2", 0.5, [("autora_bias", "VBPA"), ("autora_quad", "VBPA")]),
     "vbpb": ("M2", 0.5, [("autora_bias", "VBPB"), ("autora_quad", "VBPB")]),
     "itia": ("M2", 0.5, [("autora_bias", "ITIA"), ("autora_tia", "ITIA")]),
-    "VREF": ("M4", 2.0, [("autora_bias", "VREF"), ("autora_bias", "VREFS"), ("autora_tia", "VREF"), ("right", None)]),
+    "VREF": ("M4", 2.0, [("autora_bias", "VREF"), ("autora_bias", "VREFS"), ("autora_tia", "VREF"), ("top", None)]),
     "IFOUT": ("M4", 1.0, [("autora_tia", "IFOUT"), ("autora_tia", "IFFB"), ("top", None)]),
     "RFP": ("M5", 2.0, [("autora_quad", "RFP"), ("autora_rftune", "RFP"), ("left", None)]),
-    "RFN": ("M5", 2.0, [("autora_quad", "RFN"), ("autora_rftune", "RFN"), ("right", None)]),
+    "RFN": ("M5", 2.0, [("autora_quad", "RFN"), ("autora_rftune", "RFN"), ("left", None)]),
     "LOIP": ("M5", 2.0, [("autora_lobuf", "LOIP"), ("bottom", None)]),
     "LOIN": ("M5", 2.0, [("autora_lobuf", "LOIN"), ("bottom", None)]),
 }
