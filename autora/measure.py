@@ -590,7 +590,10 @@ def nf(folder, vdd, temperature=None):
 
 LO_START = 5e-9
 OFFSET_LIMIT = 0.060
-ITIA_VECTOR = "i(@n.xdut.xtia.xamp.xm8.nsg13_lv_pmos[ids])"
+# replicas of the tia's bias diode in the bench, each at its current: the diode's own has no probe in an
+# extracted netlist, so it is read from the diode's gate level against theirs
+ITIA_REPLICAS = {"v(itia_14u)": 14e-6, "v(itia_17u)": 17e-6, "v(itia_20u)": 20e-6, "v(itia_23u)": 23e-6,
+                 "v(itia_26u)": 26e-6}
 # 20 ua within 3% over the corners, and the mirror's mismatch (2.5% sigma at tt) three times over
 ITIA_WINDOW = (17e-6, 23e-6)
 RAMP_NODES = ("v(vref)", "v(ifout)", "v(xdut.vbna)", "v(xdut.vbnb)", "v(xdut.vbpa)", "v(xdut.vbpb)", "v(xdut.itia)")
@@ -610,6 +613,19 @@ def operating_windows(vdd, vref):
     return {"v(vref)": (0.40 * vdd, 0.45 * vdd), "v(ifout)": (vref - OFFSET_LIMIT, vref + OFFSET_LIMIT),
             "v(xdut.vbna)": nmos, "v(xdut.vbnb)": nmos, "v(xdut.vbpa)": pmos, "v(xdut.vbpb)": pmos,
             "v(xdut.itia)": (vdd - 0.65, vdd - 0.25)}
+
+
+def replica_current(level, replicas):
+    """Current of a diode-connected device at a source-gate voltage, from replicas {current: source-gate voltage}.
+
+    Linear between the two nearest replicas, and along the outer pair beyond the ends.
+    """
+    currents = np.array(sorted(replicas), float)
+    levels = np.array([replicas[current] for current in sorted(replicas)], float)
+    if len(currents) < 2 or np.any(np.diff(levels) <= 0):
+        raise MeasureError(f"the diode replicas' levels {np.round(levels, 4).tolist()} V do not rise with their currents")
+    k = int(np.clip(np.searchsorted(levels, level) - 1, 0, len(levels) - 2))
+    return float(currents[k] + (currents[k + 1] - currents[k]) * (level - levels[k]) / (levels[k + 1] - levels[k]))
 
 
 def check_level(name, value, window, unit="V"):
@@ -636,7 +652,9 @@ def startup(folder, vdd):
     windows = operating_windows(vdd, finals["v(vref)"])
     for name in RAMP_NODES:
         check_level(name, finals[name], windows[name])
-    itia = final_value(t, ramp[ITIA_VECTOR], 0.0)
+    supply_final = final_value(t, supply, 0.0)
+    replicas = {current: supply_final - final_value(t, ramp[name], 0.0) for name, current in ITIA_REPLICAS.items()}
+    itia = replica_current(supply_final - finals["v(xdut.itia)"], replicas)
     check_level("the TIA's bias current", itia * 1e6, tuple(1e6 * limit for limit in ITIA_WINDOW), "uA")
     times = [settle_time(t, ramp[name], 0.0) for name in RAMP_NODES]
     figures = {"ramp_settle_us": worst(times, lowest_is_worst=False) * 1e6, "vref_v": finals["v(vref)"],

@@ -294,12 +294,33 @@ def fit_knee(folder, header, params, target):
     plot = raw.read(folder / "model_knee.raw")[0]
     t = plot["time"]
     small, _, _ = short_gain(t, plot["v(ifout0)"], plot["v(rfport0)"])
-    compressions = [small - short_gain(t, plot[f"v(ifout{k + 1})"], plot[f"v(rfport{k + 1})"])[0]
+    compressions = [small - compressed_gain(t, plot[f"v(ifout{k + 1})"], plot[f"v(rfport{k + 1})"])
                     for k in range(len(KNEE_TRIALS))]
     return knee_sharpness(KNEE_TRIALS, compressions, target)
 
 
 # gain of a short conv run
+
+def compressed_gain(t, out, port, harmonics=5):
+    """Gain at the IF over the run's last IF period with the IF's harmonics fitted too, for a run near
+    compression, whose harmonics would otherwise count against the tone's signal-to-residual floor."""
+    start, end = measure._last_window(t, periods=1.0)
+    grid, smooth = measure.lo_average(t, out, start, end)
+    middle = 0.5 * (grid[0] + grid[-1])
+    columns = [np.ones_like(grid), grid - middle]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * math.pi * k * measure.F_IF * grid), np.sin(2 * math.pi * k * measure.F_IF * grid)]
+    basis = np.column_stack(columns)
+    coeffs, *_ = np.linalg.lstsq(basis, smooth, rcond=None)
+    residual = float(np.sqrt(np.mean((smooth - basis @ coeffs) ** 2)))
+    amplitude = float(math.hypot(coeffs[2], coeffs[3]))
+    if amplitude < 1e-6 or amplitude ** 2 / 2 < 100 * residual ** 2:
+        raise MeasureError(f"no IF tone near compression: {amplitude:.3g} V against a residual of {residual:.3g} V")
+    port_amplitude = abs(measure.amplitude_at(t, port, measure.F_RF, start, round(measure.F_RF / measure.F_IF)))
+    if port_amplitude <= 0:
+        raise MeasureError("no RF at the port")
+    return 20 * math.log10(amplitude / port_amplitude)
+
 
 def short_gain(t, out, port):
     """measure.last_period_gain, failing on a tone under 1 uV: the model's smooth output leaves no residual
@@ -368,10 +389,10 @@ def run(folder, vdd, temperature):
 def transistor_gains(runs):
     """Gain of the transistors' runs at -40 dBm and at COMP_DBM, once both have finished."""
     gains = []
-    for deck, process in runs:
+    for (deck, process), fit in zip(runs, (lambda *wave: short_gain(*wave)[0], compressed_gain)):
         finish(deck, process)
         plot = raw.read(deck.parent / "model_tran.raw")[0]
-        gains.append(short_gain(plot["time"], plot["v(ifout)"], plot["v(rfport)"])[0])
+        gains.append(fit(plot["time"], plot["v(ifout)"], plot["v(rfport)"]))
     return gains
 
 

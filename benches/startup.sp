@@ -13,11 +13,25 @@ xrf rfport rfp rfn vref rf_quiet
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* the lo start time is measure.LO_START; the tia's diode current is measure.ITIA_VECTOR
+* the tia's bias diode (its xm8) has no device probe once the tia is extracted, so its current is read from
+* its gate level against replicas of it at known currents (measure.ITIA_REPLICAS); they start once the
+* supply is up, so that none is pulled under ground during the ramp
+xr14 itia_14u itia_14u vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
+ir14 itia_14u 0 dc 0 pwl(0 0 1u 0 1.5u 14u)
+xr17 itia_17u itia_17u vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
+ir17 itia_17u 0 dc 0 pwl(0 0 1u 0 1.5u 17u)
+xr20 itia_20u itia_20u vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
+ir20 itia_20u 0 dc 0 pwl(0 0 1u 0 1.5u 20u)
+xr23 itia_23u itia_23u vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
+ir23 itia_23u 0 dc 0 pwl(0 0 1u 0 1.5u 23u)
+xr26 itia_26u itia_26u vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
+ir26 itia_26u 0 dc 0 pwl(0 0 1u 0 1.5u 26u)
+
+* the lo start time is measure.LO_START
 .control
 set num_threads=1
 save v(vdd) v(vref) v(ifout) v(xdut.vbna) v(xdut.vbnb) v(xdut.vbpa) v(xdut.vbpb) v(xdut.itia)
-save @n.xdut.xtia.xamp.xm8.nsg13_lv_pmos[ids]
+save v(itia_14u) v(itia_17u) v(itia_20u) v(itia_23u) v(itia_26u)
 tran 1n 10u
 write startup.raw
 

@@ -24,9 +24,9 @@ xcf IF OUT cap_cmim w=51.6u l=51.6u $ cf 4 pf: rf-cf corner 40 mhz, phase lead i
 xcif IF VSS cap_cmim w=51.6u l=51.6u $ 4 pf to vss, with ~4 pf from the pair's gates sinks the rf and lo currents at if
 .ends autora_tia_fb
 
-.subckt autora_tia IF VREF IFOUT ITIA VDD VSS
+* iffb is the far end of rf and cf, brought out so that the top closes the feedback at the ifout pin
+* (the output wire then sits inside the loop) and a bench can break the loop there
+.subckt autora_tia IF VREF IFOUT IFFB ITIA VDD VSS
 xamp IF VREF IFOUT ITIA VDD VSS autora_tia_amp
-xfb IF IFOUT VSS autora_tia_fb
-* estimated wire load: about 150 um to the output pad
-cw_ifout IFOUT VSS 20f
+xfb IF IFFB VSS autora_tia_fb
 .ends autora_tia

@@ -120,3 +120,48 @@ each run is in ``doc/review.md``.
      - High
      - ``lo_only`` saves LOA and LOB and fails any run whose swing falls under 80 % of VDD.
      - ``lo_only`` over the 20 seeds at tt; pytest: a weak LO on either phase fails.
+   * - U1
+     - With the LO 3 dB short (-3 dBm) the gain fell 1.1 dB at slow, and about twice that where the
+       LO buffer had least gain, because its self-biased stages sit near threshold at ss and -20 C.
+     - Medium
+     - More gain in the LO buffer at slow, within the power limit.
+     - The LO buffer's own row on ``lobuf``: at most 0.5 dB of conversion gain lost at -3 dBm LO at
+       every corner, with one ``conv`` run at -3 dBm and 0 dBm at slow as its cross-check.
+   * - U2
+     - There was no supply decoupling on the chip: 1 nH and 0.2 ohm in each supply moved VDDLO by
+       about 165 mV peak to peak at tt.
+     - Medium
+     - cap_cmim decoupling inside the drawn LO buffer (VDDLO) and bias block (VDD).
+     - The project's row ``supply_ripple`` on ``supply``: the whole circuit on one bond wire in each
+       of VDD, VDDLO and VSS, at most 30 mV peak to peak on each rail at every corner.
+   * - U3
+     - The model's 1 dB point was optimistic: the transistors compress 1.19 dB at -12 dBm at tt,
+       and the model's sharp swing limit put its 1 dB point at -11.7 dBm.
+     - Low
+     - The swing limit's sharpness (``n_lim``) is fitted at each corner to a transistor run at
+       -12 dBm inside the model bench.
+     - ``model.tran_comp_db`` and ``model.n_lim`` at every corner; ``doc/linearity.md`` gives the
+       transistors' compression and 1 dB point beside the model's.
+   * - U4
+     - Isolation lost 6.8 dB to the extraction, because the neutralisers were sized on the
+       schematic.
+     - Medium
+     - Neutralisers sized again with the quad's extraction (1.8 um for 2.32 um).
+     - ``lo_only`` over 20 seeds at tt on the whole extracted core, aim 45 dB; ``make mismatch``.
+   * - U5
+     - The stretch IF bandwidth row was judged on the frozen quad.
+     - Low
+     - Two RF tones (2 and 10 MHz of IF) in one transient of the switching circuit, and a one-pole
+       fit through their gains.
+     - ``ifbw.bw_mhz`` at every corner; pytest on known gains and a known pole.
+   * - V3
+     - The RF tuning capacitors sat inside the quad, so two quads on one balun would carry twice the
+       tuning.
+     - Medium
+     - The tuning is a cell of its own (``autora_rftune``) that the top places at the RF pins.
+     - LVS of both cells; the tuning cell's own row on ``tune``; ``conv`` at every corner.
+   * - V5
+     - The LO buffer's budget ignored the LO wiring and the four-port tie.
+     - Medium
+     - The floorplan's wire loads are in ``autora_top``, and the buffer's power is set with them.
+     - ``conv.lobuf_power_mw`` and ``conv.power_mw`` at tt on the whole extracted core.

@@ -5,6 +5,7 @@ then places and wires them with gdstk through a Drawing. Nothing here routes or 
 """
 
 import os
+import shutil
 import sys
 import tempfile
 from datetime import datetime
@@ -28,21 +29,28 @@ def snap(value):
 
 def kit_cells(prefix, variants):
     """{variant: gdstk cell} for {variant: (pcell, {parameter: string})}, each drawn once by the kit's PCell."""
-    sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # the kit's pcell library writes and deletes files of fixed names in the temporary folder, so two
+    # builds at once break each other unless each has a folder of its own
+    folder = tempfile.mkdtemp(prefix=prefix)
+    tempfile.tempdir = folder
+    try:
+        sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+        import pya
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
 
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    for name, (pcell, params) in variants.items():
-        proxy = layout.create_cell(pcell, "SG13_dev", params)
-        layout.cell(layout.convert_cell_to_static(proxy.cell_index())).name = prefix + name
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    with tempfile.TemporaryDirectory() as folder:
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        for name, (pcell, params) in variants.items():
+            proxy = layout.create_cell(pcell, "SG13_dev", params)
+            layout.cell(layout.convert_cell_to_static(proxy.cell_index())).name = prefix + name
+        options = pya.SaveLayoutOptions()
+        options.write_context_info = False
         path = os.path.join(folder, "kit.gds")
         layout.write(path, options)
         cells = gdstk.read_gds(path).cells
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(folder, ignore_errors=True)
     return {cell.name[len(prefix):]: cell for cell in cells if cell.name.startswith(prefix)}
 
 

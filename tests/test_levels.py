@@ -20,14 +20,19 @@ def rise(t, level, tau):
     return level * (1 - np.exp(-t / tau))
 
 
+def diode_level(current):
+    """Gate level of the TIA's bias diode, or of a replica of it, at a current: a stand-in law through ITIA_NODE at 20.2 uA."""
+    return ITIA_NODE - 0.06 * math.log(current / 20.2e-6)
+
+
 def ramp_run(scale=1.0, **changes):
     """A supply ramp that settles correctly: VREF is slowest, within 1% after scale * 1 us * ln(100)."""
     t = np.linspace(0, 10e-6, 10001)
     vectors = {"time": t, "v(vdd)": np.minimum(t / 1e-6, 1) * VDD, "v(vref)": rise(t, VREF, scale * 1e-6),
                "v(ifout)": rise(t, VREF + 0.005, scale * 1e-6), "v(xdut.vbna)": rise(t, VBN, scale * 0.5e-6),
                "v(xdut.vbnb)": rise(t, VBN, scale * 0.5e-6), "v(xdut.vbpa)": rise(t, VBP, scale * 0.2e-6),
-               "v(xdut.vbpb)": rise(t, VBP, scale * 0.2e-6), "v(xdut.itia)": rise(t, ITIA_NODE, scale * 0.1e-6),
-               measure.ITIA_VECTOR: rise(t, 20.2e-6, scale * 0.1e-6)}
+               "v(xdut.vbpb)": rise(t, VBP, scale * 0.2e-6), "v(xdut.itia)": rise(t, ITIA_NODE, scale * 0.1e-6)}
+    vectors.update({name: rise(t, diode_level(current), 0.1e-6) for name, current in measure.ITIA_REPLICAS.items()})
     vectors.update(changes)
     return {name: value for name, value in vectors.items() if value is not None}
 
@@ -92,7 +97,7 @@ def test_slower_lo_start_is_the_figure(tmp_path):
 def test_everything_flat_at_zero_fails(tmp_path):
     t = np.linspace(0, 10e-6, 10001)
     flat = {name: np.zeros_like(t) for name in measure.RAMP_NODES}
-    write_startup(tmp_path, ramp_run(**flat, **{measure.ITIA_VECTOR: np.zeros_like(t)}))
+    write_startup(tmp_path, ramp_run(**flat))
     with pytest.raises(MeasureError, match="outside its operating window"):
         measure.startup(tmp_path, VDD)
 
@@ -114,12 +119,27 @@ def test_node_latched_to_the_supply_fails(tmp_path, node):
         measure.startup(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("current", [23.7e-6, 16.5e-6, 10.1e-6, -20.2e-6, 0.0])
+@pytest.mark.parametrize("current", [23.7e-6, 16.5e-6, 10.1e-6, 40e-6])
 def test_tia_bias_current_off_its_level_fails(tmp_path, current):
     t = np.linspace(0, 10e-6, 10001)
-    write_startup(tmp_path, ramp_run(**{measure.ITIA_VECTOR: rise(t, current, 0.1e-6)}))
+    write_startup(tmp_path, ramp_run(**{"v(xdut.itia)": rise(t, diode_level(current), 0.1e-6)}))
     with pytest.raises(MeasureError, match="bias current"):
         measure.startup(tmp_path, VDD)
+
+
+def test_dead_diode_replicas_fail(tmp_path):
+    t = np.linspace(0, 10e-6, 10001)
+    write_startup(tmp_path, ramp_run(**{name: np.zeros_like(t) for name in measure.ITIA_REPLICAS}))
+    with pytest.raises(MeasureError, match="do not rise"):
+        measure.startup(tmp_path, VDD)
+
+
+def test_replica_current_between_and_beyond_the_replicas():
+    replicas = {10e-6: 0.40, 20e-6: 0.45, 30e-6: 0.48}
+    assert measure.replica_current(0.425, replicas) == pytest.approx(15e-6)
+    assert measure.replica_current(0.47, replicas) == pytest.approx(20e-6 + 10e-6 * 0.02 / 0.03)
+    assert measure.replica_current(0.35, replicas) == pytest.approx(0.0, abs=1e-12)
+    assert measure.replica_current(0.51, replicas) == pytest.approx(40e-6)
 
 
 def test_supply_that_does_not_start_at_zero_fails(tmp_path):
@@ -149,7 +169,7 @@ def test_lo_that_never_starts_fails(tmp_path):
         measure.startup(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("plot, node", [("ramp", "v(xdut.vbnb)"), ("ramp", measure.ITIA_VECTOR), ("ramp", "v(vdd)"),
+@pytest.mark.parametrize("plot, node", [("ramp", "v(xdut.vbnb)"), ("ramp", "v(itia_20u)"), ("ramp", "v(vdd)"),
                                         ("lo", "v(xdut.xquad.gpa1)"), ("lo", "v(xdut.lob)")])
 def test_missing_vector_fails(tmp_path, plot, node):
     ramp, lo = ramp_run(), lo_run()

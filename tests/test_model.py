@@ -281,3 +281,21 @@ def test_knee_sharpness_out_of_reach_fails():
 def test_knee_sharpness_needs_falling_compression():
     with pytest.raises(MeasureError):
         model.knee_sharpness((2.0, 4.0, 8.0), (0.5, 1.0, 2.0), 1.0)
+
+
+def test_compressed_gain_fits_through_harmonics():
+    t = np.arange(0, 650e-9, 8e-12)
+    port = 0.1 * np.sin(2 * np.pi * measure.F_RF * t)
+    phase = 2 * np.pi * measure.F_IF * t
+    out = 0.5 + 0.4 * np.sin(phase) - 0.05 * np.sin(3 * phase) + 0.01 * np.sin(5 * phase)
+    assert model.compressed_gain(t, out, port) == pytest.approx(20 * math.log10(4.0), abs=0.03)
+    with pytest.raises(MeasureError):
+        model.short_gain(t, out, port)
+
+
+def test_compressed_gain_fails_with_no_tone():
+    t = np.arange(0, 650e-9, 8e-12)
+    port = 0.1 * np.sin(2 * np.pi * measure.F_RF * t)
+    noise = np.random.default_rng(3).normal(0, 0.01, len(t))
+    with pytest.raises(MeasureError):
+        model.compressed_gain(t, 0.5 + noise, port)
