@@ -27,8 +27,9 @@ xrob6 ob5 ob6 VSS rppd w=0.5u l=49.75u b=0
 xrob7 ob6 ob7 VSS rppd w=0.5u l=49.75u b=0
 xrob8 ob7 pg VSS rppd w=0.5u l=49.75u b=0
 xcob v1 pg cap_cmim w=36u l=36u
-* pg reaches only gates and xcob's metal5 plate: the diode keeps the antenna ratio legal
-xdant VSS pg dantenna w=0.78u l=0.78u
+* pg reaches only gates and xcob's metal5 plate: the diode keeps the antenna ratio legal; it goes to vdd,
+* because pg dips under ground in the start-up ramp and a diode to vss there stalls the simulator
+xdant pg VDD dpantenna w=0.78u l=0.78u
 .ends autora_vref_amp
 
 * everything but the vref buffer

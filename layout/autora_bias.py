@@ -27,7 +27,7 @@ VARIANTS = {
     "r_ob": ("rppd", {"w": "0.5u", "l": "49.75u", "b": "0"}),
     "r_out": ("rppd", {"w": "0.5u", "l": "20u", "b": "0"}),
     "r_esr": ("rppd", {"w": "8.7u", "l": "0.5u", "b": "0"}),
-    "diode": ("dantenna", {"w": "0.78u", "l": "0.78u"}),
+    "diode": ("dpantenna", {"w": "0.78u", "l": "0.78u"}),
     "c_unit": ("cmim", {"w": "70u", "l": "70u"}),
     "c_out": ("cmim", {"w": "36u", "l": "36u"}),
     "ptap_wide": ("ptap1", {"w": "30u", "l": "1u"}),
@@ -470,8 +470,10 @@ via(1, VREF_X, 345.0)
 cut(mn.sx(1), 338.0)
 wire("M2", VREF_X, 338.0, mn.sx(1), 338.0)
 via(1, VREF_X, 338.0)
-# pg's antenna diode
+# pg's antenna diode, p+ in the output pmos's well (vdd): one to vss stalled the start-up ramp once pg
+# dipped under ground
 place("diode", 48.61, 339.81)
+box("NWell", 48.3, 339.5, 51.5, 342.0)
 box("M1", 48.7, 339.9, 49.3, 340.5)
 cut(49.0, 340.2)
 wire("M2", PG_X, 340.2, 49.0, 340.2)
