@@ -22,7 +22,7 @@ sizing: tables
 
 # every drawn block: its gdstk script, its extraction (capacitance only) with each transistor's fingers
 # joined, which the benches simulate, and the kit's antenna deck as the project's own check
-DRAWN := quad rftune bias tia
+DRAWN := quad rftune lobuf tia bias
 layout: $(foreach block,$(DRAWN),build/extracted/autora_$(block).joined.spice)
 
 build/gds/autora_%.gds: layout/autora_%.py layout/kit.py cells/autora_%.sp $(INSTALLED)
