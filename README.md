@@ -79,26 +79,61 @@ pins' loads, the LO leakage) and compares its conversion gain with the transisto
 `make linearity`, recorded in `doc/linearity.md`. The datasheet, `doc/datasheet.md`, has the figures at
 each corner, the model's parameters, the main curves and the application notes.
 
-### The quad's layout
+### Layout
+
+Every block is drawn by one gdstk script in `layout/` (the kit's PCells drawn once each by KLayout's
+Python module through `layout/kit.py`), is DRC-clean in the kit's KLayout deck, matches its schematic in
+LVS, has no violation in the kit's antenna deck (`layout/antenna.py`), and is extracted for capacitance
+only (`make layout`). Each has a configuration of its own in `signoff/` with one row on that block alone.
+The areas and the wiring capacitance of each extraction (the `Cw` lines of
+`build/extracted/autora_<block>.joined.spice`, `make layout` at commit 39015e1) are:
+
+| block | configuration and its row | bounding box (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|
+| `autora_quad` | `autora_quad.toml`: conversion gain at every corner (locked) | 99.90 x 65.71 | 6564 | 251.8 |
+| `autora_rftune` | `autora_rftune.toml`: the half-winding's \|X/R\| at 2.44 GHz at most 0.25 | 33.40 x 15.20 | 508 | 12.1 |
+| `autora_lobuf` | `autora_lobuf.toml`: gain lost with a 3 dB weaker LO at most 0.5 dB | 177.60 x 59.00 | 10478 | 237.8 |
+| `autora_tia` | `autora_tia.toml`: TIA loop phase margin at least 55 deg | 272.22 x 171.00 | 46550 | 1682.1 |
+| `autora_bias` | `autora_bias.toml`: VREF buffer loop phase margin at least 55 deg | 368.80 x 356.00 | 131293 | 911.7 |
+| all five | | core box 649.0 x 446.2 | 195393 in the blocks, 289593 in the box | |
+
+![floorplan](doc/autora_floorplan.png)
+
+The wires between the blocks are not drawn. `layout/floorplan.py` places the blocks' bounding boxes
+(the TIA above the quad's IF pin, the tuning cell under its RF pins, the LO buffer under that, the bias
+block to the right), takes each wire as the half-perimeter of its pins, and gives its capacitance to the
+substrate from the area and fringe terms of the kit's Magic extraction rules; `cells/autora_top.sp`
+carries those loads (7.3 fF on each LO phase, 11 to 12 fF on each RF pin, 22.6 fF on VREF). The picture
+is that script's (`python3 layout/floorplan.py --plot doc/autora_floorplan.png` at commit 39015e1).
 
 ![quad layout](doc/autora_quad_layout.png)
 
-`layout/plot.py` draws this picture from `build/gds/autora_quad.gds`, which `layout/autora_quad.py`
-writes (the layout script as of commit 67daa3e; `make layout` builds and extracts it). The top cell's
-bounding box is 99.9 um x 75.83 um, 7575.4 um2. The wiring capacitors of the extraction (the `Cw`
-lines of `build/extracted/autora_quad.joined.spice`, `make layout` at commit 6d7292c) add up to
-260.41 fF, 23.87 fF of it on RFP and 24.41 fF on RFN. The legs' columns run A B B A, the nMOS row below
-the channel and the pMOS row above it, dummies at the row ends, the IF trunk on Metal5 with equal
-branches to every leg, each gate's cap_cmim and rppd mirrored between the phases, the neutralisers and
-the RF tuning capacitors beside their legs. DRC is clean in the kit's KLayout deck and LVS matches
-(`signoff run signoff/autora_quad.toml`).
+The quad (`layout/autora_quad.py`) has four LO ports, one for each gate group (LONA, LOPA, LONB, LOPB),
+so that a 25 % top can drive the A legs' pMOS with the complement of their own phase; the 50 % top ties
+LONA with LOPB to LOA and LONB with LOPA to LOB. The legs' columns run A B B A, the nMOS row below the
+channel and the pMOS row above it, dummies at the row ends, the IF trunk on Metal5 with equal branches
+to every leg, each gate's cap_cmim and rppd mirrored between the phases, and the neutralisers beside
+their legs. The RF tuning capacitors left the quad for `autora_rftune`.
+
+![LO buffer layout](doc/autora_lobuf_layout.png)
+![TIA layout](doc/autora_tia_layout.png)
+![bias layout](doc/autora_bias_layout.png)
+
+The LO buffer's two chains are mirrored about its vertical axis with equal wire from each driver to its
+pin, and its VDDLO decoupling is inside the block. The TIA's input pair is common-centroid in two rows
+with dummies, the mirror and cascodes are matched the same way, and Rf, Cf and C_IF sit at the input
+node. The bias block's VREF divider is interleaved from equal rppd units, its buffer's pair is
+common-centroid, and its filter, decoupling and 29.4 pF of VDD decoupling are MIM arrays that no other
+net crosses. `layout/plot.py` draws every picture from `build/gds/<block>.gds` (`make layout` at commit
+39015e1, after a568df3 for the bias block).
 
 ### Application notes
 
 - RF balun: 1:3 voltage ratio, 3 nH primary, coupling 0.85 and Q 10, as the benches' `ports.inc`
   models it. The quad's 0.3 pF from each of RFP and RFN to VSS tunes out the half-winding's leakage
   reactance with this primary: the half-winding then reads about 172 + j12 ohm at 2.44 GHz with the
-  quad on it. Another balun needs the tuning capacitors resized.
+  quad on it. The tuning is its own cell, `autora_rftune`, placed at the RF pins; another balun, or
+  two quads on one balun, needs it resized.
 - LO: 0 dBm from 50 ohm through an unterminated 1:1 balun; the buffer swings LOA and LOB rail to rail.
 - VREF: about 0.42 VDD, buffered, returns the IF current through the RF balun's centre tap.
 - IREF: 10 uA into the pin.
@@ -107,7 +142,7 @@ the RF tuning capacitors beside their legs. DRC is clean in the kit's KLayout de
 
 On a fresh machine of this kind (Debian, with ngspice, OpenVAF, KLayout's Python module, Magic, the
 IHP kit under `$PDK_ROOT` and `signoff` installed), from the repository's root, two commands set
-everything up (the Python packages, the gm/ID tables, the quad's layout and its extraction, the
+everything up (the Python packages, the gm/ID tables, every block's layout and its extraction, the
 compiled model):
 
 ```
@@ -117,14 +152,15 @@ make setup
 
 `make run` and `make test` each do the part of this set-up that they need, so on a machine with
 `make` they can also be typed first. The main job simulates the whole circuit at typical, with the
-extracted quad, and prints the IF frequency, the gain and the power (about 6 minutes):
+drawn blocks extracted, and prints the IF frequency, the gain and the power (about 10 minutes):
 
 ```
 make run
 ```
 
-The tests: pytest on the measurement code, then `signoff run` on every configuration in `signoff/`
-(all at once), then the pending list:
+The tests: pytest on the measurement code, the kit's KLayout antenna deck on every drawn block
+(`layout/antenna.py`, the project's own check, since signoff runs no antenna rules), then `signoff run`
+on every configuration in `signoff/` (all at once), then the pending list:
 
 ```
 make test
@@ -166,16 +202,16 @@ catches). The specification has no logic block, so the project has no OpenROAD f
 
 | folder | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `autora_quad`, `autora_bias`, `autora_lobuf`, `autora_tia`, and `autora_top`, which wires them |
+| `cells/` | one hand-written SPICE subcircuit a block: `autora_quad`, `autora_rftune`, `autora_bias`, `autora_lobuf`, `autora_tia`, and `autora_top`, which wires them with the floorplan's wire loads |
 | `sizing/` | gm/ID tables made with ngspice (`gmid.py`) and one sizing script a block |
-| `layout/` | the quad's gdstk script, the extraction's configuration, the finger joiner for Magic's netlist, and the picture's script |
+| `layout/` | one gdstk script a block with their shared helpers (`kit.py`), the extraction's configuration, the finger joiner for Magic's netlist, the antenna check, the floorplan and the pictures' script |
 | `benches/` | plain ngspice decks, one a bench, with the lumped baluns and 50 ohm ports in `ports.inc`; `blocks.inc` includes every block |
 | `model/` | the Verilog-A behavioural model |
 | `autora/` | the measurement module that reads each deck's raw file and prints its figures, the model bench, and the records of the long runs |
 | `tests/` | pytest on the measurement and record code; inputs written by the project are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the signoff configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings that `make crossings` runs |
-| `doc/` | the datasheet and its curves, design failures, the design review and its results, the step study, the records of the long runs, the layout picture |
+| `doc/` | the datasheet and its curves, design failures, the design review and its results, the step study, the records of the long runs, the layout pictures and the floorplan |
 
 ## Ports of the top level
 

@@ -12,6 +12,10 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | operating point collapsed at fast (IFOUT at 35 mV, offset -44 mV) | the cascode-bias pMOS had one finger and carried 10 uA, so the mirror went into triode | two fingers, 20 uA |
 | systematic offset of -0.9 to -1.3 mV at fast | the first-stage output sat below the mirror's diode node and squeezed the output cascode | narrower output driver, so that node sits about 35 mV above the mirror VGS; systematic offset is now at most 0.3 mV |
 | phase margin 45 to 47 degrees with the LO stopped, at tt and fast | lag between the C_IF pole and the Rf Cf zero, and a nulling zero that moves with the corner; a larger Rz put the slow crossover above the zero (15 to 30 degrees), a smaller one left fast near 45 | Cc 13 pF, output stage at 540 uA, Rz about 410 ohm; at least 61 degrees in the block bench at every corner |
+| the D1 trunk of the first TIA layout stopped at the lower cascode row, leaving half of xm3c open | first cut of the drawing | LVS caught it; the trunk runs through both rows |
+| two layout builds at once broke each other (a fault run beside another block's build) | the kit's PCell library writes and deletes its preprocessed modules under fixed names in the temporary folder | `layout/kit.py` draws each block's kit cells in a temporary folder of its own |
+| the planted resistor faults, drawn in the layout alone, stopped at LVS and never reached their rows | signoff's LVS compares an rppd's w and l ("xamp/xrz is rppd W=4 L=6.3 in the schematic and W=4 L=63 in the layout") | each resistor fault patches the layout and the schematic together, so the extraction carries it |
+| the extracted TIA lost 7 degrees of loop margin at slow (67.8 against 75.0 degrees on the schematic) | most likely the pair drains' Metal1 coupling to the tail node (about 147 fF each on X and D1); not tested | none needed: 12.8 degrees of margin remain |
 
 ## autora_quad
 
@@ -22,6 +26,7 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | the first neutraliser (1.5 ratio (Cp - Cn)) left -42 dBm of LO at RF at tt, and one that nulls tt leaves 2.5 mV at slow and 1.7 mV at fast of opposite sign | the mid-node path was overestimated, and the MIM follows the capacitor corners while the gate coupling follows the MOS corners | sized to leave equal LO at RF at slow and fast (2.1 mV each) |
 | an extracted quad with every finger as a device of its own (Magic's output) ran `conv` at tt in 20 minutes against 9.4 on the schematic | 104 finger devices in place of 8 transistors | `layout/fingers.py` joins each transistor's fingers into one device with ng fingers and the summed junction areas, keeping every extracted capacitor; `signoff/*.toml` simulate that netlist (`extracted`) |
 | layout DRC: pSD.b between a dummy and its switch, M2.b at two resistor pads, TM1.b between the neutralisers' via stacks, Pin.e on the bias bars | first cut of the drawing | one pSD over the whole pMOS row, pads raised 0.2 um, via stacks moved out to 2 um either side, pins 0.2 um wide |
+| the neutralisers sized on the schematic left the LO at RF in phase with LOA at every corner once the quad was extracted (+0.61 mV at tt, +1.25 at slow, +0.34 at fast; 42.0 dB at tt without mismatch) | the drawn LO sheets and wiring couple more LO into RF than the schematic's estimate, which acts as extra neutralisation | `lo_only` without mismatch at three sizes in one tree (2.8, 2.32 and 1.9 um: +1.42, +0.59 and +0.04 mV at tt), and 1.8 um taken, which leaves the LO at RF near zero at tt and centred between slow and fast |
 
 ## autora_bias
 
@@ -33,6 +38,10 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | buffer phase margin 55.0 degrees at fast with the LO stopped, once measured with its whole load (TIA input, centre tap, quad and the TIA loop) in `vref_stb` | with 59 pF the crossover sat near 200 MHz, where the first-stage pole adds its lag; the block bench had only a lumped load | decoupling raised to 74 pF: at least 62.6 degrees at every corner (`signoff sim signoff/autora.toml vref_stb --corner tt,slow,fast`); a larger series resistor (20 ohm) was tried first and lowered tt to 54.5 degrees |
 | ITIA ran 8 to 27% above 20 uA over the corners | the TIA's diode set the mirror's VDS (0.57 to 0.96 V) against the reference diode's 0.29 to 0.41 V; L = 4 um at the same density still gave +14% at tt | cascode on the mirror, its gate from a 10 uA replica stack of the reference diode and half the cascode: -0.9 to +2.9% over the corners (`startup`, which reads xm8's current) |
 | the first cascode stack, with 2 um devices at 5 uA, still read +4 to +8% | the stack's own devices did not match the reference | full-size copies of the reference diode at 10 uA |
+| latch-up tie distance (LU.a), 9 errors in the first drawing | the 20 um pMOS fingers were over 20 um from a single row of well ties | well ties beside the tail and the pMOS sources and between the pair halves |
+| antenna rule Ant.b on the output pMOS's gate (pg) at Metal5, TopMetal1 and TopMetal2 | pg reaches only gates and xcob's 37 um Metal5 plate, about 350 times the gate area against 200, and the deck counts the area cumulatively | a protection diode on pg |
+| the start-up ramp stalled at 0.3 us (VDD near 0.36 V) with that diode to VSS (dantenna) | pg dips under ground in the ramp, and the diode's model, made for reverse bias, stalls the simulator there | the diode is a dpantenna to VDD in the output pMOS's own well: the same ramp runs 2 us in 8 s |
+| with the bias block's extraction in the whole circuit the start-up ramp still crawls (about 1 us of the 10 us in 3 minutes at tt) | not found; the diode is not the cause (the same rate without it) | open in `signoff/pending` (bias_extraction_in_core): the whole circuit simulates the bias block's schematic |
 
 ## autora_lobuf
 
@@ -44,6 +53,14 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | extra DC-coupled taper stages missed the 3 dB LO margin check (skew 28.6 ps, duty 43%) | trip-point offsets build up along a chain with no self-bias | two-stage taper after the AC-coupled stages |
 | a 4.5/9 um first stage missed the 3 dB LO margin check (swing 23 to 93%) | too little gain at slow | 6/12 um |
 | a p:n of 2.4 in the last stage gave no net gain | more power, fall slower than rise | p:n of 2 kept |
+| the LO buffer's short bench first read 0.80 dB of gain lost at -3 dBm on the old buffer, against 1.08 dB in `conv` | the source resistance was put in series with the legs' instantaneous conductance, but the tuned RF terminal holds a sine, so it acts on the mean conductance | the gain lost is taken from G1 / (1 + 170 ohm G0), which reads 1.00 to 1.10 dB on the old buffer |
+| smaller front stages lost 5.5 to 6.7 dB at slow with a 3 dB weaker LO | the chain skipped LO periods: each stage gains only about 1 to 1.7 at 2.44 GHz at ss | a large first stage |
+| a driver with p:n 2.36 left LOA near a rail at rest, and the quad's gates were unsettled after 50 ns | the DC-coupled stages' trip points no longer sat mid-rail | p = 2n in every DC-coupled stage |
+| five inverters a phase (three DC-coupled) lost 4 to 18 dB at slow on the extraction | an odd count of DC-coupled stages keeps the slow corner's rise and fall skew in the LO's duty (LOA high about 65 %) | six inverters a phase, four of them DC-coupled |
+| VDDLO oscillated at slow with the LO at -3 dBm (223 mV peak to peak at 1.6 GHz) | the bond wire and the decoupling rang with a Q near 11, and the chains' supply current falls as VDD rises | a 5.6 ohm rppd in series with the decoupling's rail (Q about 1.3) |
+| DRC: MIM.g on one decoupling capacitor, an M1.b notch on phase A | a single MIM is capped at 5625 um2, and the phases' offsets were not mirrored | two 54 um MIMs, mirrored offsets |
+| the extraction added 13.7 fF on oa1 and 10.4 fF on oa2 | 40 um runs from the stage outputs back to the feedback resistors | each resistor's near end takes the stage output and the long run goes on the gate side (9.5 and 5.8 fF) |
+| the drawn buffer still loses 2.33 dB at slow with the LO at -3 dBm (clean-clone run of 39015e1; 0.29 dB in an earlier run of the same netlist) | at ss, 1.08 V, -20 C with a weaker LO the chain sits at the edge where it skips LO periods, so small changes move the figure a lot | open in `signoff/pending`; a 9/18 um first stage with larger coupling capacitors read 1.23 dB and is not committed, and a separately filtered rail for the gain stages was worse; a more robust gain structure is needed, since wider stages cost power the chip does not have |
 
 ## Whole circuit
 
@@ -95,6 +112,8 @@ Each attempt is the model bench (`signoff sim signoff/autora.toml model --corner
 | the model's first runs at slow read 17.58 dB against the transistors' 18.14 dB, both wrong | the model decks kept their own `.param vdd=1.2` after the corner's header, which overrode the header's 1.08 V | no supply parameter in the model decks; the header's stands |
 | the model compressed 1.19 dB at -20 dBm at slow (the transistors 0.03 dB) | a tanh limit for the TIA's swing bends early, and it sat before the IF pole, where the legs' RF current still flows | a limit flat to 0.01 dB at half the swing, after the pole: 0.004 to 0.011 dB at -20 dBm |
 | the model's gain is 0.26 to 0.54 dB under the transistors', and its gain from the source EMF about 1.1 dB under (so its noise figure reads about 1.1 dB above the nf bench's 10.55 dB at tt) | the model loads the balun more than the switching quad: the primary reads 37 + j15 ohm against 41 + j13 ohm at tt. A live measurement of the RF terminal's admittance (about 6.1 + j5.9 mS with the LO running, against 5.4 + j5.1 mS in the model) did not close the gap when put into the model (33 + j11 ohm) | kept as it is: the row holds with 0.46 dB to spare at worst; the noise figure of record stays the nf bench's |
+| the model with a fitted swing-limit sharpness put no LO at its RF port at all, even with the coupling capacitance set | `pow` with a real exponent takes a logarithm, which at a zero base gave a NaN that stalled the whole model's stamps | the base is floored at 1e-9 |
+| the model bench failed in a clean copy near compression ("no tone at 2 MHz ... 19.9 dB over the residual") | at -12 dBm the IF's own harmonics count against the tone's 20 dB signal-to-residual floor | runs near compression are fitted with five IF harmonics |
 
 ## LO edges at the quad gates (the plan's 40 ps)
 
