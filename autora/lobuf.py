@@ -4,13 +4,11 @@ python3 -m autora.lobuf [FOLDER]   (FOLDER: $SIGNOFF_DIR; supply: $SIGNOFF_VDD)
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import measure, raw
 from .measure import F_LO, LO_SWING_SHARE, MeasureError, lo_swing, window
 
 DELTA = 10e-3
@@ -162,22 +160,7 @@ def main(argv):
     if len(argv) > 2:
         print("usage: python3 -m autora.lobuf [FOLDER]  (FOLDER: $SIGNOFF_DIR; supply: $SIGNOFF_VDD)", file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print(f"error: no run folder ({folder})", file=sys.stderr)
-        return 2
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if math.isnan(vdd):
-        print("error: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 2
-    try:
-        results = figures(folder, vdd)
-    except (MeasureError, raw.RawError) as error:
-        print(f"error: lobuf: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.run_post("lobuf", figures, argv[1] if len(argv) == 2 else None)
 
 
 if __name__ == "__main__":

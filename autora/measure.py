@@ -687,12 +687,12 @@ BENCHES = {"conv": conv, "comp": comp, "lo_only": lo_only, "nf": nf, "stb": stb,
            "ifbw": ifbw, "supply": supply}
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m autora.measure {{{'|'.join(BENCHES)}}} [FOLDER]  (FOLDER: $SIGNOFF_DIR; supply: $SIGNOFF_VDD)",
-              file=sys.stderr)
-        return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+def run_post(name, function, folder_text=None):
+    """A post script's whole run: the run folder and supply from signoff's environment, the figures printed.
+
+    Returns the exit status: 2 for a missing folder or supply, 1 for a figure that can't be measured.
+    """
+    folder = Path(folder_text if folder_text is not None else os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         print(f"error: no run folder ({folder})", file=sys.stderr)
         return 2
@@ -701,13 +701,21 @@ def main(argv):
         print("error: SIGNOFF_VDD is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](folder, vdd)
+        figures = function(folder, vdd)
     except (MeasureError, raw.RawError) as error:
-        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        print(f"error: {name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m autora.measure {{{'|'.join(BENCHES)}}} [FOLDER]  (FOLDER: $SIGNOFF_DIR; supply: $SIGNOFF_VDD)",
+              file=sys.stderr)
+        return 2
+    return run_post(argv[1], BENCHES[argv[1]], argv[2] if len(argv) == 3 else None)
 
 
 if __name__ == "__main__":

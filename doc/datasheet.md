@@ -226,14 +226,29 @@ corner's block runs. To use it:
 
 ## Layout
 
-![quad layout](autora_quad_layout.png)
+Every block is drawn, DRC-clean in the kit's KLayout deck, LVS-matched, free of antenna violations in the
+kit's antenna deck, and extracted for capacitance only (`make layout` at commit 39015e1).
 
-The quad is drawn by `layout/autora_quad.py` (picture by `layout/plot.py`): 99.9 um x 75.83 um, 7575.4 um2. The
-legs' columns run A B B A, the nMOS row below the IF channel and the pMOS row above it, with dummies at the row
-ends, the IF trunk on Metal5 with equal branches to every leg, each gate's cap_cmim and rppd mirrored between
-the phases, and the neutralisers and RF tuning capacitors beside their legs. The extraction's wiring adds
-260.41 fF, 23.87 fF of it on RFP and 24.41 fF on RFN. DRC is clean in the kit's KLayout deck and LVS matches
-(`signoff run signoff/autora_quad.toml`). The LO buffer, the bias block and the TIA are not drawn.
+| block | bounding box (um) | area (um2) | extraction's wiring (fF) |
+|---|---|---|---|
+| autora_quad | 99.90 x 65.71 | 6564 | 251.8 |
+| autora_rftune | 33.40 x 15.20 | 508 | 12.1 |
+| autora_lobuf | 177.60 x 59.00 | 10478 | 237.8 |
+| autora_tia | 272.22 x 171.00 | 46550 | 1682.1 |
+| autora_bias | 368.80 x 356.00 | 131293 | 911.7 |
+| core (floorplan box) | 649.0 x 446.2 | 289593 | |
+
+![floorplan](autora_floorplan.png)
+
+The floorplan (`layout/floorplan.py`) places the TIA above the quad's IF pin, the tuning cell under its RF
+pins, the LO buffer under that and the bias block to the right; the wires between the blocks are not drawn,
+and `autora_top` carries their estimated capacitance. The whole-circuit benches simulate the extractions of
+the quad, the tuning cell, the LO buffer and the TIA, and the bias block's schematic (see `signoff/pending`).
+
+![quad layout](autora_quad_layout.png)
+![LO buffer layout](autora_lobuf_layout.png)
+![TIA layout](autora_tia_layout.png)
+![bias layout](autora_bias_layout.png)
 
 ## Application notes
 
