@@ -20,9 +20,12 @@ from the LO.
 
 ## Results
 
-The quad is drawn (`layout/autora_quad.py`, picture below) and every bench simulates its
-capacitance-only extraction; the LO buffer, the bias block and the TIA are transistor schematics.
-The extracted column is from the whole `signoff run` of both configurations in `.ci/run` on a clean
+Every block is now drawn (see Layout below). The table still holds the figures of the circuit before
+the other blocks were drawn, when only the quad was extracted and the LO buffer, the bias block and the
+TIA were transistor schematics; the whole-core figures were not yet recorded here, and the clean-clone
+run of 39015e1 had not finished when this was written, so signoff's own table of the CI run is the record
+for the drawn core. With the drawn core the benches simulate the extractions of the quad, the tuning cell,
+the LO buffer and the TIA, and the bias block's schematic (`signoff/pending`). The extracted column is from the whole `signoff run` of both configurations in `.ci/run` on a clean
 clone of commit c778d5b (2026-12-23, 1482 s on 8 cores); the datasheet (`doc/datasheet.md`) gives the
 same run's figures at each corner. The schematic column is the same
 benches with every block as its schematic: `signoff sim signoff/autora.toml conv comp stb vref_stb
