@@ -471,6 +471,17 @@ def last_period_gain(t, out, port):
 F_RF2 = 2.450e9
 
 
+def fit_tones(grid, y, freqs):
+    """Least-squares offset, slope and cosine and sine of each frequency in y; the coefficients and the rms residual."""
+    middle = 0.5 * (grid[0] + grid[-1])
+    columns = [np.ones_like(grid), grid - middle]
+    for freq in freqs:
+        columns += [np.cos(2 * math.pi * freq * grid), np.sin(2 * math.pi * freq * grid)]
+    basis = np.column_stack(columns)
+    coeffs, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return coeffs, float(np.sqrt(np.mean((y - basis @ coeffs) ** 2)))
+
+
 def two_tone_gains(t, out, port, freqs=(F_RF, F_RF2)):
     """Gain at each RF tone's IF over the run's last period of the lowest IF, both IF tones fitted together.
 
@@ -485,13 +496,7 @@ def two_tone_gains(t, out, port, freqs=(F_RF, F_RF2)):
     start = end - span
     _check_window(t, start, end)
     grid, smooth = lo_average(t, out, start, end)
-    middle = 0.5 * (grid[0] + grid[-1])
-    columns = [np.ones_like(grid), grid - middle]
-    for freq in ifs:
-        columns += [np.cos(2 * math.pi * freq * grid), np.sin(2 * math.pi * freq * grid)]
-    basis = np.column_stack(columns)
-    coeffs, *_ = np.linalg.lstsq(basis, smooth, rcond=None)
-    residual = float(np.sqrt(np.mean((smooth - basis @ coeffs) ** 2)))
+    coeffs, residual = fit_tones(grid, smooth, ifs)
     gains = []
     for k, freq in enumerate(freqs):
         tone = Tone(ifs[k], float(math.hypot(coeffs[2 + 2 * k], coeffs[3 + 2 * k])), float(coeffs[0]), float(coeffs[1]),

@@ -306,13 +306,7 @@ def compressed_gain(t, out, port, harmonics=5):
     compression, whose harmonics would otherwise count against the tone's signal-to-residual floor."""
     start, end = measure._last_window(t, periods=1.0)
     grid, smooth = measure.lo_average(t, out, start, end)
-    middle = 0.5 * (grid[0] + grid[-1])
-    columns = [np.ones_like(grid), grid - middle]
-    for k in range(1, harmonics + 1):
-        columns += [np.cos(2 * math.pi * k * measure.F_IF * grid), np.sin(2 * math.pi * k * measure.F_IF * grid)]
-    basis = np.column_stack(columns)
-    coeffs, *_ = np.linalg.lstsq(basis, smooth, rcond=None)
-    residual = float(np.sqrt(np.mean((smooth - basis @ coeffs) ** 2)))
+    coeffs, residual = measure.fit_tones(grid, smooth, [k * measure.F_IF for k in range(1, harmonics + 1)])
     amplitude = float(math.hypot(coeffs[2], coeffs[3]))
     if amplitude < 1e-6 or amplitude ** 2 / 2 < 100 * residual ** 2:
         raise MeasureError(f"no IF tone near compression: {amplitude:.3g} V against a residual of {residual:.3g} V")
