@@ -48,12 +48,15 @@ run: $(INSTALLED) layout
 pytest: $(INSTALLED) model
 	$(PYTHON) -m pytest -q tests
 
-# every configuration is run whole, all at once so that the short one fills the long one's idle cores;
-# each log is printed when its run ends, and a failure in one does not stop the others
+# every configuration is run whole, all at once so that the short ones fill the long one's idle cores;
+# each log is printed when its run ends, and a failure in one does not stop the others; the whole circuit takes
+# every core, the quad's one a core for each corner and the rest one each, so that the runs do not crowd the machine
+# past their time-outs
 signoff: $(INSTALLED) layout model
 	@mkdir -p build/logs; runs=""; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	  case $$name in autora) cores=8;; autora_quad) cores=3;; *) cores=1;; esac; \
+	  signoff run $$config -j $$cores > build/logs/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
 	status=0; for run in $$runs; do pid=$${run%%:*}; name=$${run#*:}; \
 	  wait $$pid || status=1; echo "--- signoff run signoff/$$name.toml"; cat build/logs/signoff-$$name.log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

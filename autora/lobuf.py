@@ -150,6 +150,7 @@ def figures(folder, vdd):
 
     results["power_mw"] = -vdd * float(np.mean(window(t, plot["i(v.xu0.vsup)"], start, start + PERIODS / F_LO,
                                                       1 / (F_LO * POINTS))[1])) * 1e3
+    results["lo_off_swing_mv"] = worst([ripple(t, plot[f"v(xoff.lo{phase})"], start) for phase in "ab"]) * 1e3
     results["ripple_mv"] = worst([ripple(t, plot[f"v({copy}.vddlo)"], start) for copy in ("xu0", "xu3")]) * 1e3
     peak, freq = resonance(sweep[0]["frequency"], sweep[0]["v(xu0.vddlo)"])
     results["supply_peak_ohm"], results["supply_res_mhz"] = peak, freq / 1e6

@@ -1,12 +1,13 @@
 * the lo buffer on a bonded supply driving the extracted quad through the four-port tie and an estimated lo wire;
-* the a legs take +-delta from rfp to if, so the difference of two copies' currents is their conductance
-.subckt lobuf_legs amp=0.63246 delta=10m
+* the a legs take +-delta from rfp to if, so the difference of two copies' currents is their conductance;
+* kick steps the supply up for 1 ns at 5 ns
+.subckt lobuf_legs amp=0.63246 delta=10m kick=0
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 xlo loip loin lo_port amp={amp}
 
 * bond wire into vddlo, no other decoupling than the buffer's own
-vsup sup 0 {vdd}
+vsup sup 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.5n {vdd+kick} 6.5n {vdd+kick} 7n {vdd})
 lwire sup wire 1n
 rwire wire vddlo 0.2
 iprobe 0 vddlo dc 0 ac 0

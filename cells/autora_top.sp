@@ -11,8 +11,8 @@ xbias IREF vbna vbnb vbpa vbpb VREF VREF itia VDD VSS autora_bias
 xtia if VREF IFOUT IFOUT itia VDD VSS autora_tia
 
 * wires between the blocks, to the substrate, from layout/floorplan.py's placement of the drawn blocks
-cw_loa loa VSS 7.3f
-cw_lob lob VSS 7.3f
+cw_loa loa VSS 7.7f
+cw_lob lob VSS 7.7f
 cw_if if VSS 0.7f
 cw_vbna vbna VSS 19.3f
 cw_vbnb vbnb VSS 8.7f

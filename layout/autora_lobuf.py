@@ -1,4 +1,4 @@
-"""Layout of autora_lobuf: two six-inverter chains mirrored about x = 0, the supply decoupling between them.
+"""Layout of autora_lobuf: two five-stage chains mirrored about x = 0, the supply decoupling between them.
 
 python3 layout/autora_lobuf.py writes build/gds/autora_lobuf.gds.
 """
@@ -7,22 +7,31 @@ from kit import Drawing
 
 OUT = "build/gds/autora_lobuf.gds"
 
-# stages from the input: nmos width, pmos width, fingers; every finger 1.5 um (n) or 3 um (p)
-STAGES = [(7.5, 15, 5), (4.5, 9, 3), (4.5, 9, 3), (6, 12, 4), (7.5, 15, 5), (12, 24, 8)]
+# stages from the input: fingers and kind; every finger 1.5 um (n) or 3 um (p)
+STAGES = [(2, "split"), (2, "split"), (2, "biased"), (5, "plain"), (8, "plain")]
 FN, FP = 1.5, 3.0
+LATCH = 0.5                           # the latch inverters' width against one finger
+CROSS = 12.0                          # the latch outputs' metal4 riser
 PITCH = 0.51
-DECAP_W, DECAP_L = 54.0, 54.0           # each of two, under the largest mim the kit allows
+DECAP_W, DECAP_L = 56.0, 52.0          # each of two, under the largest mim the kit allows
+CAP = 10.0
 
-VARIANTS = {"cmim_in": ("cmim", {"w": "14u", "l": "14u"}),
-            "cmim_j": ("cmim", {"w": "10u", "l": "10u"}),
+VARIANTS = {"cmim": ("cmim", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"}),
             "cmim_d": ("cmim", {"w": f"{DECAP_W:g}u", "l": f"{DECAP_L:g}u"}),
             "rppd": ("rppd", {"w": "0.5u", "l": "40u", "b": "0"}),
+            "rppd_h": ("rppd", {"w": "0.5u", "l": "20u", "b": "0"}),
+            "rppd_r": ("rppd", {"w": "0.5u", "l": "24.7u", "b": "0"}),
             "rppd_s": ("rppd", {"w": "40u", "l": "0.6u", "b": "0"}),
+            "diode": ("dpantenna", {"w": "0.78u", "l": "0.78u"}),
+            "replica": ("pmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
             "ptap": ("ptap1", {"w": "5u", "l": "1u"}),
             "ntap": ("ntap1", {"w": "5u", "l": "1u"})}
-for _, _, fingers in STAGES:
+for fingers, _ in STAGES:
     VARIANTS[f"n{fingers}"] = ("nmos", {"w": f"{FN * fingers:g}u", "l": "0.13u", "ng": str(fingers)})
     VARIANTS[f"p{fingers}"] = ("pmos", {"w": f"{FP * fingers:g}u", "l": "0.13u", "ng": str(fingers)})
+
+VARIANTS["nk"] = ("nmos", {"w": f"{FN * LATCH:g}u", "l": "0.13u", "ng": "1"})
+VARIANTS["pk"] = ("pmos", {"w": f"{FP * LATCH:g}u", "l": "0.13u", "ng": "1"})
 
 drawing = Drawing("autora_lobuf", VARIANTS)
 box, place, label, via, stack = drawing.box, drawing.place, drawing.label, drawing.via, drawing.stack
@@ -30,100 +39,184 @@ box, place, label, via, stack = drawing.box, drawing.place, drawing.label, drawi
 # chain geometry in the b frame: x' from the chain's inner edge, which sits XD from the axis
 XD = DECAP_W + 0.6 + 0.6 + 0.5
 SPINE_VSS, SPINE_VDD = 0.8, 2.2
-INNER = 3.9                           # oa3 and the output
-COLUMN = 5.4                          # the devices' inner edge
-TRACK = {"oa": 10.9, "ia": 12.0, "ja": 13.6}  # outer tracks: outputs nearest, the gates' long runs apart
-RES_F, RES_G = 14.6, 16.1             # feedback resistors' left edges
-PLATE = 17.0                          # stacks up to the coupling caps' top plates
-CAPS = 18.5                           # coupling caps' left edges
-GAP, BAND = 0.7, 1.0                  # tap to device, and the gate bar between the devices
+BIAS = (3.3, 4.8, 6.3)                # inner resistors' left edges: the replica's, the second and first pmos gates'
+INNER = 7.8                           # oa4
+COLUMN = 9.0                          # the devices' inner edge
+TRACK = (14.5, 15.6)                  # outer tracks on metal3
+FOLDS = (16.7, 18.2, 19.7, 21.2)      # folded feedback resistors' left edges: output halves, then gate halves
+PLATE = 22.9                          # stacks up to the first column's top plates
+CAPS = (24.5, 38.6)                   # the two columns of coupling caps: nmos gates, pmos gates
+GAP_STACK = 37.0                      # stacks up to the second column's top plates, 1.64 um from the first
+UP = 22.1                             # where the pmos gates go up to metal4
+ROWS = (0.6, 12.4, 24.2)              # the caps' lower edges, a row for each ac-coupled stage
+GAP = 0.7                             # tap to device
+BAND, SPLIT = 1.0, 2.6                # the gate bar between the devices; two bars for split gates
 TAP_W = 5.0
-TOP = 59.0
 DECAP_Y = 4.0                         # the mims' lower edge, over the supply resistor
-
-
-def drawn(name, w, y, side, x):
-    """A kit cell of active width w whose inner edge is x' in the frame of side (+1 b, -1 a); its left edge."""
-    left = XD + x if side > 0 else -(XD + x + w)
-    place(name, left, y)
-    return left
-
-
-def stage(side, y, fingers, flipped):
-    """One inverter: lower device at y, gate bar, upper device. Returns the band's centre and the output bar's ends."""
-    width = 0.3 + PITCH * fingers
-    lower, upper = ("p", "n") if flipped else ("n", "p")
-    height = {"n": FN, "p": FP}
-    low_top = y + height[lower]
-    high = low_top + BAND
-    left = drawn(f"{lower}{fingers}", width, y, side, COLUMN)
-    place(f"{upper}{fingers}", left, high)
-    centre = low_top + BAND / 2
-
-    # gate bar joining both devices' fingers
-    box("GatPoly", left + 0.25, low_top + 0.1, left + 0.56 + PITCH * (fingers - 1), high - 0.1)
-    for k in range(fingers):
-        xc = left + 0.405 + PITCH * k
-        box("Cont", xc - 0.08, centre - 0.08, xc + 0.08, centre + 0.08)
-    box("M1", left + 0.275, centre - 0.14, left + 0.535 + PITCH * (fingers - 1), centre + 0.14)
-
-    # drains up on metal2, sources out to the taps on either side; roles counted from the inner edge
-    drains = []
-    for k in range(fingers + 1):
-        xk = left + 0.15 + PITCH * k
-        if (k if side > 0 else fingers - k) % 2:
-            drains.append(xk)
-            for yc in (y + height[lower] / 2, high + height[upper] / 2):
-                box("M1", xk - 0.145, yc - 0.15, xk + 0.145, yc + 0.15)
-                box("V1", xk - 0.095, yc - 0.095, xk + 0.095, yc + 0.095)
-            box("M2", xk - 0.15, y + height[lower] / 2 - 0.3, xk + 0.15, high + height[upper] / 2 + 0.3)
-        else:
-            box("M1", xk - 0.08, y - GAP - 0.1, xk + 0.08, y)
-            box("M1", xk - 0.08, high + height[upper], xk + 0.08, high + height[upper] + GAP + 0.1)
-    return centre, high + height[upper], drains
+WELL_DIODE = 12.5                     # antenna diodes beside the class a pmos, in its well
 
 
 def x(side, offset):
     return side * (XD + offset)
 
 
-def gate_to(side, centre, target):
-    """Gate bar's metal1 out to x' = target, either side of the devices."""
-    inner = x(side, COLUMN + 0.3)
-    box("M1", inner, centre - 0.14, x(side, target), centre + 0.14)
-
-
-def output_to(side, centre, target, drains):
-    ends = drains + [x(side, target)]
-    box("M2", min(ends) - 0.15, centre - 0.3, max(ends) + 0.15, centre + 0.3)
+def drawn(name, w, y, side, offset):
+    """A kit cell of active width w whose inner edge is x' in the frame of side (+1 b, -1 a); its left edge."""
+    left = XD + offset if side > 0 else -(XD + offset + w)
+    place(name, left, y)
+    return left
 
 
 def vertical(side, offset, y1, y2, layer="M3"):
     box(layer, x(side, offset) - 0.4, min(y1, y2) - 0.3, x(side, offset) + 0.4, max(y1, y2) + 0.3)
 
 
+def across(side, layer, offset1, offset2, y, half=0.3):
+    box(layer, x(side, offset1), y - half, x(side, offset2), y + half)
+
+
+def bar(left, fingers, y1, y2, contact):
+    """Poly across the gate ends from y1 to y2, a contact on each finger at contact, and its metal1."""
+    box("GatPoly", left + 0.25, y1, left + 0.56 + PITCH * (fingers - 1), y2)
+    for k in range(fingers):
+        xc = left + 0.405 + PITCH * k
+        box("Cont", xc - 0.08, contact - 0.08, xc + 0.08, contact + 0.08)
+    box("M1", left + 0.275, contact - 0.135, left + 0.535 + PITCH * (fingers - 1), contact + 0.135)
+
+
+def drains(side, left, fingers, y_from, y_to):
+    """Drains up on metal2 from y_from to y_to, a via1 at each end. Roles counted from the inner edge."""
+    found = []
+    for k in range(fingers + 1):
+        xk = left + 0.15 + PITCH * k
+        if (k if side > 0 else fingers - k) % 2:
+            found.append(xk)
+            for yc in (y_from, y_to):
+                box("M1", xk - 0.145, yc - 0.15, xk + 0.145, yc + 0.15)
+                box("V1", xk - 0.095, yc - 0.095, xk + 0.095, yc + 0.095)
+            box("M2", xk - 0.15, y_from - 0.3, xk + 0.15, y_to + 0.3)
+    return found
+
+
+def sources(side, left, fingers, y_low, y_high):
+    """Metal1 from each source stripe down to the tap below y_low and, unless y_high is None, up to the one above."""
+    for k in range(fingers + 1):
+        xk = left + 0.15 + PITCH * k
+        if not (k if side > 0 else fingers - k) % 2:
+            box("M1", xk - 0.08, y_low - GAP - 0.1, xk + 0.08, y_low)
+            if y_high is not None:
+                box("M1", xk - 0.08, y_high, xk + 0.08, y_high + GAP + 0.1)
+
+
+def stage(side, y, fingers, flipped, split, small=False):
+    """One inverter: lower device at y, gate bar or bars, upper device.
+
+    Returns the lower device's gate height, the upper device's (the same unless split), the output bar's height,
+    the top and the drains.
+    """
+    lower, upper = ("p", "n") if flipped else ("n", "p")
+    height = {"n": FN * LATCH, "p": FP * LATCH} if small else {"n": FN, "p": FP}
+    size = "k" if small else fingers
+    low_top = y + height[lower]
+    high = low_top + (SPLIT if split else BAND)
+    left = drawn(f"{lower}{size}", 0.3 + PITCH * fingers, y, side, COLUMN)
+    place(f"{upper}{size}", left, high)
+    if split:
+        bar(left, fingers, low_top + 0.1, low_top + 0.55, low_top + 0.315)
+        bar(left, fingers, high - 0.55, high - 0.1, high - 0.315)
+        gates = (low_top + 0.315, high - 0.315)
+    else:
+        bar(left, fingers, low_top + 0.1, high - 0.1, (low_top + high) / 2)
+        gates = ((low_top + high) / 2,) * 2
+    found = drains(side, left, fingers, y + height[lower] / 2, high + height[upper] / 2)
+    sources(side, left, fingers, y, high + height[upper])
+    return gates[0], gates[1], (low_top + high) / 2, high + height[upper], found
+
+
+def gate_to(side, y, target, half=0.135):
+    """A gate bar's metal1 out to x' = target, either side of the devices."""
+    box("M1", x(side, COLUMN + 0.3), y - half, x(side, target), y + half)
+
+
+def output_to(side, y, target, found):
+    ends = found + [x(side, target)]
+    box("M2", min(ends) - 0.15, y - 0.3, max(ends) + 0.15, y + 0.3)
+
+
+def resistor(side, name, offset, near, length):
+    """A resistor whose lower contact is at height near; the x' of its contacts and the height of its upper one."""
+    drawn(name, 0.5, near + 0.28, side, offset)
+    return offset + 0.25, near + 0.28 + length + 0.28
+
+
+def fold(side, column, output, gate):
+    """A feedback resistor in two halves side by side, output half first, joined by metal1 at the top."""
+    near, top_output = resistor(side, "rppd_h", FOLDS[column], output, 20.0)
+    far, top_gate = resistor(side, "rppd_h", FOLDS[column + 1], gate, 20.0)
+    return near, far, (top_output, top_gate)
+
+
+def strap(side, near, far, tops):
+    box("M1", x(side, near - 0.23), min(tops) - 0.15, x(side, far + 0.23), max(tops) + 0.15)
+
+
+def plate(side, offset, y, reach):
+    """A stack from metal4 up to a top plate at x' = offset, and its top metal1 over to x' = reach."""
+    stack(x(side, offset), y, "M4", "TM1")
+    box("TM1", x(side, offset), y - 0.82, x(side, reach), y + 0.82)
+
+
+def diode(side, offset, y, gate):
+    """An antenna diode in a pmos's well centred at x' = offset, height y, and metal3 over to a gate bar at height gate."""
+    drawn("diode", 0.78, y - 0.39, side, offset - 0.39)
+    box("M1", x(side, offset) - 0.4, y - 0.4, x(side, offset) + 0.4, y + 0.4)
+    stack(x(side, offset), y, "M1", "M3")
+    vertical(side, offset, y, gate)
+    stack(x(side, offset), gate, "M1", "M3")
+
+
 def chain(side):
     # taps and inverters from the bottom, each tap row shared by the stages either side of it
     y = 1.0
-    taps = []
-    bands = []
-    nwells = []
-    for index, (_, _, fingers) in enumerate(STAGES):
+    taps, bands, nwells, wells = [], [], [], []
+    for index, (fingers, kind) in enumerate(STAGES):
         tap = "ntap" if index % 2 else "ptap"
         drawn(tap, TAP_W, y, side, COLUMN - 0.3)
         taps.append((tap, y))
         y += 1.0 + GAP
         flipped = index % 2 == 1
-        centre, y_top, span = stage(side, y, fingers, flipped)
-        bands.append((centre, span, fingers))
+        low_gate, high_gate, centre, y_top, found = stage(side, y, fingers, flipped, kind == "split")
+        bands.append((low_gate, high_gate, centre, found))
+        wells.append(y + FP / 2 if flipped else y_top - FP / 2)
         if flipped:
             nwells.append((y - GAP - 1.0 - 0.24, y + FP + 0.31))
         else:
-            nwells.append((centre + BAND / 2 - 0.31, y_top + GAP + 1.0 + 0.24))
+            nwells.append((y_top - FP - 0.31, y_top + GAP + 1.0 + 0.24))
         y = y_top + GAP
-    last = "ntap" if len(STAGES) % 2 else "ptap"
-    drawn(last, TAP_W, y, side, COLUMN - 0.3)
-    taps.append((last, y))
+    drawn("ntap", TAP_W, y, side, COLUMN - 0.3)
+    taps.append(("ntap", y))
+
+    # the pmos bias replica over the last tap row, its drain up to its own gate bar
+    y_replica = y + 1.0 + GAP
+    left = drawn("replica", 0.81, y_replica, side, COLUMN)
+    gate_replica = y_replica + FP + BAND / 2
+    bar(left, 1, y_replica + FP + 0.1, y_replica + FP + BAND - 0.1, gate_replica)
+    drains(side, left, 1, y_replica + FP / 2, gate_replica)
+    sources(side, left, 1, y_replica, None)
+    nwells.append((y - 0.24, y_replica + FP + 0.31))
+
+    # this phase's half of the latch over the replica, pmos below, in the same well, a substrate tap row over it
+    y = y_replica + FP + BAND + GAP
+    drawn("ntap", TAP_W, y, side, COLUMN - 0.3)
+    taps.append(("ntap", y))
+    y_latch = y + 1.0 + GAP
+    latch, _, _, y, latch_found = stage(side, y_latch, 1, True, False, small=True)
+    nwells.append((y_replica + FP, y_latch + FP * LATCH + 0.31))
+    y += GAP
+    drawn("ptap", TAP_W, y, side, COLUMN - 0.3)
+    taps.append(("ptap", y))
+    top = y + 1.0 + 1.5
+    cross = (y + 0.3, y + 1.5)
     for low, high in nwells:
         box("NWell", x(side, COLUMN - 0.55), low, x(side, COLUMN + TAP_W - 0.05), high)
 
@@ -136,81 +229,127 @@ def chain(side):
         ys = [y0 + 0.5 for tap, y0 in taps if tap == rows]
         box("M2", x(side, spine) - 0.5, min(ys) - 0.3, x(side, spine) + 0.5, max(ys) + 0.3)
 
-    (c1, s1, _), (c2, s2, _), (c3, s3, _), (c4, s4, _), (c5, s5, _), (c6, s6, _) = bands
+    (n1, p1, out1, s1), (p2, n2, out2, s2), (g3, _, out3, s3), (g4, _, out4, s4), (g5, _, out5, s5) = bands
+    t1, t2 = TRACK
 
-    # each feedback resistor's near end takes the stage's output, its far end the gate: the long way
-    # back is on the gate, which its coupling cap drives, and the outputs stay short
-    y_f, y_g = c1 + 0.28, c2 + 0.28
-    top_f, top_g = y_f + 40.28, y_g + 40.28
-    drawn("rppd", 0.5, y_f, side, RES_F)
-    drawn("rppd", 0.5, y_g, side, RES_G)
-    middle_f, middle_g = RES_F + 0.25, RES_G + 0.25
+    # coupling caps beside their stages: nmos gates in the first column, pmos gates in the second
+    for row, count in zip(ROWS, (2, 2, 1)):
+        for column in range(count):
+            drawn("cmim", CAP, row, side, CAPS[column])
+    for row, y0 in zip(ROWS[:2], (8.0, 20.0)):
+        across(side, "M5", CAPS[0] + CAP + 0.4, CAPS[1] - 0.4, y0, 0.5)
 
-    # stage 1: gate out to its track, up to the resistor's far end, across to the input cap's top plate
-    gate_to(side, c1, TRACK["ia"])
-    stack(x(side, TRACK["ia"]), c1, "M1", "M3")
-    vertical(side, TRACK["ia"], c1, top_f)
-    via(2, x(side, TRACK["ia"]), top_f)
-    box("M4", x(side, TRACK["ia"]), top_f - 0.3, x(side, middle_f), top_f + 0.3)
-    stack(x(side, middle_f), top_f, "M1", "M4")
-    via(2, x(side, TRACK["ia"]), 8.0)
-    box("M4", x(side, TRACK["ia"]), 7.7, x(side, PLATE), 8.3)
-    stack(x(side, PLATE), 8.0, "M4", "TM1")
+    # feedback resistors folded beside their stages; the self-biased stage's sits over the first one
+    f1, g1, tops1 = fold(side, 0, out1, n1)
+    f2, g2, tops2 = fold(side, 2, out2, n2)
+    folded3 = max(tops1) + 1.3
+    f3, g3_end, tops3 = fold(side, 0, folded3, folded3 + 1.0)
+    strap(side, f1, g1, tops1)
+    strap(side, f2, g2, tops2)
+    strap(side, f3, g3_end, tops3)
 
-    # stage 1's output over on metal4 to the resistor's near end, up on metal5 to the coupling cap's bottom plate
-    output_to(side, c1, TRACK["oa"], s1)
-    stack(x(side, TRACK["oa"]), c1, "M2", "M4")
-    box("M4", x(side, TRACK["oa"]), c1 - 0.3, x(side, middle_f), c1 + 0.3)
-    stack(x(side, middle_f), c1, "M1", "M5")
-    vertical(side, middle_f, c1, 22.0, "M5")
-    box("M5", x(side, middle_f), 21.7, x(side, CAPS - 0.1), 22.3)
+    # pmos gate bias resistors on the inner side, the replica's between them and the vss spine
+    b1, top_b1 = resistor(side, "rppd", BIAS[2], p1, 40.0)
+    b2, top_b2 = resistor(side, "rppd", BIAS[1], p2 - 1.0, 40.0)
+    vss_tap = taps[2][1] + 0.5
+    r_bias, top_bias = resistor(side, "rppd_r", BIAS[0], vss_tap, 24.7)
 
-    # stage 2 the same, its gate to the coupling cap's top plate
-    gate_to(side, c2, TRACK["ja"])
-    stack(x(side, TRACK["ja"]), c2, "M1", "M3")
-    vertical(side, TRACK["ja"], c2, top_g)
-    box("M3", x(side, TRACK["ja"]), top_g - 0.3, x(side, middle_g), top_g + 0.3)
-    stack(x(side, middle_g), top_g, "M1", "M3")
-    via(2, x(side, TRACK["ja"]), 24.0)
-    box("M4", x(side, TRACK["ja"]), 23.7, x(side, PLATE), 24.3)
-    stack(x(side, PLATE), 24.0, "M4", "TM1")
-    output_to(side, c2, TRACK["oa"], s2)
-    stack(x(side, TRACK["oa"]), c2, "M2", "M4")
-    box("M4", x(side, TRACK["oa"]), c2 - 0.3, x(side, middle_g), c2 + 0.3)
-    stack(x(side, middle_g), c2, "M1", "M4")
-    vertical(side, TRACK["oa"], c2, c3)
+    # stage 1 output: on metal2 to its resistor, up on metal5 to the second row's lower plates
+    output_to(side, out1, f1, s1)
+    stack(x(side, f1), out1, "M1", "M5")
+    vertical(side, f1, out1, ROWS[1] - 0.1, "M5")
+    across(side, "M5", f1, CAPS[0], ROWS[1] - 0.1)
 
-    # coupling caps: input at the bottom, the second above it
-    drawn("cmim_in", 14.0, 0.6, side, CAPS)
-    drawn("cmim_j", 10.0, 16.6, side, CAPS)
-    for plate_y in (8.0, 24.0):
-        box("TM1", x(side, PLATE), plate_y - 0.82, x(side, CAPS + 1.0), plate_y + 0.82)
+    # stage 1 nmos gate: on metal1 to its resistor's gate half, up to metal4 and over to the first cap
+    gate_to(side, n1, g1)
+    diode(side, WELL_DIODE, wells[0], n1)
+    stack(x(side, g1), n1, "M1", "M4")
+    across(side, "M4", g1, PLATE, n1)
+    plate(side, PLATE, n1, CAPS[0] + 1.0)
 
-    # from stage 3 on, each output crosses to the other side's track for the next gate
-    gate_to(side, c3, TRACK["oa"])
-    stack(x(side, TRACK["oa"]), c3, "M1", "M3")
-    for (centre, drains), (after, track) in zip(((c3, s3), (c4, s4), (c5, s5)),
-                                                ((c4, INNER), (c5, TRACK["oa"]), (c6, INNER))):
-        output_to(side, centre, track, drains)
-        via(1, x(side, track), centre)
-        vertical(side, track, centre, after)
-        gate_to(side, after, track)
-        stack(x(side, track), after, "M1", "M3")
+    # stage 1 pmos gate: in to its bias resistor, out to metal4 and under the first column to its cap
+    gate_to(side, p1, b1)
+    gate_to(side, p1, UP)
+    stack(x(side, UP), p1, "M1", "M4")
+    across(side, "M4", UP, GAP_STACK, p1)
+    plate(side, GAP_STACK, p1, CAPS[1] + 1.0)
 
-    # the driver's output up the outer track to its pin on metal5 at the top edge
-    output_to(side, c6, TRACK["oa"], s6)
-    via(1, x(side, TRACK["oa"]), c6)
-    vertical(side, TRACK["oa"], c6, TOP - 1.0)
-    stack(x(side, TRACK["oa"]), TOP - 1.0, "M3", "M5")
-    box("M5", x(side, TRACK["oa"]) - 0.5, TOP - 1.3, x(side, TRACK["oa"]) + 0.5, TOP)
-    label("M5", "LOB" if side > 0 else "LOA", x(side, TRACK["oa"]), TOP - 0.3)
-    label("M5", "LOIN" if side > 0 else "LOIP", x(side, CAPS + 7.0), 0.2)
+    # stage 2 the same
+    output_to(side, out2, f2, s2)
+    stack(x(side, f2), out2, "M1", "M5")
+    vertical(side, f2, out2, ROWS[2] - 0.1, "M5")
+    across(side, "M5", f2, CAPS[0], ROWS[2] - 0.1)
+    gate_to(side, n2, g2)
+    diode(side, WELL_DIODE, wells[1], n2)
+    stack(x(side, g2), n2, "M1", "M4")
+    across(side, "M4", g2, PLATE, n2)
+    plate(side, PLATE, n2, CAPS[0] + 1.0)
+    gate_to(side, p2, b2)
+    box("M1", x(side, b2 - 0.15), p2 - 1.0, x(side, b2 + 0.15), p2)
+    gate_to(side, p2, UP)
+    stack(x(side, UP), p2, "M1", "M4")
+    across(side, "M4", UP, GAP_STACK, p2)
+    plate(side, GAP_STACK, p2, CAPS[1] + 1.0)
+
+    # stage 3, self-biased: output and gate up the two tracks to its resistor, the gate over to the third cap
+    output_to(side, out3, t1, s3)
+    via(1, x(side, t1), out3)
+    vertical(side, t1, out3, g4)
+    via(2, x(side, t1), folded3)
+    across(side, "M4", t1, f3, folded3)
+    stack(x(side, f3), folded3, "M1", "M4")
+    gate_to(side, g3, t2)
+    stack(x(side, t2), g3, "M1", "M3")
+    vertical(side, t2, g3, ROWS[2] + 6.3)
+    via(2, x(side, t2), folded3 + 1.0)
+    across(side, "M4", t2, g3_end, folded3 + 1.0)
+    stack(x(side, g3_end), folded3 + 1.0, "M1", "M4")
+    via(2, x(side, t2), ROWS[2] + 6.3)
+    across(side, "M4", t2, PLATE, ROWS[2] + 6.3)
+    plate(side, PLATE, ROWS[2] + 6.3, CAPS[0] + 1.0)
+
+    # the dc-coupled taper: the predriver's gate on the first track, its output in to the inner track
+    gate_to(side, g4, t1)
+    stack(x(side, t1), g4, "M1", "M3")
+    output_to(side, out4, INNER, s4)
+    via(1, x(side, INNER), out4)
+    vertical(side, INNER, out4, g5)
+    gate_to(side, g5, INNER)
+    stack(x(side, INNER), g5, "M1", "M3")
+
+    # the latch: its gate from this phase's predriver output, its output across the axis on metal4 to the other's
+    gate_to(side, latch, INNER)
+    stack(x(side, INNER), latch, "M1", "M3")
+    vertical(side, INNER, g5, max(cross))
+    output_to(side, latch, CROSS, latch_found)
+    stack(x(side, CROSS), latch, "M2", "M4")
+    height = cross[side > 0]
+    vertical(side, CROSS, latch, height, "M4")
+    box("M4", x(side, CROSS), height - 0.3, x(-side, INNER), height + 0.3)
+    stack(x(-side, INNER), height, "M3", "M4")
+
+    # the driver's output up the first track to its pin on metal5 at the top edge
+    output_to(side, out5, t1, s5)
+    via(1, x(side, t1), out5)
+    vertical(side, t1, out5, top - 1.0)
+    stack(x(side, t1), top - 1.0, "M3", "M5")
+    box("M5", x(side, t1) - 0.5, top - 1.3, x(side, t1) + 0.5, top)
+    label("M5", "LOB" if side > 0 else "LOA", x(side, t1), top - 0.3)
+    label("M5", "LOIN" if side > 0 else "LOIP", x(side, CAPS[0] + 5.0), 0.2)
+
+    # pmos bias: the replica's gate in to a metal2 spine that joins the far ends of the three inner resistors
+    gate_to(side, gate_replica, b2, 0.14)
+    stack(x(side, b2), gate_replica, "M1", "M2")
+    box("M2", x(side, b2) - 0.15, top_bias, x(side, b2) + 0.15, top_b2)
+    for end, column in ((top_bias, r_bias), (top_b1, b1), (top_b2, b2)):
+        stack(x(side, column), end, "M1", "M2")
+        across(side, "M2", column, b2, end)
 
     # spines to the decoupling plates: vss to the top plate, vdd to the bottom plate
-    for y0 in (8.0, 30.0, 48.0):
+    for y0 in (6.0, 16.0, 30.0):
         stack(x(side, SPINE_VSS), y0, "M2", "TM1")
         box("TM1", x(side, SPINE_VSS), y0 - 0.82, x(side, -2.0), y0 + 0.82)
-    for y0 in (4.0, 20.0, 40.0):
+    for y0 in (14.0, 24.0, 40.0):
         stack(x(side, SPINE_VDD), y0, "M2", "M5")
         box("M5", x(side, SPINE_VDD), y0 - 0.5, x(side, -1.0), y0 + 0.5)
 

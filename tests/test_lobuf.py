@@ -38,7 +38,7 @@ def supply(freq, inductance=1e-9, resistance=0.2, capacitance=10e-12, parallel=3
 
 
 def bench(tmp_path, full=(4e-3, 4e-3), weak=(3e-3, 2.8e-3), edges=None, swing=VDD, ripples=(10e-3, 4e-3),
-          current=-2e-3, drop=()):
+          current=-2e-3, drop=(), off=(0.0, 0.0)):
     """A lobuf.raw with known conductances, gate edges (rise, fall) per gate, LO swing, ripple and supply current."""
     t = np.arange(0, END + STEP / 2, STEP)
     edges = edges or {gate: (70e-12, 60e-12) for gate in lobuf.GATES}
@@ -51,6 +51,8 @@ def bench(tmp_path, full=(4e-3, 4e-3), weak=(3e-3, 2.8e-3), edges=None, swing=VD
         vectors[f"v({copy}.vddlo)"] = VDD + ripple / 2 * np.sin(2 * OMEGA * t)
     vectors["v(xu0.loa)"] = trapezoid(t, 60e-12, 60e-12, high=swing)
     vectors["v(xu0.lob)"] = trapezoid(t + 0.5 / F_LO, 60e-12, 60e-12, high=swing)
+    for phase, level in zip("ab", off):
+        vectors[f"v(xoff.lo{phase})"] = VDD / 2 + level * (np.mod(t * 340e6, 1.0) < 0.5)
     for gate, (rise, fall) in edges.items():
         vectors[f"v(xu0.xquad.{gate})"] = trapezoid(t, rise, fall, low=-0.5, high=0.6)
     for name in drop:
@@ -115,6 +117,15 @@ def test_larger_ripple_in_either_copy(tmp_path, ripples):
     assert results["ripple_mv"] == pytest.approx(10.0, abs=0.05)
 
 
+def test_quiet_buffer_with_no_lo(tmp_path):
+    assert lobuf.figures(bench(tmp_path), VDD)["lo_off_swing_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("off", [(1.2, 0.6), (0.6, 1.2)])
+def test_oscillation_with_no_lo_in_either_phase(tmp_path, off):
+    assert lobuf.figures(bench(tmp_path, off=off), VDD)["lo_off_swing_mv"] == pytest.approx(1200.0, rel=1e-6)
+
+
 def test_power_and_supply_resonance(tmp_path):
     results = lobuf.figures(bench(tmp_path), VDD)
     assert results["power_mw"] == pytest.approx(2.4, rel=1e-6)
@@ -127,7 +138,7 @@ def test_weak_lo_at_the_pins_fails(tmp_path):
         lobuf.figures(bench(tmp_path, swing=0.5 * VDD), VDD)
 
 
-@pytest.mark.parametrize("name", ["i(v.xd3.vpa)", "v(xu0.xquad.gpb1)", "v(xu3.vddlo)"])
+@pytest.mark.parametrize("name", ["i(v.xd3.vpa)", "v(xu0.xquad.gpb1)", "v(xu3.vddlo)", "v(xoff.lob)"])
 def test_missing_vector_fails(tmp_path, name):
     with pytest.raises(raw.RawError):
         lobuf.figures(bench(tmp_path, drop=(name,)), VDD)

@@ -41,7 +41,7 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | latch-up tie distance (LU.a), 9 errors in the first drawing | the 20 um pMOS fingers were over 20 um from a single row of well ties | well ties beside the tail and the pMOS sources and between the pair halves |
 | antenna rule Ant.b on the output pMOS's gate (pg) at Metal5, TopMetal1 and TopMetal2 | pg reaches only gates and xcob's 37 um Metal5 plate, about 350 times the gate area against 200, and the deck counts the area cumulatively | a protection diode on pg |
 | the start-up ramp stalled at 0.3 us (VDD near 0.36 V) with that diode to VSS (dantenna) | pg dips under ground in the ramp, and the diode's model, made for reverse bias, stalls the simulator there | the diode is a dpantenna to VDD in the output pMOS's own well: the same ramp runs 2 us in 8 s |
-| with the bias block's extraction in the whole circuit the start-up ramp still crawls (about 1 us of the 10 us in 3 minutes at tt) | not found; the diode is not the cause (the same rate without it) | open in `signoff/pending` (bias_extraction_in_core): the whole circuit simulates the bias block's schematic |
+| with the bias block's extraction in the whole circuit the start-up ramp crawled (about 1 us of the 10 us in 3 minutes at tt) | not the bias block: the LO buffer of 39015e1 oscillates rail to rail at about 337 MHz with the LO off once VDD is up, and the time step falls to about 1.5 ps; the bias schematic crawls the same way with that buffer, and the 8 s figure came from the earlier buffer | none in the bias block; with a buffer that is quiet with the LO off, the 10 us ramp takes 20 s on the extraction against 16 s on the schematic, and the whole circuit now simulates the bias block's extraction |
 
 ## autora_lobuf
 
@@ -60,7 +60,14 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | VDDLO oscillated at slow with the LO at -3 dBm (223 mV peak to peak at 1.6 GHz) | the bond wire and the decoupling rang with a Q near 11, and the chains' supply current falls as VDD rises | a 5.6 ohm rppd in series with the decoupling's rail (Q about 1.3) |
 | DRC: MIM.g on one decoupling capacitor, an M1.b notch on phase A | a single MIM is capped at 5625 um2, and the phases' offsets were not mirrored | two 54 um MIMs, mirrored offsets |
 | the extraction added 13.7 fF on oa1 and 10.4 fF on oa2 | 40 um runs from the stage outputs back to the feedback resistors | each resistor's near end takes the stage output and the long run goes on the gate side (9.5 and 5.8 fF) |
-| the drawn buffer still loses 2.33 dB at slow with the LO at -3 dBm (clean-clone run of 39015e1; 0.29 dB in an earlier run of the same netlist) | at ss, 1.08 V, -20 C with a weaker LO the chain sits at the edge where it skips LO periods, so small changes move the figure a lot | open in `signoff/pending`; a 9/18 um first stage with larger coupling capacitors read 1.23 dB and is not committed, and a separately filtered rail for the gain stages was worse; a more robust gain structure is needed, since wider stages cost power the chip does not have |
+| the drawn buffer still lost 2.33 dB at slow with the LO at -3 dBm (clean-clone run of 39015e1; 0.29 dB in an earlier run of the same netlist) | a self-biased inverter sits at VGS = VDD/2, near Vth at ss and -20 C, and gains about 1.3 at 2.44 GHz, so the chain sat at the edge where it skips LO periods | the first two stages of each phase are class A with split gates, each pMOS gate held by a small replica and the nMOS gate self-biased, so the current follows a resistor and each stage gains about 2 at slow: 0.008 dB lost at slow, 2.73 mW at tt |
+| a resistively loaded nMOS differential pre-amplifier on both balun sides lost 2.6 to 7 dB at slow on schematics | the pair did not fully limit at -3 dBm, and its output could not drive the next inverter at slow without 0.4 to 0.6 mA | class A split-gate stages instead |
+| the first split-gate layout with straight 40 um feedback resistors lost 1.26 dB at slow after extraction | 40 um gate tracks at a 1.1 um pitch and caps about 20 um from the stages added 15 to 19 fF on each gate and output node | feedback resistors folded beside their stages, the bias resistors on the inner side, the caps moved in |
+| DRC TM1.b on the plate stacks, an antenna error on the split nMOS gates, LU.b on one diode | top plates closer than 1.64 um; a 0.39 um2 gate under a 100 um2 top plate; a diode over 20 um from a p-tap | stacks moved out, antenna diodes on the nMOS gates |
+| with the LO off, the buffer of 39015e1 oscillated rail to rail at about 340 MHz on LOA and LOB, in phase; the start-up bench (LO off for the ramp) then ran at a 1.5 ps step and timed out after 30 minutes at every corner, which failed CI | with no LO the chain rests mid-rail with a gain in the thousands; two loops closed round it, the drivers' current through the 5.6 ohm supply resistor (the schematic alone oscillates, and not with the resistor shorted) and, on the extraction, about 1 fF from ia to oa2 and to oa4 | a latch of two 0.75/1.5 um inverters between the predrivers' outputs holds the phases at opposite rails with no LO; the start-up bench settles in 5.9 to 6.4 us at every corner, and the LO overrides the latch with 0.075 dB lost at slow at -3 dBm and 3.04 mW at tt |
+| a keeper inverter (1.5/3 um) from each driver's output back to its predriver's output, tried first | it fights the predriver for a driver delay at every edge | 3.11 mW at tt and 44.6 ps edges against 2.73 mW and 40.6 ps without it; the latch between the phases instead |
+| the latch does not hold the buffer at fast with the LO off and a 60 mV step on the bonded supply: LOA and LOB oscillate in phase at about 2.1 GHz, 1.29 V peak to peak (`lobuf_lo_off_quiet`) | not found; the step starts a common-mode oscillation, which a latch between the phases does not oppose; latches of 1.0/2.0 and 1.5/3.0 um read 1285 and 1279 mV, and a 0.75/1.5 um keeper in each phase 1301 mV | open in `signoff/pending` |
+| the class A buffer's antenna diodes to the substrate (dantenna) stalled the supply ramp (0.5 us not done in 6 minutes, 1.1 s without them) | the kit's diode model is made for reverse bias only and stalls the simulator near zero bias, as pg's did in the bias block | dpantenna diodes in the class A pMOS's well to the buffer's rail: the 3 us ramp in 4.3 s |
 
 ## Whole circuit
 
