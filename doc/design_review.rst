@@ -124,7 +124,8 @@ each run is in ``doc/review.md``.
      - With the LO 3 dB short (-3 dBm) the gain fell 1.1 dB at slow, and about twice that where the
        LO buffer had least gain, because its self-biased stages sit near threshold at ss and -20 C.
      - Medium
-     - More gain in the LO buffer at slow, within the power limit.
+     - The LO buffer's first two stages are class A, each pMOS gate held by a small replica and the
+       nMOS gate self-biased, so the current follows a resistor and each stage gains about 2 at slow.
      - The LO buffer's own row on ``lobuf``: at most 0.5 dB of conversion gain lost at -3 dBm LO at
        every corner, with one ``conv`` run at -3 dBm and 0 dBm at slow as its cross-check.
    * - U2

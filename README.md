@@ -89,16 +89,16 @@ Python module through `layout/kit.py`), is DRC-clean in the kit's KLayout deck, 
 LVS, has no violation in the kit's antenna deck (`layout/antenna.py`), and is extracted for capacitance
 only (`make layout`). Each has a configuration of its own in `signoff/` with one row on that block alone.
 The areas and the wiring capacitance of each extraction (the `Cw` lines of
-`build/extracted/autora_<block>.joined.spice`, `make layout` at commit 39015e1) are:
+`build/extracted/autora_<block>.joined.spice`, `make layout` at commit 0f76756) are:
 
 | block | configuration and its row | bounding box (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|
 | `autora_quad` | `autora_quad.toml`: conversion gain at every corner (locked) | 99.90 x 65.71 | 6564 | 251.8 |
 | `autora_rftune` | `autora_rftune.toml`: the half-winding's \|X/R\| at 2.44 GHz at most 0.25 | 33.40 x 15.20 | 508 | 12.1 |
-| `autora_lobuf` | `autora_lobuf.toml`: gain lost with a 3 dB weaker LO at most 0.5 dB | 177.60 x 59.00 | 10478 | 237.8 |
+| `autora_lobuf` | `autora_lobuf.toml`: gain lost with a 3 dB weaker LO at most 0.5 dB; LOA and LOB at rest with no LO | 213.80 x 58.25 | 12454 | 350.3 |
 | `autora_tia` | `autora_tia.toml`: TIA loop phase margin at least 55 deg | 272.22 x 171.00 | 46550 | 1682.1 |
 | `autora_bias` | `autora_bias.toml`: VREF buffer loop phase margin at least 55 deg | 368.80 x 356.00 | 131293 | 911.7 |
-| all five | | core box 649.0 x 446.2 | 195393 in the blocks, 289593 in the box | |
+| all five | | core box 649.0 x 445.5 | 197368 in the blocks, 289106 in the box | |
 
 ![floorplan](doc/autora_floorplan.png)
 
@@ -106,8 +106,8 @@ The wires between the blocks are not drawn. `layout/floorplan.py` places the blo
 (the TIA above the quad's IF pin, the tuning cell under its RF pins, the LO buffer under that, the bias
 block to the right), takes each wire as the half-perimeter of its pins, and gives its capacitance to the
 substrate from the area and fringe terms of the kit's Magic extraction rules; `cells/autora_top.sp`
-carries those loads (7.3 fF on each LO phase, 11 to 12 fF on each RF pin, 22.6 fF on VREF). The picture
-is that script's (`python3 layout/floorplan.py --plot doc/autora_floorplan.png` at commit 39015e1).
+carries those loads (7.7 fF on each LO phase, 11 to 12 fF on each RF pin, 22.6 fF on VREF). The picture
+is that script's (`python3 layout/floorplan.py --plot doc/autora_floorplan.png` at commit 0f76756).
 
 ![quad layout](doc/autora_quad_layout.png)
 
@@ -123,12 +123,13 @@ their legs. The RF tuning capacitors left the quad for `autora_rftune`.
 ![bias layout](doc/autora_bias_layout.png)
 
 The LO buffer's two chains are mirrored about its vertical axis with equal wire from each driver to its
-pin, and its VDDLO decoupling is inside the block. The TIA's input pair is common-centroid in two rows
+pin, the latch between the predrivers crosses the axis on Metal4 over the decoupling, and its VDDLO
+decoupling is inside the block. The TIA's input pair is common-centroid in two rows
 with dummies, the mirror and cascodes are matched the same way, and Rf, Cf and C_IF sit at the input
 node. The bias block's VREF divider is interleaved from equal rppd units, its buffer's pair is
 common-centroid, and its filter, decoupling and 29.4 pF of VDD decoupling are MIM arrays that no other
 net crosses. `layout/plot.py` draws every picture from `build/gds/<block>.gds` (`make layout` at commit
-39015e1, after a568df3 for the bias block).
+39015e1, after a568df3 for the bias block, and at 0f76756 for the LO buffer).
 
 ### Application notes
 

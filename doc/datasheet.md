@@ -14,8 +14,9 @@ DC-coupled and as wide as the TIA. The RF balun's centre tap returns the IF curr
 
 The legs' gates are AC-coupled to LOA and LOB through MIM capacitors and biased near threshold through poly
 resistors by a replica bias generator, which tracks each device's threshold over process and temperature. Each
-phase of the LO buffer is two AC-coupled resistive-feedback inverters followed by a two-stage taper, and it
-drives its quad gates rail to rail from a 0 dBm LO. The TIA is a two-stage Miller op-amp with a pMOS input
+phase of the LO buffer is two AC-coupled class A stages, whose pMOS gates a small replica biases, then an
+AC-coupled resistive-feedback inverter and a two-stage taper, and it drives its quad gates rail to rail from a
+0 dBm LO. A weak latch between the two predrivers holds the phases at opposite rails when no LO is applied. The TIA is a two-stage Miller op-amp with a pMOS input
 pair, a 0.9 kohm poly feedback resistor and 4 pF across it. The bias block also buffers VREF (about 0.42 VDD)
 and sinks 20 uA for the TIA's bias from the 10 uA reference.
 
@@ -227,23 +228,24 @@ corner's block runs. To use it:
 ## Layout
 
 Every block is drawn, DRC-clean in the kit's KLayout deck, LVS-matched, free of antenna violations in the
-kit's antenna deck, and extracted for capacitance only (`make layout` at commit 39015e1).
+kit's antenna deck, and extracted for capacitance only (`make layout` at commit 39015e1, and 0f76756 for the LO
+buffer).
 
 | block | bounding box (um) | area (um2) | extraction's wiring (fF) |
 |---|---|---|---|
 | autora_quad | 99.90 x 65.71 | 6564 | 251.8 |
 | autora_rftune | 33.40 x 15.20 | 508 | 12.1 |
-| autora_lobuf | 177.60 x 59.00 | 10478 | 237.8 |
+| autora_lobuf | 213.80 x 58.25 | 12454 | 350.3 |
 | autora_tia | 272.22 x 171.00 | 46550 | 1682.1 |
 | autora_bias | 368.80 x 356.00 | 131293 | 911.7 |
-| core (floorplan box) | 649.0 x 446.2 | 289593 | |
+| core (floorplan box) | 649.0 x 445.5 | 289106 | |
 
 ![floorplan](autora_floorplan.png)
 
 The floorplan (`layout/floorplan.py`) places the TIA above the quad's IF pin, the tuning cell under its RF
 pins, the LO buffer under that and the bias block to the right; the wires between the blocks are not drawn,
 and `autora_top` carries their estimated capacitance. The whole-circuit benches simulate the extractions of
-the quad, the tuning cell, the LO buffer and the TIA, and the bias block's schematic (see `signoff/pending`).
+every block.
 
 ![quad layout](autora_quad_layout.png)
 ![LO buffer layout](autora_lobuf_layout.png)

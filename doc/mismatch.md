@@ -5,14 +5,14 @@
 The IF offset follows the TIA's input offset and the quad's self-mixing, and the LO at the RF port follows the
 balance of the quad's gate capacitances against its neutralisers, so both are set by device mismatch. They are
 measured by `lo_only` (LO running, RF port terminated) at typical over 20 fixed seeds of the PDK's
-mismatch models. The offset is the IF output minus VREF. Every figure is from the extracted layout of autora_quad (capacitance only), with the other blocks as schematics.
+mismatch models. The offset is the IF output minus VREF. Every figure is from the configured.
 
-Run: `signoff sim signoff/autora.toml lo_only --corner tt -j 4 --out build/mismatch`, run on 2026-12-23 (UTC) at commit cf7cbd9.
+Run: `signoff sim signoff/autora.toml lo_only --corner tt -j 4 --out build/mismatch`, run on 2026-12-24 (UTC) at commit 0f76756.
 
 | figure | mean | 3 sigma | worst | worst seed | limit |
 |---|---|---|---|---|---|
-| IF offset, signed (mV) | -5.3227 | 3.4088 | -8.0496 | 18 | none |
-| IF offset, absolute (mV) | 5.3227 | 3.4088 | 8.0496 | 18 | at most 60 |
-| LO-to-RF isolation (dB) | 40.731 | 3.0433 | 38.996 | 16 | at least 30 |
+| IF offset, signed (mV) | 0.8155 | 2.3600 | 2.3119 | 5 | none |
+| IF offset, absolute (mV) | 0.9179 | 1.9721 | 2.3119 | 5 | at most 60 |
+| LO-to-RF isolation (dB) | 61.047 | 12.423 | 51.159 | 5 | at least 30 |
 
 Sigma is the sample standard deviation over the seeds. The worst signed offset is the one furthest from zero.
