@@ -175,6 +175,29 @@ def diode(side, offset, y, gate):
     stack(x(side, offset), gate, "M1", "M3")
 
 
+def class_a(side, out, feedback, found, row, gate_n, gate_half, well, gate_p, bias, bias_below=0.0):
+    """A class a stage's output to the next row's plates, its nmos gate to its feedback resistor, diode and cap,
+    and its pmos gate to its bias resistor (whose contact lies bias_below under the bar) and its cap."""
+    output_to(side, out, feedback, found)
+    stack(x(side, feedback), out, "M1", "M5")
+    vertical(side, feedback, out, row - 0.1, "M5")
+    across(side, "M5", feedback, CAPS[0], row - 0.1)
+
+    gate_to(side, gate_n, gate_half)
+    diode(side, WELL_DIODE, well, gate_n)
+    stack(x(side, gate_half), gate_n, "M1", "M4")
+    across(side, "M4", gate_half, PLATE, gate_n)
+    plate(side, PLATE, gate_n, CAPS[0] + 1.0)
+
+    gate_to(side, gate_p, bias)
+    if bias_below:
+        box("M1", x(side, bias - 0.15), gate_p - bias_below, x(side, bias + 0.15), gate_p)
+    gate_to(side, gate_p, UP)
+    stack(x(side, UP), gate_p, "M1", "M4")
+    across(side, "M4", UP, GAP_STACK, gate_p)
+    plate(side, GAP_STACK, gate_p, CAPS[1] + 1.0)
+
+
 def chain(side):
     # taps and inverters from the bottom, each tap row shared by the stages either side of it
     y = 1.0
@@ -254,42 +277,8 @@ def chain(side):
     vss_tap = taps[2][1] + 0.5
     r_bias, top_bias = resistor(side, "rppd_r", BIAS[0], vss_tap, 24.7)
 
-    # stage 1 output: on metal2 to its resistor, up on metal5 to the second row's lower plates
-    output_to(side, out1, f1, s1)
-    stack(x(side, f1), out1, "M1", "M5")
-    vertical(side, f1, out1, ROWS[1] - 0.1, "M5")
-    across(side, "M5", f1, CAPS[0], ROWS[1] - 0.1)
-
-    # stage 1 nmos gate: on metal1 to its resistor's gate half, up to metal4 and over to the first cap
-    gate_to(side, n1, g1)
-    diode(side, WELL_DIODE, wells[0], n1)
-    stack(x(side, g1), n1, "M1", "M4")
-    across(side, "M4", g1, PLATE, n1)
-    plate(side, PLATE, n1, CAPS[0] + 1.0)
-
-    # stage 1 pmos gate: in to its bias resistor, out to metal4 and under the first column to its cap
-    gate_to(side, p1, b1)
-    gate_to(side, p1, UP)
-    stack(x(side, UP), p1, "M1", "M4")
-    across(side, "M4", UP, GAP_STACK, p1)
-    plate(side, GAP_STACK, p1, CAPS[1] + 1.0)
-
-    # stage 2 the same
-    output_to(side, out2, f2, s2)
-    stack(x(side, f2), out2, "M1", "M5")
-    vertical(side, f2, out2, ROWS[2] - 0.1, "M5")
-    across(side, "M5", f2, CAPS[0], ROWS[2] - 0.1)
-    gate_to(side, n2, g2)
-    diode(side, WELL_DIODE, wells[1], n2)
-    stack(x(side, g2), n2, "M1", "M4")
-    across(side, "M4", g2, PLATE, n2)
-    plate(side, PLATE, n2, CAPS[0] + 1.0)
-    gate_to(side, p2, b2)
-    box("M1", x(side, b2 - 0.15), p2 - 1.0, x(side, b2 + 0.15), p2)
-    gate_to(side, p2, UP)
-    stack(x(side, UP), p2, "M1", "M4")
-    across(side, "M4", UP, GAP_STACK, p2)
-    plate(side, GAP_STACK, p2, CAPS[1] + 1.0)
+    class_a(side, out1, f1, s1, ROWS[1], n1, g1, wells[0], p1, b1)
+    class_a(side, out2, f2, s2, ROWS[2], n2, g2, wells[1], p2, b2, bias_below=1.0)
 
     # stage 3, self-biased: output and gate up the two tracks to its resistor, the gate over to the third cap
     output_to(side, out3, t1, s3)
