@@ -20,46 +20,41 @@ from the LO.
 
 ## Results
 
-Every block is now drawn (see Layout below). The table still holds the figures of the circuit before
-the other blocks were drawn, when only the quad was extracted and the LO buffer, the bias block and the
-TIA were transistor schematics; the whole-core figures were not yet recorded here, and the clean-clone
-run of 39015e1 had not finished when this was written, so signoff's own table of the CI run is the record
-for the drawn core. With the drawn core the benches simulate the extractions of the quad, the tuning cell,
-the LO buffer and the TIA, and the bias block's schematic (`signoff/pending`). The extracted column is from the whole `signoff run` of both configurations in `.ci/run` on a clean
-clone of commit c778d5b (2026-12-23, 1482 s on 8 cores); the datasheet (`doc/datasheet.md`) gives the
-same run's figures at each corner. The schematic column is the same
+Every row is judged on the whole extracted core: the quad, the tuning cell, the LO buffer, the TIA and the
+bias block are each simulated from their layout's capacitance extraction. The extracted columns are from
+the whole `signoff run` of every configuration in `.ci/run` on a clean clone of commit c4d19f7
+(2026-12-24, 3951 s on 8 cores), where `signoff/autora.toml` reads 14 of 14 rows met. The schematic column is the same
 benches with every block as its schematic: `signoff sim signoff/autora.toml conv comp stb vref_stb
 startup ifbw --corner tt,slow,fast --schematic --samples 0` and `... nf --corner tt --schematic` at
-commit 3b454be, and `... lo_only --corner tt --schematic` (the 20 seeds) at commit 66ceeb0, whose
-cells and decks are the same as 3b454be's; the operating-point fix of `stb` and `vref_stb` came between
-them and 6d7292c, and does not move their judged figures (the LO-stopped margin is the lower one).
-Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs
-passives). The mismatch rows take 20 fixed seeds at tt. Worst is over the corners (or seeds) that
-the row names.
+commit 3b454be, and `... lo_only --corner tt --schematic` (the 20 seeds) at commit 66ceeb0; the IF
+bandwidth's schematic figure there is from the frozen quad's AC sweep, which the switching circuit's
+two-tone run replaced. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff,
+1.32 V, 85 C, bcs passives). The mismatch rows take 20 fixed seeds at tt. Worst is over the corners (or
+seeds) that the row names.
 
-| row | limit | unit | schematic: worst (where) | extracted quad: worst (where) | extracted quad: range | status |
+| row | limit | unit | schematic: worst (where) | whole extracted core: worst (where) | extracted: range | status |
 |---|---|---|---|---|---|---|
-| IF tone at typical (`downconverts_tt`) | 1.98 to 2.02 | MHz | 1.9998 (tt) | 2.0002 (tt) | | met |
-| IF tone at every corner | 1.98 to 2.02 | MHz | 1.9998 (tt) | 1.9998 (slow) | 1.9998 to 2.0002 | met |
-| conversion gain, -40 dBm, referred to the RF port | at least 12 | dB | 16.63 (slow) | 16.35 (slow) | 16.35 to 17.51 | met |
-| the same row in `signoff/autora_quad.toml` (`quad_extracted_gain`) | at least 12 | dB | | 16.35 (slow) | 16.35 to 17.51 | met |
-| gain change from -40 to -20 dBm | at most 1 | dB | 0.077 (fast) | 0.072 (fast) | 0.030 to 0.072 | met |
-| DSB noise figure at 2 MHz (estimate, frozen switches, T1 figure) | at most 12 | dB | 10.53 (tt) | 10.55 (tt) | | met |
-| LO-to-RF isolation, 20 seeds | at least 30 | dB | 45.77 (seed 8) | 39.00 (seed 16) | 39.00 to 42.70 | met |
-| IF offset, 20 seeds | at most 60 | mV | 3.01 (seed 5) | 8.05 (seed 18) | 3.11 to 8.05 | met |
-| TIA phase margin, states A, B and LO stopped | at least 55 | deg | 74.8 (slow) | 74.9 (slow) | 74.9 to 89.9 | met |
-| total power | at most 6 at tt | mW | 4.91 (tt) | 5.08 (tt) | | met |
-| start-up settle | at most 10 | us | 6.33 (tt) | 6.33 (tt) | 5.94 to 6.33 | met |
-| model gain against transistors (`model_gain`) | at most 1 | dB | | 0.54 (slow) | 0.26 to 0.54 | met |
-| model's own gain (the project's row `model_conv_gain`) | at least 12 | dB | | 15.77 (slow) | 15.77 to 17.15 | met |
-| IF -3 dB bandwidth (stretch) | at least 10 | MHz | 13.06 (slow) | 12.95 (slow) | 12.95 to 17.03 | met |
-| flicker corner (stretch) | at most 100 | kHz | 279 (tt) | 280 (tt) | | missed |
-| VREF buffer phase margin (the project's own row) | at least 55 | deg | 62.1 (fast) | 62.1 (fast) | 62.1 to 64.3 | met |
+| IF tone at typical (`downconverts_tt`) | 1.98 to 2.02 | MHz | 1.9998 (tt) | 2.0002 (tt) |  | met |
+| IF tone at every corner | 1.98 to 2.02 | MHz | 1.9998 (tt) | 2.0007 (slow) | 2.0002 to 2.0007 | met |
+| conversion gain, -40 dBm, referred to the RF port | at least 12 | dB | 16.63 (slow) | 16.40 (slow) | 16.40 to 17.54 | met |
+| the same row in `signoff/autora_quad.toml` (`quad_extracted_gain`, only the quad extracted) | at least 12 | dB | | 16.58 (slow) | 16.58 to 17.59 | met |
+| gain change from -40 to -20 dBm | at most 1 | dB | 0.077 (fast) | 0.079 (fast) | 0.029 to 0.079 | met |
+| DSB noise figure at 2 MHz (estimate, frozen switches, T1 figure) | at most 12 | dB | 10.53 (tt) | 10.58 (tt) |  | met |
+| LO-to-RF isolation, 20 seeds | at least 30 | dB | 45.77 (seed 8) | 51.16 (seed 5) | 51.16 to 71.38 | met |
+| IF offset, 20 seeds | at most 60 | mV | 3.01 (seed 5) | 2.31 (seed 5) | 0.12 to 2.31 | met |
+| TIA phase margin, states A, B and LO stopped | at least 55 | deg | 74.8 (slow) | 68.1 (slow) | 68.1 to 91.4 | met |
+| total power | at most 6 at tt | mW | 4.91 (tt) | 5.77 (tt) |  | met |
+| supply ripple on VDD and VDDLO through bond wires (the project's row `supply_ripple`) | at most 30 | mV | | 25.1 (fast) | 6.8 to 25.1 | met |
+| start-up settle | at most 10 | us | 6.33 (tt) | 6.36 (tt) | 5.94 to 6.36 | met |
+| model gain against transistors (`model_gain`) | at most 1 | dB | | 0.68 (slow) | 0.35 to 0.68 | met |
+| model's own gain (the project's row `model_conv_gain`) | at least 12 | dB | | 15.73 (slow) | 15.73 to 17.15 | met |
+| IF -3 dB bandwidth, two tones through the switching circuit (stretch) | at least 10 | MHz | 13.06 (slow) | 12.38 (tt) | 12.38 to 13.16 | met |
+| flicker corner (stretch) | at most 100 | kHz | 279 (tt) | 280 (tt) |  | missed |
+| VREF buffer phase margin (the project's own row) | at least 55 | deg | 62.1 (fast) | 64.6 (fast) | 64.6 to 67.5 | met |
 
-At tt the LO buffer takes 2.27 mW of the 5.08 mW with the extracted quad (2.11 of 4.91 mW on the
-schematic). The extracted quad costs 0.3 dB of gain at slow, 6.8 dB of worst-seed isolation (still
-9 dB inside the limit) and 5 mV of offset; the neutralisers were sized on the schematic and have not
-been resized against the extraction.
+At tt the LO buffer takes 2.96 mW of the chip's 5.77 mW. Each block's own row is in the Layout table
+below; the LO buffer's row for a 3 dB weaker LO reads 0.075 dB at slow, and its row for a buffer at rest
+with no LO is missed at fast (`signoff/pending`).
 
 The noise figure is an estimate from `.noise` with the switches frozen in each LO state, referred to
 a 290 K source and scaled down by the gap between the switching circuit's conversion gain and the
