@@ -186,9 +186,11 @@ def netlist_word(netlists):
     if len(netlists) != 1:
         raise RecordError(f"the runs simulated {sorted(netlists) or 'no netlist that values.csv names'}, not one kind")
     netlist, extracted = netlists.pop()
-    if not extracted or netlist != "schematic":
+    if not extracted or netlist not in ("schematic", "configured"):
         return netlist
-    return f"extracted layout of {', '.join(sorted(extracted))} (capacitance only), with the other blocks as schematics"
+    layout = f"extracted layout of {', '.join(sorted(extracted))} (capacitance only)"
+    # signoff calls a run configured when every cell it lists has its layout
+    return layout if netlist == "configured" else f"{layout}, with the other blocks as schematics"
 
 
 def corner_text(corner):

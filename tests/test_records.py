@@ -27,6 +27,19 @@ def test_known_spread():
     assert found["lo_rf_iso_db"][:2] == pytest.approx((42.0, 6.0))
 
 
+@pytest.mark.parametrize("netlist, word", [
+    ("schematic", "extracted layout of autora_quad, autora_tia (capacitance only), with the other blocks as schematics"),
+    ("configured", "extracted layout of autora_quad, autora_tia (capacitance only)"),
+])
+def test_netlist_word_names_the_extracted_cells(netlist, word):
+    assert records.netlist_word({(netlist, frozenset({"autora_tia", "autora_quad"}))}) == word
+
+
+def test_netlist_word_of_mixed_runs_fails():
+    with pytest.raises(RecordError, match="not one kind"):
+        records.netlist_word({("configured", frozenset({"autora_quad"})), ("schematic", frozenset())})
+
+
 def test_worst_seed_in_either_order():
     samples, _ = records.read_samples(MISMATCH_RUN)
     for ordered in (samples, samples[::-1]):
