@@ -73,51 +73,53 @@ supply, temperature and passives) are recorded in `doc/crossings.md`.
 
 ## Electrical characteristics
 
-Unless a line says otherwise, every figure below is from the transistors with the quad's capacitance-only
-extraction and the other three blocks as schematics, from the whole `signoff run` of `signoff/autora.toml` in
-`.ci/run` on a clean clone of commit c778d5b (2026-12-23). Gain is the IF amplitude over the RF port voltage
+Unless a line says otherwise, every figure below is from the transistors with every block's capacitance-only
+extraction, from the whole `signoff run` of `signoff/autora.toml` in `.ci/run` on a clean clone of commit
+c4d19f7 (2026-12-24). Gain is the IF amplitude over the RF port voltage
 (the balun primary), at -40 dBm and 2.442 GHz with 0 dBm of LO at 2.440 GHz and 1 pF on IFOUT. The
 specification's limit is given where it has one.
 
 | parameter | tt | slow | fast | limit | unit |
 |---|---|---|---|---|---|
-| IF frequency | 2.0002 | 1.9998 | 2.0000 | 1.98 to 2.02 | MHz |
-| conversion gain | 17.51 | 16.35 | 17.13 | at least 12 | dB |
-| gain change, -40 to -20 dBm | 0.049 | 0.030 | 0.072 | at most 1 | dB |
-| DSB noise figure at 2 MHz (estimate, see below) | 10.55 | | | at most 12, tt | dB |
-| IF output noise at 2 MHz (estimate) | 15.2 | | | | nV/rtHz |
+| IF frequency | 2.0002 | 2.0007 | 2.0003 | 1.98 to 2.02 | MHz |
+| conversion gain | 17.54 | 16.40 | 17.17 | at least 12 | dB |
+| gain change, -40 to -20 dBm | 0.029 | 0.036 | 0.079 | at most 1 | dB |
+| DSB noise figure at 2 MHz (estimate, see below) | 10.58 | | | at most 12, tt | dB |
+| IF output noise at 2 MHz (estimate) | 15.1 | | | | nV/rtHz |
 | flicker corner of the IF output noise (estimate) | 280 | | | at most 100 (stretch) | kHz |
-| IF -3 dB bandwidth (estimate, quad frozen) | 14.7 | 12.9 | 17.0 | at least 10 (stretch) | MHz |
-| IF offset with the LO running, nominal devices | -4.9 | -5.9 | -1.8 | | mV |
-| total power with the LO running | 5.08 | 3.86 | 6.68 | at most 6, tt | mW |
-| of which the LO buffer (VDDLO) | 2.27 | 1.61 | 3.33 | | mW |
-| TIA phase margin, worst of LO states A, B and LO stopped | 89.9 | 74.9 | 76.8 | at least 55 | deg |
-| VREF buffer phase margin, worst of state A and LO stopped | 63.2 | 64.3 | 62.1 | at least 55 | deg |
-| VREF | 0.509 | 0.460 | 0.558 | | V |
-| VREF ripple at -20 dBm, peak to peak | 5.0 | 4.6 | 5.3 | | mV |
-| start-up: supply ramp (LO off) or LO start, to within 1% | 6.33 | 6.27 | 5.94 | at most 10 | us |
-| LO edges at the quad gates, 10-90% (see below) | 58 to 66 | 85 to 95 | 46 to 49 | | ps |
+| IF -3 dB bandwidth, two tones through the switching circuit | 12.4 | 12.9 | 13.2 | at least 10 (stretch) | MHz |
+| IF offset with the LO running, nominal devices | 0.5 | -0.7 | 2.2 | | mV |
+| total power with the LO running | 5.77 | 4.41 | 7.24 | at most 6, tt | mW |
+| of which the LO buffer (VDDLO) | 2.96 | 2.16 | 3.90 | | mW |
+| TIA phase margin, worst of LO states A, B and LO stopped | 91.4 | 68.1 | 80.1 | at least 55 | deg |
+| VREF buffer phase margin, worst of state A and LO stopped | 65.9 | 67.5 | 64.6 | at least 55 | deg |
+| VREF | 0.511 | 0.461 | 0.560 | | V |
+| VREF ripple at -20 dBm, peak to peak | 5.0 | 4.5 | 5.3 | | mV |
+| supply ripple, each supply through 1 nH and 0.2 ohm, peak to peak | 14.5 | 6.8 | 25.1 | at most 30 (project) | mV |
+| start-up: supply ramp (LO off) or LO start, to within 1% | 6.36 | 6.27 | 5.94 | at most 10 | us |
+| LO edges at the quad gates, 10-90%, the LO buffer's own bench (see below) | 65 | 90 | 50 | | ps |
 
 The noise figure and the output noise are estimates. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the `nf` bench freezes the quad in each LO state at the gates' mean levels, runs
 `.noise` with the RF side as its baseband equivalent R_eq (taken from the balun's half-winding loaded by the
 quad, and split into the 50 ohm source's share and the balun's own loss), refers the source to 290 K, and scales
 its contribution down by the gap between the switching circuit's conversion gain and the frozen network's,
-both measured in the same deck (0.83 dB at tt). The IF bandwidth comes from the same frozen network with a
-baseband source. The LO edges were measured outside CI, with the LO buffer on its own supply driving the
-extracted quad (`doc/failures.md`, LO edges at the quad gates).
+both measured in the same deck. The IF bandwidth is a one-pole fit through the switching circuit's gains at 2 and
+10 MHz of IF. The LO edges are the worst of the quad's gates in the LO buffer's own bench (`lobuf`), with the
+buffer on a bonded supply driving the extracted quad, from `signoff run signoff/autora_lobuf.toml` in the same
+CI run.
 
 ### Mismatch
 
 The offset and the isolation depend on device mismatch. They are measured by `lo_only` (LO running, RF port
-terminated) at tt over 20 fixed seeds of the kit's mismatch models, with the extracted quad, in the same CI run.
-`doc/mismatch.md` records `make mismatch` at cf7cbd9 on the same cells, with the same figures. Sigma is the
+terminated) at tt over 20 fixed seeds of the kit's mismatch models, with every block extracted, in the same CI run,
+which `doc/mismatch.md` records. Sigma is the
 sample standard deviation over the seeds.
 
 | parameter | mean | 3 sigma | worst (seed) | limit | unit |
 |---|---|---|---|---|---|
-| IF offset, IFOUT - VREF, before any trim | -5.32 | 3.41 | -8.05 (18) | at most 60 in magnitude | mV |
-| LO-to-RF isolation, LO available power over LO power at the RF port | 40.7 | 3.0 | 39.0 (16) | at least 30 | dB |
+| IF offset, IFOUT - VREF, before any trim | 0.82 | 2.36 | 2.31 (5) | at most 60 in magnitude | mV |
+| LO-to-RF isolation, LO available power over LO power at the RF port | 61.0 | 12.4 | 51.2 (5) | at least 30 | dB |
 
 ### Schematic and extracted
 

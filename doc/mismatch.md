@@ -5,9 +5,9 @@
 The IF offset follows the TIA's input offset and the quad's self-mixing, and the LO at the RF port follows the
 balance of the quad's gate capacitances against its neutralisers, so both are set by device mismatch. They are
 measured by `lo_only` (LO running, RF port terminated) at typical over 20 fixed seeds of the PDK's
-mismatch models. The offset is the IF output minus VREF. Every figure is from the configured.
+mismatch models. The offset is the IF output minus VREF. Every figure is from the extracted layout of autora_bias, autora_lobuf, autora_quad, autora_rftune, autora_tia (capacitance only).
 
-Run: `signoff sim signoff/autora.toml lo_only --corner tt -j 4 --out build/mismatch`, run on 2026-12-24 (UTC) at commit 0f76756.
+Run: `signoff run signoff/autora.toml`, run on 2026-12-24 (UTC) at commit c4d19f7.
 
 | figure | mean | 3 sigma | worst | worst seed | limit |
 |---|---|---|---|---|---|

@@ -24,7 +24,7 @@ and the other blocks as schematics, unless the line names another run.
 | U1 LO drive margin | the LO buffer's row `lobuf_lo_margin` on `lobuf` (its own configuration, buffer extracted) at every corner | met: 0.0013 dB lost at -3 dBm at tt, 0.075 dB at slow and 0.0007 dB at fast (limit 0.5 dB; `signoff run signoff/autora_lobuf.toml` at 0f76756), with class A split-gate front stages; the earlier self-biased buffer lost 2.33 dB at slow. The buffer takes 3.04 mW at tt in its own bench |
 | U2 supply decoupling | the project's row `supply_ripple` on `supply` (one bond wire of 1 nH and 0.2 ohm in each of VDD, VDDLO and VSS) at every corner | with no decoupling this bench read 203 mV peak to peak on VDDLO and 2.6 mV on VDD at tt (the 83 mV on VDD of the review was not reproduced here); with the drawn LO buffer's 8.8 pF behind 5.6 ohm and the bias block's 29.4 pF, 11.8 mV on VDDLO and 0.15 mV on VDD at tt (`signoff sim ... supply --corner tt` at 32e698d, bias block as its schematic); the other corners are in the CI run |
 | U3 the model's 1 dB point | the model bench runs the transistors at -12 dBm beside its -40 dBm run and fits the swing limit's sharpness `n_lim` to their compression; `doc/linearity.md` gives both | at tt the transistors compress 1.31 dB at -12 dBm and `n_lim` comes to 3.14 (`signoff sim ... model --corner tt` at ff14ef1 with the LO buffer mid-redesign, where `model.gain_err_db` read 1.84 dB); `make linearity` was not run again, so `doc/linearity.md` still holds the run of c0f43ff |
-| U4 isolation after extraction | `lo_only` without mismatch at three neutraliser sizes on the extracted quad; `lo_only` over 20 seeds at tt on the whole extracted core (`make mismatch`) | 2.32 um left +0.59 mV of LO at RF in phase with LOA at tt (39.8 dB), 1.9 um +0.04 mV (52.9 dB), and 1.8 um was taken; over the 20 seeds on every block's extraction the worst isolation is 51.2 dB (seed 5), aim 45 dB, and the worst IF offset 2.31 mV (`doc/mismatch.md`, commit 0f76756) |
+| U4 isolation after extraction | `lo_only` without mismatch at three neutraliser sizes on the extracted quad; `lo_only` over 20 seeds at tt on the whole extracted core (`make mismatch`) | 2.32 um left +0.59 mV of LO at RF in phase with LOA at tt (39.8 dB), 1.9 um +0.04 mV (52.9 dB), and 1.8 um was taken; over the 20 seeds on every block's extraction the worst isolation is 51.2 dB (seed 5), aim 45 dB, and the worst IF offset 2.31 mV (`doc/mismatch.md`, the CI run of c4d19f7) |
 | U5 IF bandwidth on the switching circuit | `ifbw`: two RF tones (2 and 10 MHz of IF) in one transient of the whole circuit, and a one-pole fit through their gains; pytest on known gains and a known pole | the stretch row is judged on this figure in the CI run; the frozen quad's AC response stays as `ifresp`, for the datasheet curve |
 | V3 RF tuning out of the quad | LVS of `autora_quad` and `autora_rftune`; the tuning cell's row on `tune` | both match; the half-winding's \|X/R\| is 0.051 at tt, 0.100 at slow and 0.202 at fast (limit 0.25); `conv` at tt read 17.503 dB with the four-port quad and the tuning cell (17.514 dB before) |
 | V5 LO wiring in the budget | `layout/floorplan.py` puts 7.7 fF on each LO phase in `autora_top`; `conv.lobuf_power_mw` at tt | the LO buffer takes 2.96 mW and the chip 5.77 mW at tt in `conv` on the whole extracted core (`signoff sim signoff/autora.toml conv --corner tt` at 0f76756), under the 6 mW limit and over the buffer's 2.6 mW share |
