@@ -68,6 +68,21 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | a keeper inverter (1.5/3 um) from each driver's output back to its predriver's output, tried first | it fights the predriver for a driver delay at every edge | 3.11 mW at tt and 44.6 ps edges against 2.73 mW and 40.6 ps without it; the latch between the phases instead |
 | the latch does not hold the buffer at fast with the LO off and a 60 mV step on the bonded supply: LOA and LOB oscillate in phase at about 2.1 GHz, 1.29 V peak to peak (`lobuf_lo_off_quiet`) | not found; the step starts a common-mode oscillation, which a latch between the phases does not oppose; latches of 1.0/2.0 and 1.5/3.0 um read 1285 and 1279 mV, and a 0.75/1.5 um keeper in each phase 1301 mV | open in `signoff/pending` |
 | the class A buffer's antenna diodes to the substrate (dantenna) stalled the supply ramp (0.5 us not done in 6 minutes, 1.1 s without them) | the kit's diode model is made for reverse bias only and stalls the simulator near zero bias, as pg's did in the bias block | dpantenna diodes in the class A pMOS's well to the buffer's rail: the 3 us ramp in 4.3 s |
+| the class A buffer of 0f76756 without its latch oscillated with no LO (earlier work, not rerun here) | the chain has no rest state of its own, as in 39015e1 | the latch between the predrivers |
+| design review W1: with no LO, LOA and LOB grew in phase to 1.29 V peak to peak near 2.1 GHz at fast, at ff 85 C with wcs passives and at ff -20 C 1.32 V (`lobuf_lo_off_quiet`; 1293 mV on the schematic too) | each class A pMOS gate is held by its 0.15 pF cap to the quiet input (LOIP, or oa1) while its source rides vddi, so oa1 follows vddi with a gain near 1.5; the chain is non-inverting in common mode, the drivers' current returns into vddi (about 16 ohm at -64 deg above the bond wire's resonance with the 8.8 pF), and the latch sees only common mode | open: the attempts below, each a schematic run of the bench (`signoff sim signoff/autora_lobuf.toml lobuf --schematic`) unless it says extracted; the best is on branch `lobuf-w1-wip` |
+| all four class A pMOS caps' far plates on vddi (the review's fix): quiet at fast (0.20 mV), but at slow LOA swung 19 mV at 0 dBm | a pMOS held as a current source makes each class A stage single-sided: 1.33 and 0.68 at slow against 1.85 and 1.39 split | not kept |
+| only the second stage's pMOS caps on vddi | the first stage still senses the rail: 1287 mV at fast | not kept |
+| only the first stage's pMOS caps on vddi (the second keeps its split gates) | quiet at every fast and slow crossing and at 1.45 V (at most 0.6 mV), and 0.50 dB lost at slow; an nMOS of 6 um (4 fingers) 0.17 dB, and one pMOS replica for both phases gives back 0.05 mW at tt (2.81 mW) | the branch's design, with the two rows below |
+| with the rail loop gone, matched latch halves left the phases at the symmetric point at ss -20 C bcs (50 mV still swinging 50 ns after the step) and resolved late elsewhere (39 ns at slow) | at the symmetric point the latch's loop gain is near one, against the predrivers' output conductance | phase b's latch pMOS twice phase a's (3 um, 2 fingers): latched from the operating point or within 9 ns of the step at every corner and crossing |
+| with the latch now resting at a rail from the operating point, the LO-on copies read 0.7 ps slower edges and 6 % less conversion at tt in the 60 ns bench | the quad's gate bias (VBNA) starts off its LO level and settles in about 30 ns | the bench runs to 120 ns, the off copy's step at 60 ns (0.15 ps left at tt) |
+| the branch's buffer drawn and extracted (DRC, LVS and antenna clean; 2.91 mW and 41.1 ps at tt, LO off 0.0003 mV): at slow the chain did not switch at 0 dBm (LOA 84 mV peak to peak), against 0.12 dB lost on its schematic | the nMOS-only first stage gains 0.72 at slow on the schematic and 0.55 on the extraction (14 fF of wire on oa1), against 1.49 with split gates on the old extraction, and the doubled latch pMOS holds a weak chain | not kept on main |
+| on that extraction (netlist edited): a matched latch, a 0.3/1 um pMOS leaker on oa4 for the rest state and 1.5 or 2 times the first stage's current | 3.2 dB and 0.84 dB lost at slow; twice the current takes 3.14 mW at tt | not kept |
+| the first stage's pMOS cap split between the input and vddi (half, and 65 % to the input) | at 65 % the loop oscillates again at fast (1281 mV); at half it is quiet but loses 0.53 to 0.69 dB at slow on the edited extraction | attenuating the path is not removing it: not kept |
+| the second stage's pMOS gate fed from the other phase's input, so that the nMOS-only stage drives one gate: quiet at fast, ff -20 C and 1.45 V, 0.024 dB at slow on the schematic | on the edited extraction the first stage still gains only 0.62 at slow and LOB swings 0.77 V at 0 dBm | not drawn |
+| a third class A split stage after the nMOS-only one: quiet at every fast crossing and 0.002 dB lost at slow | 3.08 mW at tt on the schematic (2.96 mW with a 19.4 kohm replica resistor, about 3.04 mW extracted) and edges of 43.3 to 43.6 ps | not drawn: over the 3.0 mW and the 41.6 ps |
+| a single split stage as the front (the first stage left out, the inputs swapped to keep LOA's polarity) | the first stage senses the rail again: 1311 mV at fast | not kept |
+| the planted open latch with the rail path gone | the chain then rests mid-rail without oscillating (0.3 mV at fast, 1.0 mV at tt, 11 to 13 mV at slow only from a slow settle), so `lobuf_lo_off_quiet` no longer catches it robustly; the open latch's cost is the drivers' crowbar current at rest (3.9 mA against 2.4 mA at fast) | a row on the rest current or on LOA and LOB at a rail would catch it |
+| a self-biased inverter as the third stage replaced by a class A split stage | 0.24 dB at slow and no less power at tt (2.84 mW), and with no LO both phases rested at the same rail | not kept |
 
 ## Whole circuit
 
