@@ -61,37 +61,43 @@ def lo_average(t, y, t0, t1, f_lo=F_LO, points=16):
     return grid[: len(smooth)] + (points - 1) / (2 * f_lo * points), smooth
 
 
-def _fit_at(t, y, freq):
+def _fit_at(t, y, freq, harmonics=1):
+    """Offset, slope, then the cosine and sine of freq and of each harmonic up to harmonics, and the rms residual."""
     middle = 0.5 * (t[0] + t[-1])
     omega = 2 * math.pi * freq
-    basis = np.column_stack([np.ones_like(t), t - middle, np.cos(omega * t), np.sin(omega * t)])
+    columns = [np.ones_like(t), t - middle]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * omega * t), np.sin(k * omega * t)]
+    basis = np.column_stack(columns)
     coeffs, *_ = np.linalg.lstsq(basis, y, rcond=None)
     residual = y - basis @ coeffs
     return coeffs, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def fit_tone(t, y, fmin=0.2e6, fmax=20e6, min_periods=2.0, min_snr_db=20.0, min_amplitude=1e-6):
+def fit_tone(t, y, fmin=0.2e6, fmax=20e6, min_periods=2.0, min_snr_db=20.0, min_amplitude=1e-6, harmonics=1):
     """The sine that best fits y after removing a straight line, its frequency searched in [fmin, fmax].
 
-    Fails unless the data span at least min_periods of the tone, and the tone is at least min_amplitude
-    and stands min_snr_db over the residual.
+    With harmonics above 1 the tone's harmonics are fitted with it. Fails unless the data span at least
+    min_periods of the tone, and the tone is at least min_amplitude and stands min_snr_db over the residual.
     """
     t, y = np.asarray(t, float), np.asarray(y, float)
     if len(t) < 16:
         raise MeasureError("too few points for a tone fit")
     span = t[-1] - t[0]
+    # the search is on the fundamental alone, because with its harmonics a half frequency fits as well
     candidates = np.geomspace(fmin, fmax, 600)
     errors = [_fit_at(t, y, freq)[1] for freq in candidates]
     best = int(np.argmin(errors))
-    low, high = candidates[max(best - 1, 0)], candidates[min(best + 1, len(candidates) - 1)]
+    reach = 1 if harmonics == 1 else 3
+    low, high = candidates[max(best - reach, 0)], candidates[min(best + reach, len(candidates) - 1)]
     for _ in range(60):
         one, two = low + 0.382 * (high - low), low + 0.618 * (high - low)
-        if _fit_at(t, y, one)[1] < _fit_at(t, y, two)[1]:
+        if _fit_at(t, y, one, harmonics)[1] < _fit_at(t, y, two, harmonics)[1]:
             high = two
         else:
             low = one
     freq = 0.5 * (low + high)
-    coeffs, residual = _fit_at(t, y, freq)
+    coeffs, residual = _fit_at(t, y, freq, harmonics)
     tone = Tone(freq, float(math.hypot(coeffs[2], coeffs[3])), float(coeffs[0]), float(coeffs[1]), residual)
     if span * freq < min_periods * 0.999:
         raise MeasureError(f"no tone: the fit found {freq / 1e6:.4g} MHz, but the data span only {span * freq:.2f} of its periods")
@@ -104,17 +110,25 @@ def fit_tone(t, y, fmin=0.2e6, fmax=20e6, min_periods=2.0, min_snr_db=20.0, min_
 
 
 def check_settled(t, y, freq, amplitude_tol=0.03, offset_tol=0.1):
-    """Fails if the tone's amplitude or mean level moves between the two halves of the window."""
+    """Fails if the tone's amplitude or mean level moves between the two halves of the window.
+
+    Each half is fitted with an offset and the tone alone: with a slope as well, half of one period is too
+    short to tell the slope from the tone.
+    """
     t, y = np.asarray(t, float), np.asarray(y, float)
+    omega = 2 * math.pi * freq
     half = len(t) // 2
-    first, _ = _fit_at(t[:half], y[:half], freq)
-    second, _ = _fit_at(t[half:], y[half:], freq)
-    one, two = math.hypot(first[2], first[3]), math.hypot(second[2], second[3])
+    fits = []
+    for part in (slice(0, half), slice(half, None)):
+        basis = np.column_stack([np.ones_like(t[part]), np.cos(omega * t[part]), np.sin(omega * t[part])])
+        coeffs, *_ = np.linalg.lstsq(basis, y[part], rcond=None)
+        fits.append((coeffs[0], math.hypot(coeffs[1], coeffs[2])))
+    (first, one), (second, two) = fits
     scale = max(one, two, 1e-30)
     if abs(one - two) > amplitude_tol * scale:
         raise MeasureError(f"not settled: tone amplitude {one:.4g} then {two:.4g}")
-    if abs(first[0] - second[0]) > offset_tol * scale:
-        raise MeasureError(f"not settled: mean level {first[0]:.4g} then {second[0]:.4g} against a tone of {scale:.3g}")
+    if abs(first - second) > offset_tol * scale:
+        raise MeasureError(f"not settled: mean level {first:.4g} then {second:.4g} against a tone of {scale:.3g}")
     return one, two
 
 
@@ -268,19 +282,28 @@ def _last_window(t, periods=2.0):
     return start, end
 
 
-FIT_PERIODS = 2.2
+FIT_PERIODS = 1
+# the if's second harmonic, about 45 db down, otherwise pulls a one-period fit's frequency by up to 0.7 %
+IF_HARMONICS = 2
 
 
-def tone_gain(t, out, port, end):
-    """IF tone fitted over FIT_PERIODS before end, and its gain over the RF port voltage's DFT over the last two IF periods."""
-    grid, smooth = lo_average(t, out, end - FIT_PERIODS / F_IF, end)
-    tone = fit_tone(grid, smooth)
-    check_settled(grid, smooth, tone.freq)
-    start = end - 2 / F_IF
-    amplitude = abs(amplitude_at(t, port, F_RF, start, round(2 * F_RF / F_IF)))
+def tone_gain(t, out, port, end, periods=FIT_PERIODS, harmonics=IF_HARMONICS):
+    """IF tone over whole IF periods before end, and its gain over the RF port voltage's DFT over the same window.
+
+    Returns the fitted tone, whose frequency is measured, the tone at the known IF, whose amplitude sets the gain
+    (over one period a free frequency trades against the drift), the gain in dB and the port's amplitude.
+    """
+    start = end - periods / F_IF
+    grid, smooth = lo_average(t, out, start, end)
+    # the lo average trims one lo period off the window, which must not reject a tone a little under 2 mhz
+    tone = fit_tone(grid, smooth, min_periods=0.95 * periods, harmonics=harmonics)
+    coeffs, residual = _fit_at(grid, smooth, F_IF, harmonics)
+    known = Tone(F_IF, float(math.hypot(coeffs[2], coeffs[3])), float(coeffs[0]), float(coeffs[1]), residual)
+    check_settled(grid, smooth, F_IF)
+    amplitude = abs(amplitude_at(t, port, F_RF, start, round(periods * F_RF / F_IF)))
     if amplitude <= 0:
         raise MeasureError("no RF at the port")
-    return tone, 20 * math.log10(tone.amplitude / amplitude), amplitude
+    return tone, known, 20 * math.log10(known.amplitude / amplitude), amplitude
 
 
 def conv(folder, vdd):
@@ -288,18 +311,18 @@ def conv(folder, vdd):
     plot = raw.read(folder / "conv.raw")[0]
     t = plot["time"]
     end = float(t[-1])
-    tone, gain, port = tone_gain(t, plot["v(ifout)"], plot["v(rfport)"], end)
-    start = end - 2 / F_IF
-    figures = {"if_mhz": tone.freq / 1e6, "gain_db": gain, "if_amplitude_mv": tone.amplitude * 1e3,
-               "rf_port_mv": port * 1e3, "tone_snr_db": tone.snr_db}
+    tone, known, gain, port = tone_gain(t, plot["v(ifout)"], plot["v(rfport)"], end)
+    start = end - FIT_PERIODS / F_IF
+    figures = {"if_mhz": tone.freq / 1e6, "gain_db": gain, "if_amplitude_mv": known.amplitude * 1e3,
+               "rf_port_mv": port * 1e3, "tone_snr_db": known.snr_db}
     figures["lobuf_power_mw"] = -vdd * average(t, plot["i(vddlo)"], start, end) * 1e3
     figures["power_mw"] = -vdd * average(t, plot["i(vdd)"], start, end) * 1e3 + figures["lobuf_power_mw"]
     figures["vref_v"] = average(t, plot["v(vref)"], start, end)
-    figures["if_offset_mv"] = 1e3 * (tone.offset - figures["vref_v"])
+    figures["if_offset_mv"] = 1e3 * (known.offset - figures["vref_v"])
     return figures
 
 
-COMP_STEP = 3419 / F_RF
+COMP_STEP = 1465 / F_RF
 
 
 def comp(folder, vdd):
@@ -308,8 +331,8 @@ def comp(folder, vdd):
     t = plot["time"]
     figures = {}
     for name, end in (("small", COMP_STEP), ("large", float(t[-1]))):
-        _, figures[f"gain_{name}_db"], _ = tone_gain(t, plot["v(ifout)"], plot["v(rfport)"], end)
-        _, ref = lo_average(t, plot["v(vref)"], end - 2 / F_IF, end)
+        _, _, figures[f"gain_{name}_db"], _ = tone_gain(t, plot["v(ifout)"], plot["v(rfport)"], end)
+        _, ref = lo_average(t, plot["v(vref)"], end - FIT_PERIODS / F_IF, end)
         figures[f"vref_ripple_{name}_mv"] = 1e3 * (ref.max() - ref.min())
     figures["gain_dev_db"] = abs(figures["gain_large_db"] - figures["gain_small_db"])
     return figures
@@ -346,16 +369,19 @@ def lo_swings(plot, vdd, t0, periods):
     return figures
 
 
+LO_ONLY_PERIODS = 100
+
+
 def lo_only(folder, vdd):
     """LO-to-RF isolation (worse of two halves of the window) and IF offset, over whole LO periods, with the LO swing proved."""
     plot = raw.read(folder / "lo_only.raw")[0]
     t = plot["time"]
-    periods = 200
+    periods = LO_ONLY_PERIODS
     span = periods / F_LO
     end = float(t[-1])
     first, second = end - 2 * span, end - span
     if first <= t[0]:
-        raise MeasureError("lo_only run too short for two windows of 200 LO periods")
+        raise MeasureError(f"lo_only run too short for two windows of {periods} LO periods")
     figures = lo_swings(plot, vdd, first, 2 * periods)
     isolations = [isolation_db(amplitude_at(t, plot["v(rfport)"], F_LO, begin, periods)) for begin in (first, second)]
     offset = average(t, plot["v(ifout)"] - plot["v(vref)"], second, end)

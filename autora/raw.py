@@ -113,3 +113,24 @@ def _ascii(blob, at, points, count, is_complex, path):
             rows[point, column * len(parts):(column + 1) * len(parts)] = [float(part) for part in parts]
     consumed = sum(len(line) + 1 for line in lines[:used])
     return rows, at + consumed
+
+
+def write(path, plots, title="autora"):
+    """plots: [(plotname, {vector: array})], the first vector being the scale. Writes every plot to one binary file."""
+    with open(path, "wb") as stream:
+        for name, vectors in plots:
+            arrays = [np.asarray(value) for value in vectors.values()]
+            is_complex = any(np.iscomplexobj(array) for array in arrays)
+            points = len(arrays[0])
+            lines = [f"Title: {title}", "Date: none", f"Plotname: {name}", f"Flags: {'complex' if is_complex else 'real'}",
+                     f"No. Variables: {len(arrays)}", f"No. Points: {points}", "Variables:"]
+            lines += [f"\t{index}\t{key}\tvoltage" for index, key in enumerate(vectors)]
+            stream.write(("\n".join(lines) + "\nBinary:\n").encode())
+            if is_complex:
+                table = np.empty((points, 2 * len(arrays)))
+                for column, array in enumerate(arrays):
+                    table[:, 2 * column] = np.real(array)
+                    table[:, 2 * column + 1] = np.imag(array)
+            else:
+                table = np.column_stack(arrays).astype(float)
+            stream.write(table.astype("<f8").tobytes())

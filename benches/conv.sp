@@ -2,6 +2,7 @@ autora conv: whole circuit, 0 dbm lo at 2.440 ghz, -40 dbm rf at 2.442 ghz, 1 pf
 .include blocks.inc
 .include ports.inc
 .param vdd=1.2 lo_dbm=0
+.option klu
 
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}
@@ -12,12 +13,12 @@ xrf rfport rfp rfn vref rf_port dbm=-40
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* 100 ns to settle, then 2.2 if periods for the fit
+* 100 ns to settle, then one if period for the fit
 .control
 set num_threads=1
 save v(ifout) v(vref) v(rfport) i(vdd) i(vddlo)
 * the truncation error keeps the step under 14 ps, so the 20 ps cap only guards it (doc/step_study.md)
-tran 20p 1.2u 0 20p
+tran 20p 600n 0 20p
 write conv.raw
 .endc
 .end

@@ -2,6 +2,8 @@ autora ifbw: the switching circuit's if response, rf tones at 2.442 and 2.450 gh
 .include blocks.inc
 .include ports.inc
 .param vdd=1.2
+* the bandwidth of a stretch row: reltol=1e-3 moves it by at most 2 % (doc/step_study.md)
+.option reltol=1e-3 klu
 
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}
@@ -12,11 +14,11 @@ xrf rfport rfp rfn vref rf_two dbm=-43
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* 150 ns to settle, then one period of the 2 mhz tone, which holds five of the 10 mhz one
+* 100 ns to settle, then one period of the 2 mhz tone, which holds five of the 10 mhz one
 .control
 set num_threads=1
 save v(ifout) v(rfport)
-tran 20p 650n 0 20p
+tran 20p 600n 0 20p
 write ifbw.raw
 .endc
 .end

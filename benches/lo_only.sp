@@ -12,11 +12,13 @@ xrf rfport rfp rfn vref rf_quiet
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* 100 ns to settle, then two windows of 200 lo periods; loa and lob prove that the quad switches
+* 108 ns to settle, then two windows of 100 lo periods; loa and lob prove that the quad switches.
+* the 6 ps cap holds the small lo residue at the rf port, and with it the newton tolerance can be loose
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 save v(ifout) v(vref) v(rfport) v(xdut.loa) v(xdut.lob)
-tran 4p 265n 0 4p
+tran 6p 190n 0 6p
 write lo_only.raw
 .endc
 .end

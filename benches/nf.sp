@@ -22,9 +22,11 @@ xp vbna vbnb vbpa vbpb vdd leg_probe
 
 .control
 set num_threads=1
-* 150 ns to settle, then one if period for a fit at the known if
+* 100 ns to settle, then one if period for a fit at the known if
+* ngspice runs no .noise on klu, so this deck keeps the default solver and takes a looser step for its transient
 save v(ifout) v(rfport) v(xdut.xquad.gna1) v(xdut.xquad.gpa1)
-tran 8p 650n 0 8p
+option reltol=3e-4
+tran 20p 600n 0 20p
 linearize v(ifout) v(rfport) v(xdut.xquad.gna1) v(xdut.xquad.gpa1)
 write nf_tran.raw v(ifout) v(rfport)
 set levels = "$curplot"
@@ -49,6 +51,7 @@ print on_n on_p off_n off_p
 
 * a fresh operating point: one taken after the transient can start from its last state
 reset
+option reltol=1e-4
 
 save v(xhalf.sp) v(xhalf.ct) v(xhalf.port) i(v.xp.vpa) i(v.xp.vpb) v(fz_out)
 ac lin 1 2.44g 2.44g

@@ -2,6 +2,7 @@ autora startup: supply ramp in 1 us with the lo off, then the lo starts from the
 .include blocks.inc
 .include ports.inc
 .param vdd=1.2 ramp=1 lo_amp=0
+.option klu
 
 * the operating point takes the dc values, so they start at 0 too: the ramp begins from a dead circuit
 vdd vdd 0 dc {vdd*(1-ramp)} pwl(0 {vdd*(1-ramp)} 1u {vdd})
@@ -32,15 +33,19 @@ ir26 itia_26u 0 dc 0 pwl(0 0 1u 0 1.5u 26u)
 set num_threads=1
 save v(vdd) v(vref) v(ifout) v(xdut.vbna) v(xdut.vbnb) v(xdut.vbpa) v(xdut.vbpb) v(xdut.itia)
 save v(itia_14u) v(itia_17u) v(itia_20u) v(itia_23u) v(itia_26u)
+* the ramp's settling is read to 1 %, which a loose newton tolerance holds; the lo start's gate levels settle
+* into a 1 mv band near 0 v and take a tighter one
+option reltol=1e-3
 tran 1n 10u
 write startup.raw
 
 alterparam ramp=0
 alterparam lo_amp=0.63246
 reset
+option reltol=3e-4
 save v(ifout) v(vref) v(xdut.loa) v(xdut.lob)
 save v(xdut.xquad.gna1) v(xdut.xquad.gnb1) v(xdut.xquad.gpa1) v(xdut.xquad.gpb1)
-tran 4p 300n 0 4p
+tran 20p 300n 0 20p
 set appendwrite
 write startup.raw
 .endc

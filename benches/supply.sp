@@ -2,6 +2,7 @@ autora supply: the whole circuit on one bond wire (1 nh, 0.2 ohm) in each of vdd
 .include blocks.inc
 .include ports.inc
 .param vdd=1.2
+.option klu
 
 * the board's ground is node 0, the chip's is vss
 vdd vdd_pad 0 {vdd}
@@ -23,7 +24,7 @@ cload ifout 0 1p
 .control
 set num_threads=1
 save v(vdd) v(vddlo) v(vss)
-tran 4p 150n 0 4p
+tran 20p 150n 0 20p
 write supply.raw
 .endc
 .end

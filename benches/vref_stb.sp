@@ -1,6 +1,7 @@
 autora vref_stb: vref buffer loop gain by double injection at its output, quad frozen in a and with the lo stopped
 .include frozen.inc
 .param vdd=1.2
+.option klu
 
 vdd vdd 0 {vdd}
 xlive vdd live_quad
@@ -28,8 +29,11 @@ write vref_stb.raw i(v.xs.vinj)
 alter @v.xs.vinj[acmag] = 1
 alter @i.xs.iinj[acmag] = 0
 
+* the gate levels need no tighter step than the ac runs' operating point, and the transient carries every copy
 save v(xlive.xquad.gna1) v(xlive.xquad.gpa1) v(xlive.xquad.gnb1) v(xlive.xquad.gpb1)
-tran 4p 40n 0 4p
+option reltol=1e-3
+tran 20p 40n 0 20p
+option reltol=1e-4
 meas tran n_on max v(xlive.xquad.gna1) from=30n to=40n
 meas tran p_on min v(xlive.xquad.gpa1) from=30n to=40n
 meas tran n_off min v(xlive.xquad.gnb1) from=30n to=40n

@@ -68,6 +68,44 @@ def test_unsettled_tone_fails():
         measure.check_settled(t, growing, 2e6)
 
 
+def test_one_period_with_harmonic_and_curved_drift(tmp_path):
+    # -45 dbc of second harmonic and a bending drift, as a one-period window of conv holds them
+    t = transient(0.6e-6)
+    out = (0.5 + 0.02 * np.sin(2 * np.pi * 2e6 * t + 0.3) + 1.1e-4 * np.sin(2 * np.pi * 4e6 * t + 1.0)
+           + 2e-4 * np.exp(-t / 0.3e-6) + 0.005 * np.sin(2 * np.pi * F_LO * t))
+    vectors = {"time": t, "v(ifout)": out, "v(vref)": np.full_like(t, 0.49), "v(rfport)": 0.002 * np.sin(2 * np.pi * F_RF * t),
+               "i(vdd)": np.full_like(t, -2.5e-3), "i(vddlo)": np.full_like(t, -1.0e-3)}
+    rawfile.write(tmp_path / "conv.raw", [("Transient Analysis", vectors)])
+    figures = measure.conv(tmp_path, 1.2)
+    assert figures["if_mhz"] == pytest.approx(2.0, abs=0.004)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.02)
+
+
+def test_run_shorter_than_one_if_period_fails(tmp_path):
+    t = transient(0.45e-6)
+    vectors = {"time": t, "v(ifout)": 0.5 + 0.02 * np.sin(2 * np.pi * 2e6 * t), "v(vref)": np.full_like(t, 0.49),
+               "v(rfport)": 0.002 * np.sin(2 * np.pi * F_RF * t), "i(vdd)": np.full_like(t, -2.5e-3),
+               "i(vddlo)": np.full_like(t, -1.0e-3)}
+    rawfile.write(tmp_path / "conv.raw", [("Transient Analysis", vectors)])
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure.conv(tmp_path, 1.2)
+
+
+def test_settling_over_one_period():
+    t = np.linspace(0, 0.5e-6, 4001)
+    steady = 0.02 * np.sin(2 * np.pi * 2e6 * t + 0.7) + 0.001 * t / t[-1]
+    measure.check_settled(t, steady, 2e6)
+    growing = 0.02 * (1 + 0.1 * t / t[-1]) * np.sin(2 * np.pi * 2e6 * t + 0.7)
+    with pytest.raises(MeasureError, match="not settled: tone amplitude"):
+        measure.check_settled(t, growing, 2e6)
+    drifting = 0.02 * np.sin(2 * np.pi * 2e6 * t + 0.7) + 0.004 * t / t[-1]
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.check_settled(t, drifting, 2e6)
+    stepped = 0.02 * np.sin(2 * np.pi * 2e6 * t + 0.7) + np.where(t < t[-1] / 2, 0.0, 0.003)
+    with pytest.raises(MeasureError, match="not settled: mean level"):
+        measure.check_settled(t, stepped, 2e6)
+
+
 def test_one_period_is_not_enough():
     t = np.linspace(0, 0.5e-6, 2001)
     with pytest.raises(MeasureError, match="periods"):
@@ -105,7 +143,7 @@ def test_command_line_fails_on_truncated_file(tmp_path, monkeypatch, capsys):
 
 def write_lo_only(folder, first, second, offset=0.012):
     t = transient(200e-9, 4e-12)
-    half = t[-1] - 200 / F_LO
+    half = t[-1] - measure.LO_ONLY_PERIODS / F_LO
     leak = np.where(t < half, first, second) * np.sin(2 * np.pi * F_LO * t)
     lo = 0.6 * np.tanh(4 * np.sin(2 * np.pi * F_LO * t))
     vectors = {"time": t, "v(rfport)": leak, "v(ifout)": 0.5 + offset + 0.003 * np.sin(2 * np.pi * F_LO * t),
