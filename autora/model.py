@@ -27,8 +27,13 @@ NO_COMPRESSION_V = 10.0
 COMP_DBM = -12.0                      # near the transistors' 1 dB point; model_knee.sp takes the same
 KNEE_TRIALS = (1.5, 2.0, 3.0, 4.0, 6.0, 10.0)
 
+# model_fit has no transistor run to fit the knee to, so its swing limit takes this sharpness, which lies
+# among the fitted ones; the gain at -40 dBm moves by under 0.001 dB for any n_lim from 3 to 10
+FIXED_SHARPNESS = 4.0
+
 BLOCK_VALUES = ("req", "source_share", "pair_small", "pair_large", "tia_offset", "vref_level", "iref_level",
                 "y_off_re", "y_off_im")
+NOISE_VALUES = ("mean_n_on", "mean_p_on", "mean_n_off", "mean_p_off", "req_src", "req_loss")
 
 
 # running ngspice
@@ -301,9 +306,13 @@ def fit_knee(folder, header, params, target):
 
 # gain of a short conv run
 
-def compressed_gain(t, out, port, harmonics=5):
+def compressed_gain(t, out, port, harmonics=20):
     """Gain at the IF over the run's last IF period with the IF's harmonics fitted too, for a run near
-    compression, whose harmonics would otherwise count against the tone's signal-to-residual floor."""
+    compression, whose harmonics would otherwise count against the tone's signal-to-residual floor.
+
+    The transistors' output clips at COMP_DBM, and the fit's slope term trades with any harmonic left out of it:
+    with 5 harmonics the gain moved by 0.3 dB as the window slid by 50 ns, with 20 by 0.05 dB.
+    """
     start, end = measure._last_window(t, periods=1.0)
     grid, smooth = measure.lo_average(t, out, start, end)
     coeffs, residual = measure.fit_tones(grid, smooth, [k * measure.F_IF for k in range(1, harmonics + 1)])
@@ -351,14 +360,56 @@ def model_figures(plot, noise_plot, temperature, source_share):
     return figures
 
 
-def run(folder, vdd, temperature):
+def corner_files():
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     for path in (header, netlist):
         if not path.is_file():
             raise MeasureError(f"{path}: missing")
-    write_spiceinit(folder)
+    return header, netlist
 
-    # the transistors' runs are the longest, so they go beside the blocks, at -40 dbm and near compression
+
+def fit_blocks(folder, header, netlist, vdd):
+    """The model's parameters from the block runs and the LO coupling; the swing limit's sharpness is left to the caller."""
+    benches = ROOT / "benches"
+
+    # blocks
+    text = simulate(write_deck(folder, benches / "model_blocks.sp", (header, netlist) + PIECES))
+    values = printed(text, BLOCK_VALUES)
+    levels = printed(text, NOISE_VALUES)
+    cards = "".join(f".param {name}={value:.9g}\n.csparam {name}={{{name}}}\n" for name, value in levels.items())
+    simulate(write_deck(folder, benches / "model_noise.sp", (header, netlist) + PIECES, cards))
+    lo_plot = raw.read(folder / "model_lo.raw")[0]
+    live = live_conductance(lo_plot)
+    zt_plot = raw.read(folder / "model_zt.raw")[0]
+    swing = raw.read(folder / "model_swing.raw")[0]
+    noise_plots = [plot for plot in raw.read(folder / "model_noise.raw") if "onoise_spectrum" in plot.data]
+    params = fit(values, live, (zt_plot["frequency"], zt_plot["v(ifout)"]),
+                 (swing["i(i-sweep)"], swing["v(ifout)"], swing["v(xf.vref)"]), noise_plots, vdd)
+    block_port = measure.amplitude_at(lo_plot["time"], lo_plot["v(leakport)"], measure.F_LO, LIVE_START, LIVE_PERIODS)
+    params["block_iso_db"] = measure.isolation_db(block_port)
+    params["source_share"] = values["source_share"]
+
+    # lo coupling
+    # with no rf the swing limit's sharpness does not matter yet
+    cards = model_card("autora_leak_none", params, c_leak=0, n_lim=KNEE_TRIALS[-1])
+    cards += model_card("autora_leak_unit", params, c_leak=LEAK_UNIT, n_lim=KNEE_TRIALS[-1])
+    simulate(write_deck(folder, benches / "model_leak.sp", (header, PIECES[0]), cards))
+    params["c_leak"] = leak_capacitance(raw.read(folder / "model_leak.raw")[0], block_port)
+    return params
+
+
+def model_conv(folder, header, params, temperature):
+    """The model's own figures in conv's ports, with the quad's gain that its parameters give, and the parameters."""
+    simulate(write_deck(folder, ROOT / "benches" / "model_conv.sp", (header, PIECES[0]), model_card("autora_model", params)))
+    figures = model_figures(raw.read(folder / "model_conv.raw")[0], raw.read(folder / "model_conv_noise.raw")[0], temperature,
+                            params["source_share"])
+    figures["quad_gain_db"] = 20 * math.log10(conversion_gain(params, params["lo_amplitude"]))
+    figures.update(params)
+    return figures
+
+
+def start_transistors(folder, header, netlist):
+    """conv's circuit at -40 dBm and near compression, each in a folder of its own, in the background."""
     runs = []
     for name, dbm in (("small", -40.0), ("large", COMP_DBM)):
         (Path(folder) / name).mkdir(exist_ok=True)
@@ -366,18 +417,7 @@ def run(folder, vdd, temperature):
         deck = write_deck(Path(folder) / name, ROOT / "benches" / "model_tran.sp", (header, netlist, PIECES[0], TOP),
                           f".param rf_dbm={dbm:g}\n")
         runs.append((deck, start(deck)))
-    try:
-        figures, params = blocks_and_model(folder, header, netlist, vdd, temperature, runs)
-    finally:
-        for _, process in runs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    figures["gain_err_db"] = abs(figures["model_gain_db"] - figures["tran_gain_db"])
-    figures["quad_gain_db"] = 20 * math.log10(conversion_gain(params, params["lo_amplitude"]))
-    for key, value in params.items():
-        figures[key] = value
-    return figures
+    return runs
 
 
 def transistor_gains(runs):
@@ -390,41 +430,46 @@ def transistor_gains(runs):
     return gains
 
 
-def blocks_and_model(folder, header, netlist, vdd, temperature, runs):
-    benches = ROOT / "benches"
+def fitted_model(folder, vdd, temperature):
+    """The model alone: the block runs, then the model with its swing limit at FIXED_SHARPNESS."""
+    header, netlist = corner_files()
+    write_spiceinit(folder)
+    params = fit_blocks(folder, header, netlist, vdd)
+    params["n_lim"] = FIXED_SHARPNESS
+    return model_conv(folder, header, params, temperature)
 
-    # blocks
-    text = simulate(write_deck(folder, benches / "model_blocks.sp", (header, netlist) + PIECES))
-    values = printed(text, BLOCK_VALUES)
-    lo_plot = raw.read(folder / "model_lo.raw")[0]
-    live = live_conductance(lo_plot)
-    zt_plot = raw.read(folder / "model_zt.raw")[0]
-    swing = raw.read(folder / "model_swing.raw")[0]
-    noise_plots = [plot for plot in raw.read(folder / "model_noise.raw") if "onoise_spectrum" in plot.data]
-    params = fit(values, live, (zt_plot["frequency"], zt_plot["v(ifout)"]),
-                 (swing["i(i-sweep)"], swing["v(ifout)"], swing["v(xf.vref)"]), noise_plots, vdd)
-    block_port = measure.amplitude_at(lo_plot["time"], lo_plot["v(leakport)"], measure.F_LO, LIVE_START, LIVE_PERIODS)
-    params["block_iso_db"] = measure.isolation_db(block_port)
 
-    # lo coupling
-    # with no rf the swing limit's sharpness does not matter yet
-    cards = model_card("autora_leak_none", params, c_leak=0, n_lim=KNEE_TRIALS[-1])
-    cards += model_card("autora_leak_unit", params, c_leak=LEAK_UNIT, n_lim=KNEE_TRIALS[-1])
-    simulate(write_deck(folder, benches / "model_leak.sp", (header, PIECES[0]), cards))
-    params["c_leak"] = leak_capacitance(raw.read(folder / "model_leak.raw")[0], block_port)
+def compared_model(folder, vdd, temperature):
+    """The model against the transistors: their runs beside the blocks, the knee fitted to their compression."""
+    header, netlist = corner_files()
+    write_spiceinit(folder)
 
-    # the swing limit's sharpness from the transistors' compression, then the model
-    small, large = transistor_gains(runs)
+    # the transistors' runs are the longest, so they start first
+    runs = start_transistors(folder, header, netlist)
+    try:
+        params = fit_blocks(folder, header, netlist, vdd)
+        small, large = transistor_gains(runs)
+    finally:
+        for _, process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
     params["n_lim"] = fit_knee(folder, header, params, small - large)
-    simulate(write_deck(folder, benches / "model_conv.sp", (header, PIECES[0]), model_card("autora_model", params)))
-    figures = model_figures(raw.read(folder / "model_conv.raw")[0], raw.read(folder / "model_conv_noise.raw")[0], temperature,
-                            values["source_share"])
+    figures = model_conv(folder, header, params, temperature)
     figures["tran_gain_db"] = small
     figures["tran_comp_db"] = small - large
-    return figures, params
+    figures["gain_err_db"] = abs(figures["model_gain_db"] - small)
+    return figures
 
 
-def main():
+BENCHES = {"fit": fitted_model, "compare": compared_model}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m autora.model {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         print(f"error: no run folder ({folder})", file=sys.stderr)
@@ -432,7 +477,7 @@ def main():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         temperature = float(os.environ["SIGNOFF_TEMP"])
-        figures = run(folder, vdd, temperature)
+        figures = BENCHES[argv[0]](folder, vdd, temperature)
     except KeyError as error:
         print(f"error: model: {error} is not set", file=sys.stderr)
         return 2
@@ -445,4 +490,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

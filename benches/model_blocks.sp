@@ -29,6 +29,9 @@ vif if vref 0
 xitia itia itia vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 .ends live_port
 
+* ngspice runs no .noise on klu, so the noise at the freeze is model_noise.sp's
+.option klu
+
 vdd vdd 0 {vdd}
 xup vdd live_legs delta=10m
 xdown vdd live_legs delta=-10m
@@ -46,8 +49,10 @@ iinj 0 xf.if dc 0 ac 0
 .control
 set num_threads=1
 
-* live legs: 50 ns for the gate couplings to settle, then 10 ns of lo periods
+* live legs: 50 ns for the gate couplings to settle, then 10 ns of lo periods; the 4 ps cap holds the step,
+* as in lo_only, so the newton tolerance can be loose here and tight again for the frozen runs
 save i(v.xup.vpa) i(v.xdown.vpa) i(v.xup.vlop) v(xup.loip) v(xup.loin) v(leakport) v(xup.xquad.gna1) v(xup.xquad.gpa1) v(xup.xquad.gnb1) v(xup.xquad.gpb1)
+option reltol=1e-3
 tran 4p 60n 0 4p
 write model_lo.raw
 meas tran n_on max v(xup.xquad.gna1) from=50n to=60n
@@ -78,9 +83,11 @@ let mean_n_on = {$levels}.mean_n_on
 let mean_p_on = {$levels}.mean_p_on
 let mean_n_off = {$levels}.mean_n_off
 let mean_p_off = {$levels}.mean_p_off
+print mean_n_on mean_p_on mean_n_off mean_p_off
 
 * frozen in state a at the peak levels
 reset
+option reltol=1e-4
 alter vna dc = $&const.n_on
 alter vpa dc = $&const.p_on
 alter vnb dc = $&const.n_off
@@ -93,7 +100,7 @@ let req = 8/(pi*pi)*real(v(xhalf.sp)-v(xhalf.ct))
 let source_share = abs(v(xhalf.port))^2/50/real(v(xhalf.sp)-v(xhalf.ct))
 let req_src = req*source_share
 let req_loss = req - req_src
-print req source_share
+print req source_share req_src req_loss
 alter @r.xf.rqa_src[resistance] = $&req_src
 alter @r.xf.rqb_src[resistance] = $&req_src
 alter @r.xf.rqa_loss[resistance] = $&req_loss
@@ -141,23 +148,5 @@ alter iinj acmag = 0
 dc iinj -2m 2m 20u
 write model_swing.raw v(ifout) v(xf.vref)
 
-* output noise at the nf bench's freeze, state a then state b
-alter vna dc = $&const.mean_n_on
-alter vpa dc = $&const.mean_p_on
-alter vnb dc = $&const.mean_n_off
-alter vpb dc = $&const.mean_p_off
-save all
-noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
-setplot previous
-write model_noise.raw all
-set appendwrite
-alter vna dc = $&const.mean_n_off
-alter vpa dc = $&const.mean_p_off
-alter vnb dc = $&const.mean_n_on
-alter vpb dc = $&const.mean_p_on
-save all
-noise v(ifout) v.xf.vsig dec 20 1k 100meg 1
-setplot previous
-write model_noise.raw all
 .endc
 .end

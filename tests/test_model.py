@@ -299,3 +299,23 @@ def test_compressed_gain_fails_with_no_tone():
     noise = np.random.default_rng(3).normal(0, 0.01, len(t))
     with pytest.raises(MeasureError):
         model.compressed_gain(t, 0.5 + noise, port)
+
+
+def test_compressed_gain_holds_still_on_a_clipped_wave():
+    # a clipped tone has harmonics far past the fifth, which a fit with a slope term must take in
+    t = np.arange(0, 700e-9, 4e-12)
+    port = 0.1 * np.sin(2 * np.pi * measure.F_RF * t)
+    out = 0.5 + 0.45 * np.clip(1.3 * np.sin(2 * np.pi * measure.F_IF * t), -1, 1)
+    fundamental = 0.45 * 2 / math.pi * (2.6 * math.asin(1 / 1.3) + 2 * math.sqrt(1 - 1 / 1.69)) / 2
+    gains = [model.compressed_gain(t[t <= end], out[t <= end], port[t <= end]) for end in (600e-9, 630e-9, 660e-9, 690e-9)]
+    assert max(gains) - min(gains) < 0.02
+    assert gains[0] == pytest.approx(20 * math.log10(fundamental / 0.1), abs=0.03)
+
+
+def test_main_needs_a_known_bench(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model.main([]) == 2
+    assert model.main(["conv"]) == 2
+    assert "usage" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert model.main(["fit"]) == 2

@@ -187,7 +187,10 @@ period with the LO buffer driving the quad (r_pair, v_on, v_edge), the pair at 1
 terminal's admittance with the legs off (c_rf, r_rf), the LO pins' admittance (c_lo, r_lo), the TIA's
 transimpedance, offset, swing and noise with the frozen quad and R_eq as its source (z_t, f_if, v_os, v_up,
 v_down, noise_white, noise_corner), and the LO at the RF port of the quad driven by its buffer (c_leak). It then
-runs the model in conv's ports and the transistors' own 650 ns conv run in the same folder.
+runs the model in conv's ports beside the transistors' own conv run at -40 dBm and at -12 dBm (600 ns each,
+reltol=3e-4), and fits the sharpness of the model's swing limit (n_lim) to the transistors' compression at
+-12 dBm. The `model_fit` bench makes the same block runs and the same model run without the transistors' run,
+its swing limit at a fixed n_lim of 4, and gives the model's own gain row (`model_conv_gain`).
 
 | parameter | tt | slow | fast | unit |
 |---|---|---|---|---|
