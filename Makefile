@@ -3,7 +3,7 @@ CONFIG := signoff/autora.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INSTALLED := build/installed
 
-.PHONY: setup tables sizing layout antenna model run test pytest signoff crossings mismatch linearity plots clean
+.PHONY: setup tables sizing layout antenna model run test pytest signoff crossings mismatch linearity plots step-reference clean
 
 setup: $(INSTALLED) tables layout model
 
@@ -48,17 +48,18 @@ run: $(INSTALLED) layout
 pytest: $(INSTALLED) model
 	$(PYTHON) -m pytest -q tests
 
-# every configuration is run whole, all at once so that the short ones fill the long one's idle cores;
-# each log is printed when its run ends, and a failure in one does not stop the others; the whole circuit takes
-# every core, the quad's one a core for each corner and the rest one each, so that the runs do not crowd the machine
-# past their time-outs
+# every configuration is run whole, in two lanes whose core counts sum to the machine's: the whole circuit on
+# SIGNOFF_SIDE cores fewer than nproc, and every drawn block's own configuration after one another on the rest.
+# each log is printed when its run ends, and a failure in one does not stop the others
+SIGNOFF_SIDE ?= 2
 signoff: $(INSTALLED) layout model
-	@mkdir -p build/logs; runs=""; \
-	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  case $$name in autora) cores=8;; autora_quad) cores=3;; *) cores=1;; esac; \
-	  signoff run $$config -j $$cores > build/logs/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
-	status=0; for run in $$runs; do pid=$${run%%:*}; name=$${run#*:}; \
-	  wait $$pid || status=1; echo "--- signoff run signoff/$$name.toml"; cat build/logs/signoff-$$name.log; done; \
+	@mkdir -p build/logs; cores=$$(nproc); side=$(SIGNOFF_SIDE); [ $$cores -gt $$side ] || side=1; \
+	main=$$(( cores > side ? cores - side : 1 )); echo "signoff: $$main cores for autora, $$side for the blocks"; \
+	signoff run $(CONFIG) -j $$main > build/logs/signoff-autora.log 2>&1 & whole=$$!; \
+	status=0; for config in $(filter-out $(CONFIG),$(CONFIGS)); do name=$$(basename $$config .toml); \
+	  signoff run $$config -j $$side > build/logs/signoff-$$name.log 2>&1 || status=1; \
+	  echo "--- signoff run $$config"; cat build/logs/signoff-$$name.log; done; \
+	wait $$whole || status=1; echo "--- signoff run $(CONFIG)"; cat build/logs/signoff-autora.log; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest antenna signoff
@@ -95,6 +96,16 @@ PLOTS_RUN := signoff sim $(CONFIG) ifresp nf stb vref_stb startup --corner tt --
 plots: $(INSTALLED) layout
 	$(PLOTS_RUN)
 	$(PYTHON) doc/plots.py build/plots $(RUN_COMMIT)
+
+# the step study's reference (doc/step_study.md): every whole-circuit bench with its own step control set back to
+# reltol=1e-4 on the default solver, three seeds of lo_only, at every corner: about 3 hours of one core
+STUDY_BENCHES := conv comp lo_only ifbw nf startup supply stb vref_stb
+STUDY_RUN := signoff sim build/study/reference.toml $(addsuffix _reference,$(STUDY_BENCHES)) --corner tt,slow,fast \
+	--samples 3 -j 4 --out build/study/reference/run
+
+step-reference: $(INSTALLED) layout model
+	$(PYTHON) -m autora.study reference "reltol=1e-4" --samples 3 $(STUDY_BENCHES)
+	$(STUDY_RUN)
 
 clean:
 	rm -rf build
