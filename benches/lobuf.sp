@@ -6,6 +6,7 @@ autora lobuf: lo buffer driving the quad at 0 dbm and -3 dbm lo; swing, edges, s
 .include ports.inc
 .include lobuf_legs.inc
 .param vdd=1.2
+.option klu
 
 xu0 lobuf_legs amp=0.63246 delta=10m
 xd0 lobuf_legs amp=0.63246 delta=-10m

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice by reading, before any circuit existed. The first round found R1 to R9
 and the plan was fixed before design. The second round found S1 and S2, which were taken into the
 first circuit. A third round read the first whole circuit's netlists, benches and measurement code
-and found T1 to T3. Each case is kept here with the test or run that covers it. The current result of
-each run is in ``doc/review.md``.
+and found T1 to T3. Later reviews of the drawn quad and the model (U), of plan v4 (V), of the whole drawn
+core (W) and of plan v5 (X) are kept the same way. Each case is kept here with the test or run that covers
+it. The current result of each run is in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +167,32 @@ each run is in ``doc/review.md``.
      - Medium
      - The floorplan's wire loads are in ``autora_top``, and the buffer's power is set with them.
      - ``conv.lobuf_power_mw`` and ``conv.power_mw`` at tt on the whole extracted core.
+   * - W1
+     - With no LO the LO buffer oscillated in common mode near 2.1 GHz wherever ff met 1.32 V: the
+       class A pMOS gate was held to the quiet input by its coupling capacitor while its source rode
+       the buffer's rail, and the drivers' current closed the loop through that rail.
+     - High
+     - The rail-sensing path is removed, not filtered (see ``doc/failures.md``, autora_lobuf).
+     - ``lobuf_lo_off_quiet`` at every corner and at the crossings (``make lobuf-crossings``); the
+       planted open latch and a patch that restores the rail-sensing path, both caught by that row.
+   * - W2
+     - Sign-off took about 25 000 core-seconds and 66 to 70 minutes on 8 cores, so it could not take
+       the quadrature mode.
+     - High
+     - Each bench simulates only the window its figures need, KLU where no ``.noise`` runs, a step
+       setting per bench from a study against reltol=1e-4, the model bench split, and core counts that
+       sum to ``nproc``.
+     - ``doc/step_study.md``; the core-seconds table ``doc/core_seconds.md`` and the wall time of
+       ``.ci/run``.
+   * - W4
+     - The README's sign-off section and the datasheet's block table and curves lagged the drawn core.
+     - Low
+     - Both follow the final CI run: every configuration with its verdict, every planted fault with
+       what catches it, five blocks, curves on the whole extracted core.
+     - README and ``doc/datasheet.md`` against the CI run they name.
+   * - X1
+     - The CPU budget did not close: one-IF-period runs at about 600 core-seconds each already passed
+       10 000 with the 20 seeds and the quad's row.
+     - High
+     - The budget is set bench by bench from a measured table, with the step study part of it.
+     - ``doc/core_seconds.md`` from the final CI run, at most 8 000 core-seconds for the 50 % mode.

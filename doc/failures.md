@@ -167,3 +167,9 @@ is small, about 0.5 dB of gain at tt, which is already inside the plan's window.
 | `nf`'s half-winding impedance read 21 ohm in place of 172 once the quad was part of it | the operating point taken after the transient started from the transient's last state and converged to a false solution | `reset` after the transient in `nf` and `ifbw` |
 | `vref_stb` at slow found its state-A operating point only through ngspice's transient fallback (a note in the whole signoff run after the 0.9 kohm Rf) | the live copy that sets the gate levels had the bias block's ITIA sink open, so ITIA sat at 0 V and the solver wandered | the live copy loads ITIA with the TIA's bias diode: ITIA at 0.58 to 0.96 V, no fallback, phase margin unchanged (62.1 to 64.3 degrees) |
 | the planted nulling-resistor fault's `stb` at slow hung in ngspice's transient operating point (more than 20 minutes); `vref_stb`'s state A at fast had settled on a second solution (its loop gain 26 dB against 45.6 dB with the LO stopped) | the operating point after the gate-level transient started from the transient's last state; gmin and source stepping failed from there, and the transient fallback of an unstable loop does not settle | `reset` after the transient in `stb` and `vref_stb`, as in `nf` and `ifbw`: no fallback at any corner, state A's loop gain 45.6 dB at every corner, and the planted fault reads -33 degrees at slow in a minute |
+| `conv` over one IF period read 2.0147 MHz at slow (2.0007 MHz over 2.2 periods) and 0.07 dB low | over one period a free frequency trades against the drift of the mean level and the IF's second harmonic (about 45 dB down) | the gain is fitted at the known IF, and both fits take the second harmonic and a straight line: 1.9966 to 2.0004 MHz, gain within 0.02 dB of the 2.2-period figure |
+| the halves check of a one-period window called a settled tone unsettled (3 to 5 % between halves) | a slope fitted over half a period cannot be told from the tone | each half is fitted with an offset and the tone alone; a 10 % growth in amplitude still fails |
+| `lo_only` at reltol=1e-3 with a 20 ps cap read 1.1 dB less isolation on one seed | the small LO residue at the RF port needs a short step | the step is capped at 6 ps when the Newton tolerance is loose |
+| the LO start of `startup` at reltol=1e-3 did not settle within 300 ns at tt | the pMOS gates settle into a 1 mV band near 0 V, which a loose tolerance spreads | the ramp runs at 1e-3 and the LO start at 3e-4 |
+| `nf` failed on KLU ("Noise simulation is not (yet) supported with 'option KLU'"), also with `option sparse` and a `reset` before the noise runs | ngspice keeps the solver that the circuit was set up with | `nf` stays on the default solver, and the model's noise runs are a deck of their own |
+| three seeds of `lo_only` failed the offset row as "not printed in mV" (1.75 mV against 60 mV) | signoff takes a figure under about a thirtieth of its limit for one printed without its prefix | the bench lists `if_offset_mv` in `as_printed`; the 20-seed run of c4d19f7 had passed only because its worst seed read 2.31 mV |

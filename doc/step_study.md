@@ -18,6 +18,7 @@ the window that its figures need, and the Newton tolerance (reltol) is loosened 
 | `nf` | 100 ns, then one IF period (600 ns) | 20 ps | 3e-4 in the transient, 1e-4 for `.noise` | default | gain 0.05 dB |
 | `startup` | supply ramp 10 us at 1 ns; LO start 300 ns | 1 ns; 20 ps | 1e-3; 3e-4 | KLU | settle 2 % |
 | `supply` | 110 ns, then 40 ns | 20 ps | 1e-4 | KLU | ripple 2 % |
+| `lobuf` (own configuration) | 60 ns | 4 ps | 1e-4 | KLU | the rows as before |
 | `stb`, `vref_stb` | gate levels 40 ns | 20 ps | 1e-3 in the transient, 1e-4 for the AC runs | KLU | phase margin 0.5 deg |
 | `model` (transistor runs) | 100 ns, then one IF period (600 ns) | 20 ps | 3e-4 | KLU | gain and compression 0.05 dB |
 | `model`, `model_fit` (block run) | LO path 60 ns | 4 ps | 1e-3 in the transient | KLU, default for `.noise` | the model's gain 1 dB |
@@ -132,6 +133,9 @@ The stretch row gates nothing and reads 2.4 MHz over its limit, so its bandwidth
 | `stb` | gate levels at 20 ps, reltol=1e-3, KLU (chosen) | tt / slow / fast | pm_deg 91.35 / 68.12 / 80.13; tt pm_a_deg 108.44, r_leg_on 161.83 |
 | `vref_stb` | CI run of c4d19f7 | tt / slow / fast | pm_deg 65.9 / 67.5 / 64.6 |
 | `vref_stb` | gate levels at 20 ps, reltol=1e-3, KLU (chosen) | tt / slow / fast | pm_deg 65.93 / 67.50 / 64.63 |
+
+`lobuf` on KLU read gain_lost_db -0.0013 / 0.0750 / 0.00055, lo_off_swing_mv 0.183 / 0.154 / 1288.7 and
+edge_ps 41.59 at tt, the CI run of c4d19f7's figures, in 104 to 127 s a corner.
 
 The LO start's figure is the pMOS gates' settling into a 1 mV band around a level near 0 V (a time constant near
 70 ns), which a loose Newton tolerance spreads. The transient of `stb` and `vref_stb` only sets the frozen gate
