@@ -34,12 +34,16 @@ class PlotError(ValueError):
     """A run folder that cannot make the datasheet's curves."""
 
 
+BLOCKS = frozenset({"autora_quad", "autora_rftune", "autora_lobuf", "autora_bias", "autora_tia"})
+
+
 def run_folder(out, bench):
     folder = Path(out) / "spec" / bench / CORNER
     if not folder.is_dir():
         raise PlotError(f"{folder}: no run of {bench} at {CORNER}")
-    if "autora_quad" not in records.extracted_cells(folder):
-        raise PlotError(f"{folder}: the quad ran as its schematic, not its extraction")
+    schematic = BLOCKS - records.extracted_cells(folder)
+    if schematic:
+        raise PlotError(f"{folder}: {', '.join(sorted(schematic))} ran as the schematic, not the extraction")
     return folder
 
 
@@ -48,7 +52,7 @@ def footnote(figure, bench, commit):
         raise PlotError(f"{commit!r} is not a commit (git describe --always --dirty)")
     if commit.endswith("-dirty"):
         commit = commit.removesuffix("-dirty") + " with uncommitted changes"
-    figure.text(0.01, 0.012, f"{CORNER}, extracted quad, other blocks schematic; drawn by doc/plots.py from\n"
+    figure.text(0.01, 0.012, f"{CORNER}, every block extracted; drawn by doc/plots.py from\n"
                 f"signoff sim {CONFIG} {bench} --corner {CORNER} --samples 0 at {commit}",
                 fontsize=6.5, color="0.35", va="bottom")
 

@@ -116,7 +116,11 @@ def test_loop_gains_of_a_truncated_file_fail(tmp_path):
         measure.loop_gains(tmp_path / "stb.raw", (("a", "xa"),))
 
 
-def write_ifresp_run(out, cells="* autora_quad, extracted by the project\n", poles=(10e6,)):
+EXTRACTED = "".join(f"* {cell}, extracted by the project\n" for cell in
+                    ("autora_quad", "autora_rftune", "autora_lobuf", "autora_bias", "autora_tia"))
+
+
+def write_ifresp_run(out, cells=EXTRACTED, poles=(10e6,)):
     folder = out / "spec" / "ifresp" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(cells)
@@ -138,7 +142,7 @@ def test_if_response_figure_of_a_known_run(tmp_path, monkeypatch):
 
 def test_figures_of_a_schematic_run_fail(tmp_path, monkeypatch):
     plots = load_plots()
-    write_ifresp_run(tmp_path / "run", cells="* autora_quad\n")
+    write_ifresp_run(tmp_path / "run", cells=EXTRACTED.replace("* autora_tia, extracted by the project", "* autora_tia"))
     monkeypatch.setattr(plots, "DOC", tmp_path)
     with pytest.raises(plots.PlotError, match="schematic"):
         plots.if_response(tmp_path / "run", "8edc837")

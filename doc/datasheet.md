@@ -35,11 +35,12 @@ and sinks 20 uA for the TIA's bias from the 10 uA reference.
 
 | block | file | function |
 |---|---|---|
-| autora_quad | `cells/autora_quad.sp` | four legs, gate coupling and bias resistors, LO neutralisers, RF tuning capacitors; drawn in `layout/autora_quad.py` |
-| autora_lobuf | `cells/autora_lobuf.sp` | LO buffer, one chain a phase |
-| autora_bias | `cells/autora_bias.sp` | gate bias replicas, the VREF divider and its buffer, the TIA's bias current |
-| autora_tia | `cells/autora_tia.sp` | two-stage Miller op-amp and its feedback network |
-| autora_top | `cells/autora_top.sp` | the four blocks wired |
+| autora_quad | `cells/autora_quad.sp` | four legs, gate coupling and bias resistors, LO neutralisers; drawn in `layout/autora_quad.py` |
+| autora_rftune | `cells/autora_rftune.sp` | 0.3 pF from each RF pin, tuning the balun's half-winding; drawn in `layout/autora_rftune.py` |
+| autora_lobuf | `cells/autora_lobuf.sp` | LO buffer, one chain a phase and a latch between them; drawn in `layout/autora_lobuf.py` |
+| autora_bias | `cells/autora_bias.sp` | gate bias replicas, the VREF divider and its buffer, the TIA's bias current; drawn in `layout/autora_bias.py` |
+| autora_tia | `cells/autora_tia.sp` | two-stage Miller op-amp and its feedback network; drawn in `layout/autora_tia.py` |
+| autora_top | `cells/autora_top.sp` | the five blocks wired, with the floorplan's wire loads |
 
 ## Pins
 
