@@ -9,9 +9,9 @@ xrf rfport rfp rfn vref rf_port dbm={rf_dbm}
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* three times the header's reltol: the gain and the compression stay within 0.05 db of reltol=1e-4 at every
-* corner, while reltol=1e-3 moved the gain by 0.13 db at fast (doc/step_study.md)
-.option reltol=3e-4 klu
+* the agreement row is judged to 1 db: at reltol=1e-3 the gain moves by at most 0.13 db and the compression
+* by 0.09 db against reltol=1e-4 (doc/step_study.md)
+.option reltol=1e-3 klu
 
 .control
 set num_threads=1

@@ -25,10 +25,15 @@ def signoff_folder(root, checks=None):
     run_folder(root / "spec" / "conv" / "slow", 1000, 200)
     run_folder(root / "spec" / "lo_only" / "tt_sample_1", 2000, 50)
     run_folder(root / "spec" / "lo_only" / "tt_sample_2", 2000, 70)
-    # a command bench with two ngspice runs of its own beside it
-    run_folder(root / "spec" / "model" / "fast", 3000, 100)
-    run_folder(root / "spec" / "model" / "fast" / "small", 3001, 80)
-    run_folder(root / "spec" / "model" / "fast" / "large", 3001, 90)
+    # a command bench: a block run, then two ngspice runs beside it that it waits on, idle, until 3400
+    model = root / "spec" / "model" / "fast"
+    touch(model / "cells.spice", 2990)
+    touch(model / "model_blocks.sp", 3000)
+    touch(model / "model_blocks.log", 3100)
+    for name, length in (("small", 80), ("large", 90)):
+        touch(model / name / "model_tran.sp", 3001)
+        touch(model / name / "model_tran.log", 3001 + length)
+    touch(model / "command.log", 3400)
     return root
 
 
@@ -85,6 +90,14 @@ def test_run_with_one_file_fails(tmp_path):
     folder = signoff_folder(tmp_path / "autora")
     (folder / "spec" / "conv" / "tt" / "run.log").unlink()
     with pytest.raises(CostError, match="fewer than two files"):
+        cost.spec_runs(folder)
+
+
+def test_command_bench_without_decks_fails(tmp_path):
+    folder = signoff_folder(tmp_path / "autora")
+    for deck in (folder / "spec" / "model" / "fast").rglob("*.sp"):
+        deck.unlink()
+    with pytest.raises(CostError, match="no deck"):
         cost.spec_runs(folder)
 
 
