@@ -159,14 +159,19 @@ make run
 
 The tests: pytest on the measurement code, the kit's KLayout antenna deck on every drawn block
 (`layout/antenna.py`, the project's own check, since signoff runs no antenna rules), then `signoff run`
-on every configuration in `signoff/` (all at once), then the pending list:
+on every configuration in `signoff/`, then the pending list. The whole circuit's configuration runs on all
+cores but two, and the five blocks' own configurations follow one another on the other two
+(`SIGNOFF_SIDE`), so that the core counts sum to `nproc`:
 
 ```
 make test
 ```
 
-`.ci/run` installs what it uses, calls `make setup` and `make test`, and prints its wall time.
-Runs too long for CI are make targets whose results are recorded in `doc/`, failures too:
+`.ci/run` installs what it uses, calls `make setup` and `make test`, and prints the core-seconds of every
+run by configuration, bench and corner (`autora/cost.py`, recorded in `doc/core_seconds.md`) and its wall
+time. Each bench's window, step and solver come from a study against reltol=1e-4 (`doc/step_study.md`),
+whose reference `make step-reference` runs again. Runs too long for CI are make targets whose results are
+recorded in `doc/`, failures too:
 `make crossings` (each block's shortest bench at four corner crossings, `doc/crossings.md`),
 `make mismatch` (the 20-seed `lo_only` run at tt, mean and 3 sigma of offset and isolation,
 `doc/mismatch.md`), `make linearity` (the model's gain against RF power and two tones at each corner,
@@ -176,26 +181,42 @@ curves at tt, `doc/datasheet_*.png`).
 ## Sign-off
 
 `signoff` is a tool that this project needs and does not contain: it is the project's sign-off, and
-`make test` runs it whole on `signoff/autora.toml` (the whole circuit, every row of the
-specification) and on `signoff/autora_quad.toml` (the quad alone: DRC, LVS, extraction and the
-conversion gain at every corner on the extracted quad). Its last line decides. Only SIGNOFF PASS is
-signed off, and the CI run that the results name read SIGNOFF PASS on both configurations.
+`make test` runs it whole on every configuration in `signoff/`. Its last line decides. Only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints
+with the reason for each row. In the CI run that the results name (CI_RUN), the configurations read:
 
-The release bars were run once, `signoff run signoff/autora.toml --release` in a checkout of commit
-c778d5b after `make setup` (2026-12-23): SIGNOFF PASS, with the lock, the specification's 13 items and
-the 2 planted faults passed (1052 s for the rows, 261 s for the faults). The two rows that stay in
-`signoff/pending` are the project's own, the stretch flicker corner and the plan's 40 ps LO edges, each
-out of reach with its best figure and the records named. `signoff/autora_quad.toml` was not run with
-`--release`. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
-prints, with the reason for each row.
+| configuration | kind | what it judges | verdict |
+|---|---|---|---|
+| `autora.toml` | models | the whole circuit with every block extracted: every row of the specification, the VREF loop, the model's own gain and the supply ripple | SIGNOFF PASS |
+| `autora_quad.toml` | analog | the quad: DRC, LVS, extraction and the locked conversion gain at every corner with the quad extracted | SIGNOFF PASS |
+| `autora_rftune.toml` | analog | the tuning cell: DRC, LVS, extraction and the half-winding's \|X/R\| | SIGNOFF PASS |
+| `autora_lobuf.toml` | analog | the LO buffer: DRC, LVS, extraction, the 3 dB LO margin and the rest state with no LO | SIGNOFF OPEN: the rest-state row at fast and its planted fault |
+| `autora_tia.toml` | analog | the TIA: DRC, LVS, extraction and its loop's phase margin | SIGNOFF PASS |
+| `autora_bias.toml` | analog | the bias block: DRC, LVS, extraction and the VREF loop's phase margin | SIGNOFF PASS |
 
-`signoff/autora.limits.toml` and `signoff/autora_quad.limits.toml` are exact copies of the
-specification's locked rows. `signoff/autora.toml` and `signoff/autora_quad.toml` add the blocks,
-the layout, the benches and the planted faults (`tests/faults/`: the TIA's nulling resistor drawn a
-decade too long, which the TIA phase-margin row catches; the TIA's feedback resistor drawn twice as
-wide, which halves the transimpedance that the model bench fits, so the model's gain row fails with
-the transistors' gain 6 dB down; and a quad gate capacitor wired to the wrong phase, which LVS
-catches). The specification has no logic block, so the project has no OpenROAD flow.
+The planted faults are patches in `tests/faults/`, each a slip that a designer could make, which signoff
+applies to a copy:
+
+| fault | configuration | caught by |
+|---|---|---|
+| the TIA's nulling resistor drawn a decade too long | `autora.toml`, `autora_tia.toml` | the TIA phase-margin row |
+| the TIA's feedback resistor drawn twice as wide, which halves the transimpedance that the model fits | `autora.toml` | the model's own gain row (`model_fit`), 11.2 dB at tt |
+| a quad gate capacitor wired to the wrong phase | `autora_quad.toml` | LVS |
+| the tuning cell's RFN pin labelled on the RFP capacitor, shorting the pins | `autora_rftune.toml` | LVS |
+| the strap between the halves of the LO buffer's first feedback resistor left out | `autora_lobuf.toml` | LVS |
+| the LO buffer's latch left open | `autora_lobuf.toml` | the rest-state row, which fails at fast on the clean buffer too, so the fault is in `signoff/pending` |
+| the TIA mirror's D1 trunk stopped short of the upper cascode row | `autora_tia.toml` | LVS |
+| the ESR in series with the VREF decoupling drawn shorted | `autora_bias.toml` | LVS |
+
+`signoff/pending` holds the rows not met: the stretch flicker corner and the plan's 40 ps LO edges, each out
+of reach with its best figure and records named; the LO buffer's rest state at fast and its planted fault
+(design review W1, with the attempts in `doc/failures.md`); sign-off's core-seconds over their budget; and the
+specification's quadrature pair, not built yet.
+
+`signoff/autora.limits.toml` and `signoff/autora_quad.limits.toml` are exact copies of the specification's
+locked rows; the other limits files are the project's own. The release bars were last run on commit c778d5b
+(`signoff run signoff/autora.toml --release`, SIGNOFF PASS), before the other blocks were drawn; they were not
+run again. The specification has no logic block, so the project has no OpenROAD flow.
 
 ## Layout of the repository
 

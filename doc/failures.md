@@ -83,6 +83,7 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | a single split stage as the front (the first stage left out, the inputs swapped to keep LOA's polarity) | the first stage senses the rail again: 1311 mV at fast | not kept |
 | the planted open latch with the rail path gone | the chain then rests mid-rail without oscillating (0.3 mV at fast, 1.0 mV at tt, 11 to 13 mV at slow only from a slow settle), so `lobuf_lo_off_quiet` no longer catches it robustly; the open latch's cost is the drivers' crowbar current at rest (3.9 mA against 2.4 mA at fast) | a row on the rest current or on LOA and LOB at a rail would catch it |
 | a self-biased inverter as the third stage replaced by a class A split stage | 0.24 dB at slow and no less power at tt (2.84 mW), and with no LO both phases rested at the same rail | not kept |
+| at the crossing ff, 1.32 V, 85 C, wcs passives, `startup` did not settle within 10 us (`make crossings` at 15f1a82) | with the LO off the LO buffer oscillates rail to rail there (LOA and LOB 0.004 to 1.299 V from 3 us on, in a run of the same deck that saved them) and moves the quad's gate biases by 40 to 70 mV: the rest-state fault of design review W1, here without the bond wire | open with W1 in `signoff/pending` |
 
 ## Whole circuit
 
