@@ -66,7 +66,7 @@ test: pytest antenna signoff
 
 RUN_COMMIT := $(shell git describe --always --dirty)
 
-# each block's shortest bench at the corners' crossings, outside ci: about an hour on 4 cores
+# each block's shortest bench at the corners' crossings, outside ci: about 20 minutes on 4 cores
 CROSSINGS := ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs
 CROSSINGS_RUN := signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only \
 	--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings

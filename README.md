@@ -22,9 +22,11 @@ from the LO.
 
 Every row is judged on the whole extracted core: the quad, the tuning cell, the LO buffer, the TIA and the
 bias block are each simulated from their layout's capacitance extraction. The extracted columns are from
-the whole `signoff run` of every configuration in `.ci/run` on a clean clone of commit c4d19f7
-(2026-12-24, 3951 s on 8 cores), where `signoff/autora.toml` reads 14 of 14 rows met. The schematic column is the same
-benches with every block as its schematic: `signoff sim signoff/autora.toml conv comp stb vref_stb
+the whole `signoff run` of every configuration in `.ci/run` on a clean clone of commit d4ad087
+(2026-12-24, 1168 s on 8 cores, 8551 core-seconds in `doc/core_seconds.md`), where `signoff/autora.toml`
+reads 14 of 14 rows met. Each bench's window and step are those of `doc/step_study.md`, which compares them
+with the longer runs at reltol=1e-4 that earlier CI runs made. The schematic column is the same
+benches with every block as its schematic, before those windows: `signoff sim signoff/autora.toml conv comp stb vref_stb
 startup ifbw --corner tt,slow,fast --schematic --samples 0` and `... nf --corner tt --schematic` at
 commit 3b454be, and `... lo_only --corner tt --schematic` (the 20 seeds) at commit 66ceeb0; the IF
 bandwidth's schematic figure there is from the frozen quad's AC sweep, which the switching circuit's
@@ -34,21 +36,21 @@ seeds) that the row names.
 
 | row | limit | unit | schematic: worst (where) | whole extracted core: worst (where) | extracted: range | status |
 |---|---|---|---|---|---|---|
-| IF tone at typical (`downconverts_tt`) | 1.98 to 2.02 | MHz | 1.9998 (tt) | 2.0002 (tt) |  | met |
-| IF tone at every corner | 1.98 to 2.02 | MHz | 1.9998 (tt) | 2.0007 (slow) | 2.0002 to 2.0007 | met |
-| conversion gain, -40 dBm, referred to the RF port | at least 12 | dB | 16.63 (slow) | 16.40 (slow) | 16.40 to 17.54 | met |
-| the same row in `signoff/autora_quad.toml` (`quad_extracted_gain`, only the quad extracted) | at least 12 | dB | | 16.58 (slow) | 16.58 to 17.59 | met |
-| gain change from -40 to -20 dBm | at most 1 | dB | 0.077 (fast) | 0.079 (fast) | 0.029 to 0.079 | met |
-| DSB noise figure at 2 MHz (estimate, frozen switches, T1 figure) | at most 12 | dB | 10.53 (tt) | 10.58 (tt) |  | met |
-| LO-to-RF isolation, 20 seeds | at least 30 | dB | 45.77 (seed 8) | 51.16 (seed 5) | 51.16 to 71.38 | met |
-| IF offset, 20 seeds | at most 60 | mV | 3.01 (seed 5) | 2.31 (seed 5) | 0.12 to 2.31 | met |
+| IF tone at typical (`downconverts_tt`) | 1.98 to 2.02 | MHz | 1.9998 (tt) | 1.9965 (tt) |  | met |
+| IF tone at every corner | 1.98 to 2.02 | MHz | 1.9998 (tt) | 1.9965 (tt) | 1.9965 to 2.0005 | met |
+| conversion gain, -40 dBm, referred to the RF port | at least 12 | dB | 16.63 (slow) | 16.41 (slow) | 16.41 to 17.53 | met |
+| the same row in `signoff/autora_quad.toml` (`quad_extracted_gain`, only the quad extracted, reltol=3e-4) | at least 12 | dB | | 16.65 (slow) | 16.65 to 17.57 | met |
+| gain change from -40 to -20 dBm | at most 1 | dB | 0.077 (fast) | 0.080 (fast) | 0.020 to 0.080 | met |
+| DSB noise figure at 2 MHz (estimate, frozen switches, T1 figure) | at most 12 | dB | 10.53 (tt) | 10.59 (tt) |  | met |
+| LO-to-RF isolation, 20 seeds | at least 30 | dB | 45.77 (seed 8) | 50.85 (seed 5) | 50.85 to 66.46 | met |
+| IF offset, 20 seeds | at most 60 | mV | 3.01 (seed 5) | 2.56 (seed 5) | 0.12 to 2.56 | met |
 | TIA phase margin, states A, B and LO stopped | at least 55 | deg | 74.8 (slow) | 68.1 (slow) | 68.1 to 91.4 | met |
 | total power | at most 6 at tt | mW | 4.91 (tt) | 5.77 (tt) |  | met |
-| supply ripple on VDD and VDDLO through bond wires (the project's row `supply_ripple`) | at most 30 | mV | | 25.1 (fast) | 6.8 to 25.1 | met |
+| supply ripple on VDD and VDDLO through bond wires (the project's row `supply_ripple`) | at most 30 | mV | | 25.4 (fast) | 6.8 to 25.4 | met |
 | start-up settle | at most 10 | us | 6.33 (tt) | 6.36 (tt) | 5.94 to 6.36 | met |
-| model gain against transistors (`model_gain`) | at most 1 | dB | | 0.68 (slow) | 0.35 to 0.68 | met |
-| model's own gain (the project's row `model_conv_gain`) | at least 12 | dB | | 15.73 (slow) | 15.73 to 17.15 | met |
-| IF -3 dB bandwidth, two tones through the switching circuit (stretch) | at least 10 | MHz | 13.06 (slow) | 12.38 (tt) | 12.38 to 13.16 | met |
+| model gain against transistors (`model_gain`) | at most 1 | dB | | 0.77 (slow) | 0.22 to 0.77 | met |
+| model's own gain (the project's row `model_conv_gain`, bench `model_fit`) | at least 12 | dB | | 15.73 (slow) | 15.73 to 17.14 | met |
+| IF -3 dB bandwidth, two tones through the switching circuit (stretch) | at least 10 | MHz | 13.06 (slow) | 12.63 (tt) | 12.63 to 13.33 | met |
 | flicker corner (stretch) | at most 100 | kHz | 279 (tt) | 280 (tt) |  | missed |
 | VREF buffer phase margin (the project's own row) | at least 55 | deg | 62.1 (fast) | 64.6 (fast) | 64.6 to 67.5 | met |
 
@@ -59,12 +61,12 @@ with no LO is missed at fast (`signoff/pending`).
 The noise figure is an estimate from `.noise` with the switches frozen in each LO state, referred to
 a 290 K source and scaled down by the gap between the switching circuit's conversion gain and the
 frozen network's, both measured in the same deck (design review T1). Offset and isolation over the
-seeds, as mean and 3 sigma, are in `doc/mismatch.md`; the corner crossings (ss and ff against the
-supply, the temperature and the passives) in `doc/crossings.md`, which is from the extracted quad;
-`doc/crossings_schematic_1c9ac3f.md` keeps the same run on the schematics of commit 1c9ac3f, before
-the RF tuning capacitors and the 0.9 kohm feedback resistor. `signoff/pending` lists everything not
-met: the stretch flicker corner and the plan's 40 ps LO edges, which the LO buffer cannot reach within
-the 6 mW (`doc/failures.md`).
+seeds, as mean and 3 sigma, are in `doc/mismatch.md` (the 20 seeds of the same CI run). The corner crossings
+(ss and ff against the supply, the temperature and the passives) are in `doc/crossings.md`, from
+`make crossings` at commit 15f1a82 on the whole extracted core: every row holds at every crossing but the
+start-up at ff, 1.32 V, 85 C with wcs passives, where the LO buffer oscillates with no LO (design review W1).
+`doc/crossings_schematic_1c9ac3f.md` keeps
+the same run on the schematics of commit 1c9ac3f. `signoff/pending` lists everything not met.
 
 ### Behavioural model and datasheet
 
@@ -151,7 +153,7 @@ make setup
 
 `make run` and `make test` each do the part of this set-up that they need, so on a machine with
 `make` they can also be typed first. The main job simulates the whole circuit at typical, with the
-drawn blocks extracted, and prints the IF frequency, the gain and the power (about 10 minutes):
+drawn blocks extracted, and prints the IF frequency, the gain and the power (about 5 minutes):
 
 ```
 make run
@@ -183,7 +185,7 @@ curves at tt, `doc/datasheet_*.png`).
 `signoff` is a tool that this project needs and does not contain: it is the project's sign-off, and
 `make test` runs it whole on every configuration in `signoff/`. Its last line decides. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints
-with the reason for each row. In the CI run that the results name (CI_RUN), the configurations read:
+with the reason for each row. In the CI run that the results name (clean clone of d4ad087, 1168 s on 8 cores), the configurations read:
 
 | configuration | kind | what it judges | verdict |
 |---|---|---|---|

@@ -76,27 +76,27 @@ supply, temperature and passives) are recorded in `doc/crossings.md`.
 
 Unless a line says otherwise, every figure below is from the transistors with every block's capacitance-only
 extraction, from the whole `signoff run` of `signoff/autora.toml` in `.ci/run` on a clean clone of commit
-c4d19f7 (2026-12-24). Gain is the IF amplitude over the RF port voltage
+d4ad087 (2026-12-24), with each bench's window and step from `doc/step_study.md`. Gain is the IF amplitude over the RF port voltage
 (the balun primary), at -40 dBm and 2.442 GHz with 0 dBm of LO at 2.440 GHz and 1 pF on IFOUT. The
 specification's limit is given where it has one.
 
 | parameter | tt | slow | fast | limit | unit |
 |---|---|---|---|---|---|
-| IF frequency | 2.0002 | 2.0007 | 2.0003 | 1.98 to 2.02 | MHz |
-| conversion gain | 17.54 | 16.40 | 17.17 | at least 12 | dB |
-| gain change, -40 to -20 dBm | 0.029 | 0.036 | 0.079 | at most 1 | dB |
-| DSB noise figure at 2 MHz (estimate, see below) | 10.58 | | | at most 12, tt | dB |
+| IF frequency | 1.9965 | 2.0005 | 1.9991 | 1.98 to 2.02 | MHz |
+| conversion gain | 17.53 | 16.41 | 17.15 | at least 12 | dB |
+| gain change, -40 to -20 dBm | 0.020 | 0.022 | 0.080 | at most 1 | dB |
+| DSB noise figure at 2 MHz (estimate, see below) | 10.59 | | | at most 12, tt | dB |
 | IF output noise at 2 MHz (estimate) | 15.1 | | | | nV/rtHz |
 | flicker corner of the IF output noise (estimate) | 280 | | | at most 100 (stretch) | kHz |
-| IF -3 dB bandwidth, two tones through the switching circuit | 12.4 | 12.9 | 13.2 | at least 10 (stretch) | MHz |
+| IF -3 dB bandwidth, two tones through the switching circuit | 12.6 | 12.9 | 13.3 | at least 10 (stretch) | MHz |
 | IF offset with the LO running, nominal devices | 0.5 | -0.7 | 2.2 | | mV |
 | total power with the LO running | 5.77 | 4.41 | 7.24 | at most 6, tt | mW |
 | of which the LO buffer (VDDLO) | 2.96 | 2.16 | 3.90 | | mW |
 | TIA phase margin, worst of LO states A, B and LO stopped | 91.4 | 68.1 | 80.1 | at least 55 | deg |
 | VREF buffer phase margin, worst of state A and LO stopped | 65.9 | 67.5 | 64.6 | at least 55 | deg |
 | VREF | 0.511 | 0.461 | 0.560 | | V |
-| VREF ripple at -20 dBm, peak to peak | 5.0 | 4.5 | 5.3 | | mV |
-| supply ripple, each supply through 1 nH and 0.2 ohm, peak to peak | 14.5 | 6.8 | 25.1 | at most 30 (project) | mV |
+| VREF ripple at -20 dBm, peak to peak | 4.8 | 4.4 | 5.1 | | mV |
+| supply ripple, each supply through 1 nH and 0.2 ohm, peak to peak | 14.5 | 6.8 | 25.4 | at most 30 (project) | mV |
 | start-up: supply ramp (LO off) or LO start, to within 1% | 6.36 | 6.27 | 5.94 | at most 10 | us |
 | LO edges at the quad gates, 10-90%, the LO buffer's own bench (see below) | 65 | 90 | 50 | | ps |
 
@@ -119,8 +119,8 @@ sample standard deviation over the seeds.
 
 | parameter | mean | 3 sigma | worst (seed) | limit | unit |
 |---|---|---|---|---|---|
-| IF offset, IFOUT - VREF, before any trim | 0.82 | 2.36 | 2.31 (5) | at most 60 in magnitude | mV |
-| LO-to-RF isolation, LO available power over LO power at the RF port | 61.0 | 12.4 | 51.2 (5) | at least 30 | dB |
+| IF offset, IFOUT - VREF, before any trim | 0.78 | 2.68 | 2.56 (5) | at most 60 in magnitude | mV |
+| LO-to-RF isolation, LO available power over LO power at the RF port | 60.2 | 10.4 | 50.9 (5) | at least 30 | dB |
 
 ### Schematic and extracted
 
@@ -144,9 +144,9 @@ transistors' own compression at -20 dBm is in the table above.
 
 ## Typical performance curves
 
-Each curve is at tt, with the extracted quad and the other blocks as schematics. `doc/plots.py` draws the
-transistor curves from one `make plots` run, and `autora/linearity.py` draws the model's from `make linearity`;
-each picture names its run in its footnote.
+Each transistor curve is at tt with every block extracted, from one `make plots` run at commit 15f1a82 that
+`doc/plots.py` draws. `autora/linearity.py` draws the model's two from `make linearity`, which was not run again
+on the whole extracted core. Each picture names its run in its footnote.
 
 ![gain against RF power](datasheet_gain_vs_rf_power.png)
 
@@ -189,9 +189,11 @@ terminal's admittance with the legs off (c_rf, r_rf), the LO pins' admittance (c
 transimpedance, offset, swing and noise with the frozen quad and R_eq as its source (z_t, f_if, v_os, v_up,
 v_down, noise_white, noise_corner), and the LO at the RF port of the quad driven by its buffer (c_leak). It then
 runs the model in conv's ports beside the transistors' own conv run at -40 dBm and at -12 dBm (600 ns each,
-reltol=3e-4), and fits the sharpness of the model's swing limit (n_lim) to the transistors' compression at
+reltol=1e-3), and fits the sharpness of the model's swing limit (n_lim) to the transistors' compression at
 -12 dBm. The `model_fit` bench makes the same block runs and the same model run without the transistors' run,
-its swing limit at a fixed n_lim of 4, and gives the model's own gain row (`model_conv_gain`).
+its swing limit at a fixed n_lim of 4, and gives the model's own gain row (`model_conv_gain`). The parameters
+below are from an earlier run of the model bench, before every block was extracted, and were not updated; the
+figures after them are from the CI run of d4ad087, whose `model` folders hold the parameters of the drawn core.
 
 | parameter | tt | slow | fast | unit |
 |---|---|---|---|---|
@@ -211,16 +213,16 @@ its swing limit at a fixed n_lim of 4, and gives the model's own gain row (`mode
 
 | figure | tt | slow | fast | limit | unit |
 |---|---|---|---|---|---|
-| model's conversion gain | 17.15 | 15.77 | 16.87 | at least 12 | dB |
-| transistors' conversion gain, same bench | 17.52 | 16.32 | 17.13 | | dB |
-| difference (`model_gain`) | 0.36 | 0.54 | 0.26 | at most 1 | dB |
-| model's gain change, -40 to -20 dBm | 0.011 | 0.004 | 0.011 | | dB |
-| model's isolation, nominal devices | 41.4 | 37.3 | 44.5 | | dB |
-| model's IF offset, nominal devices | 0.21 | -1.28 | 1.44 | mV |
-| model's noise figure estimate | 11.6 | 11.2 | 12.6 | | dB |
-| model's input noise, referred to the RF port | 2.10 | 2.19 | 2.32 | | nV/rtHz |
+| model's conversion gain | 17.14 | 15.73 | 16.82 | at least 12 | dB |
+| transistors' conversion gain, same bench | 17.53 | 16.49 | 17.04 | | dB |
+| difference (`model_gain`) | 0.39 | 0.77 | 0.22 | at most 1 | dB |
+| model's gain change, -40 to -20 dBm | 0.019 | 0.031 | 0.014 | | dB |
+| model's isolation, nominal devices | 65.5 | 52.6 | 50.2 | | dB |
+| model's IF offset, nominal devices | 0.72 | 0.76 | 1.23 | | mV |
+| model's noise figure estimate | 11.6 | 11.3 | 12.6 | | dB |
+| model's input noise, referred to the RF port | 2.10 | 2.20 | 2.33 | | nV/rtHz |
 
-The model reads 0.26 to 0.54 dB under the transistors because it loads the RF balun a little more than the
+The model reads 0.22 to 0.77 dB under the transistors because it loads the RF balun a little more than the
 switching quad does; its gain from the source EMF is about 1.1 dB under, so its noise figure reads about 1.1 dB
 above the `nf` bench's estimate, which remains the figure of record. The model has no mismatch, so its offset
 is the TIA's own offset and the self-mixing of its nominal LO leakage, and its isolation is the nominal

@@ -7,12 +7,12 @@ balance of the quad's gate capacitances against its neutralisers, so both are se
 measured by `lo_only` (LO running, RF port terminated) at typical over 20 fixed seeds of the PDK's
 mismatch models. The offset is the IF output minus VREF. Every figure is from the extracted layout of autora_bias, autora_lobuf, autora_quad, autora_rftune, autora_tia (capacitance only).
 
-Run: `signoff run signoff/autora.toml`, run on 2026-12-24 (UTC) at commit c4d19f7.
+Run: `signoff run signoff/autora.toml`, run on 2026-12-24 (UTC) at commit d4ad087.
 
 | figure | mean | 3 sigma | worst | worst seed | limit |
 |---|---|---|---|---|---|
-| IF offset, signed (mV) | 0.8155 | 2.3600 | 2.3119 | 5 | none |
-| IF offset, absolute (mV) | 0.9179 | 1.9721 | 2.3119 | 5 | at most 60 |
-| LO-to-RF isolation (dB) | 61.047 | 12.423 | 51.159 | 5 | at least 30 |
+| IF offset, signed (mV) | 0.7822 | 2.6845 | 2.5617 | 5 | none |
+| IF offset, absolute (mV) | 0.9560 | 2.0843 | 2.5617 | 5 | at most 60 |
+| LO-to-RF isolation (dB) | 60.188 | 10.435 | 50.855 | 5 | at least 30 |
 
 Sigma is the sample standard deviation over the seeds. The worst signed offset is the one furthest from zero.

@@ -13,7 +13,7 @@ and the other blocks as schematics, unless the line names another run.
 | R4 VREF carries the IF current | `comp.vref_ripple_large_mv` at every corner; VREF's noise inside `nf` | VREF ripple 4.6 to 5.3 mV peak to peak at -20 dBm |
 | R5 frozen benches must freeze | `stb`, `nf`, `ifbw` print the leg resistances and fail when the off legs are under 100 times the on legs | on 145 to 202 ohm, off at least 7.3 Mohm over the three corners |
 | R6 source noise in frozen benches | `nf` with R_eq from the half-winding loaded by the quad in the same run, split into the 50 ohm source's share and the balun's own loss; pytest on a resistor network | R_eq 139 ohm at tt with the quad on the half-winding (172 + j12 ohm), 77% of it the source's; the judged figure is now T1's |
-| R7 a dead mixer must not pass | pytest: a 1.97 MHz tone reads 1.97, a line or an exponential with no tone fails, an unsettled tone fails | passes |
+| R7 a dead mixer must not pass | pytest: a 1.97 MHz tone reads 1.97, a line or an exponential with no tone fails, an unsettled tone fails, a run shorter than one IF period fails, and a one-period window with the IF's second harmonic and a bending drift reads 2.000 MHz | passes. `conv` now fits one IF period after its settle (design review W2), which is shorter than R7's two periods: the frequency is fitted with the IF's second harmonic and a straight line, and reads 1.9965 to 2.0005 MHz over the corners against the 1 % of the row; without the harmonic one period read 2.0147 MHz at slow (`doc/step_study.md`) |
 | R8 model square wave counted twice | pytest: 1 mV at 2.442 GHz from an ideal source gives G x 1 mV at 2 MHz in the compiled model, with G = k a1 / 2; `model.gain_err_db` at every corner | pytest passes; the model's gain is 0.26 to 0.54 dB under the transistors' at tt, slow and fast (limit 1 dB) |
 | R9 start-up and mismatch CPU time | `startup` at every corner; `lo_only` carries both isolation and offset; CI wall time printed by `.ci/run` | settle at most 6.33 us (limit 10); `.ci/run` 1482 s on 8 cores at c778d5b, both configurations at once, with the model bench and its planted fault |
 | S1 VREF buffer inside the TIA loop | `stb` with the real bias block driving VREF and the centre tap; `vref_stb` row at every corner | TIA at least 74.9 degrees; VREF buffer at least 62.1 degrees (55.0 degrees at fast before its decoupling was raised). Both benches now take a fresh operating point after their gate-level transient: before that, state A of `vref_stb` had settled on a second solution and the planted fault's `stb` hung (`doc/failures.md`) |
@@ -28,3 +28,7 @@ and the other blocks as schematics, unless the line names another run.
 | U5 IF bandwidth on the switching circuit | `ifbw`: two RF tones (2 and 10 MHz of IF) in one transient of the whole circuit, and a one-pole fit through their gains; pytest on known gains and a known pole | the stretch row is judged on this figure in the CI run; the frozen quad's AC response stays as `ifresp`, for the datasheet curve |
 | V3 RF tuning out of the quad | LVS of `autora_quad` and `autora_rftune`; the tuning cell's row on `tune` | both match; the half-winding's \|X/R\| is 0.051 at tt, 0.100 at slow and 0.202 at fast (limit 0.25); `conv` at tt read 17.503 dB with the four-port quad and the tuning cell (17.514 dB before) |
 | V5 LO wiring in the budget | `layout/floorplan.py` puts 7.7 fF on each LO phase in `autora_top`; `conv.lobuf_power_mw` at tt | the LO buffer takes 2.96 mW and the chip 5.77 mW at tt in `conv` on the whole extracted core (`signoff sim signoff/autora.toml conv --corner tt` at 0f76756), under the 6 mW limit and over the buffer's 2.6 mW share |
+| W1 LO buffer at rest | `lobuf_lo_off_quiet` on the LO buffer's own bench at every corner; `make crossings` | missed at fast (1289 mV with the LO off, 0.18 and 0.15 mV at tt and slow), in `signoff/pending`. Holding the first class A stage's pMOS gate to its own source rests at every corner and crossing on the schematic, but the extracted buffer then stops switching at slow; a third class A stage rests and switches on the schematic at 2.96 to 3.08 mW and 43.3 to 43.6 ps, over the buffer's 3.0 mW. `make crossings` at 15f1a82 found the start-up bench unsettled at ff, 1.32 V, 85 C, wcs, where the buffer oscillates with no LO. Attempts in `doc/failures.md` |
+| W2 sign-off inside its budget | the core-seconds table of the clean-clone CI run (`doc/core_seconds.md`), the step study (`doc/step_study.md`), `.ci/run`'s wall time | 8551 core-seconds and 1168 s on 8 cores at d4ad087 (about 25 000 and 3951 s at c4d19f7): the wall time is inside the 25 minutes, the core-seconds 7 % over the 8 000, in `signoff/pending`. Every row, corner, seed and fault stays, and each bench's setting holds its figures within the study's tolerances |
+| W4 records on the drawn core | README and `doc/datasheet.md` against the CI run of d4ad087; `doc/mismatch.md` from its 20 seeds; `make crossings` and `make plots` at 15f1a82 | done; `make linearity` was not run again, so `doc/linearity.md` and the model's parameter table in the datasheet are from before every block was drawn |
+| X1 the CPU budget by bench | `doc/core_seconds.md`, made by `autora/cost.py` from the CI run's folders | comp 1233, lo_only 900, nf 774, conv 665 and the quad's conv 600 core-seconds lead; the model bench 995 and `model_fit` 346 (316 more under its fault) |

@@ -64,7 +64,9 @@ with the same terms. The settling check fits each half of the window with an off
 The one-period window moves the gain by -0.008, +0.007 and -0.020 dB. reltol=3e-4 holds the gain within
 0.027 dB but pulls the one-period frequency to 1.9863 MHz at tt, 0.7 % off against the row's 1 %, and trtol=50
 takes it outside (1.9743 MHz), so `conv` stays at 1e-4. The quad's own configuration judges the gain alone and
-takes 3e-4. Earlier frequency fits over one period read 2.0147 MHz at slow with no harmonic in the fit, and 1.9 to
+takes 3e-4; on its netlist (the quad extracted, the other blocks as schematics) the CI run of d4ad087 read
+16.648 dB at slow against 16.58 dB in the CI run of c4d19f7 (2.2 periods at 1e-4), and the window and the step
+were not separated there. Earlier frequency fits over one period read 2.0147 MHz at slow with no harmonic in the fit, and 1.9 to
 2.2 MHz with a quadratic or cubic drift term, so the fit must not gain more terms without a longer window. A half
 period read 1.0 dB low at slow and fast and was not taken.
 
