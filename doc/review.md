@@ -31,4 +31,4 @@ and the other blocks as schematics, unless the line names another run.
 | W1 LO buffer at rest | `lobuf_lo_off_quiet` on the LO buffer's own bench at every corner; `make crossings` | missed at fast (1289 mV with the LO off, 0.18 and 0.15 mV at tt and slow), in `signoff/pending`. Holding the first class A stage's pMOS gate to its own source rests at every corner and crossing on the schematic, but the extracted buffer then stops switching at slow; a third class A stage rests and switches on the schematic at 2.96 to 3.08 mW and 43.3 to 43.6 ps, over the buffer's 3.0 mW. `make crossings` at 15f1a82 found the start-up bench unsettled at ff, 1.32 V, 85 C, wcs, where the buffer oscillates with no LO. Attempts in `doc/failures.md` |
 | W2 sign-off inside its budget | the core-seconds table of the clean-clone CI run (`doc/core_seconds.md`), the step study (`doc/step_study.md`), `.ci/run`'s wall time | 8551 core-seconds and 1168 s on 8 cores at d4ad087 (about 25 000 and 3951 s at c4d19f7): the wall time is inside the 25 minutes, the core-seconds 7 % over the 8 000, in `signoff/pending`. Every row, corner, seed and fault stays, and each bench's setting holds its figures within the study's tolerances |
 | W4 records on the drawn core | README and `doc/datasheet.md` against the CI run of d4ad087; `doc/mismatch.md` from its 20 seeds; `make crossings` and `make plots` at 15f1a82 | done; `make linearity` was not run again, so `doc/linearity.md` and the model's parameter table in the datasheet are from before every block was drawn |
-| X1 the CPU budget by bench | `doc/core_seconds.md`, made by `autora/cost.py` from the CI run's folders | comp 1233, lo_only 900, nf 774, conv 665 and the quad's conv 600 core-seconds lead; the model bench 995 and `model_fit` 346 (316 more under its fault) |
+| X1 the CPU budget by bench | `doc/core_seconds.md`, made by `autora/cost.py` from the CI run's folders | comp 1233, lo_only 900, nf 774, conv 665 and the quad's conv 600 core-seconds are the largest runs; the model bench 995 and `model_fit` 346 (316 more under its fault) |
