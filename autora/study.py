@@ -23,10 +23,9 @@ from . import measure, raw
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STUDY = ROOT / "build" / "study"
-REFERENCE = "reltol=1e-4"
-# the benches whose figures the study compares, and the rows that give a mismatch run its seeds
-POSTS = {"conv": "conv", "comp": "comp", "lo_only": "lo_only", "ifbw": "ifbw", "nf": "nf", "startup": "startup",
-         "supply": "supply", "stb": "stb", "vref_stb": "vref_stb"}
+# the benches whose figures the study compares, each read by the measurement of its own name, and the rows
+# that give a mismatch run its seeds
+STUDIED = ("conv", "comp", "lo_only", "ifbw", "nf", "startup", "supply", "stb", "vref_stb")
 SEEDED = {"lo_only": ("lo_rf_iso_db", "if_offset_mv")}
 
 
@@ -57,9 +56,9 @@ def variant(text, options, folder=BENCHES, tran=None):
 
 def write(label, options, benches, samples=0, tran=None):
     """Variant decks and their configuration, which includes the project's own so that its corners and blocks hold."""
-    unknown = [bench for bench in benches if bench not in POSTS]
+    unknown = [bench for bench in benches if bench not in STUDIED]
     if unknown or not benches:
-        raise StudyError(f"no study for {unknown or 'no bench'}; known: {', '.join(POSTS)}")
+        raise StudyError(f"no study for {unknown or 'no bench'}; known: {', '.join(STUDIED)}")
     if not re.fullmatch(r"[a-z0-9_]+", label):
         raise StudyError(f"label {label!r}: lower case, digits and underscores only")
     folder = STUDY / label
@@ -69,7 +68,7 @@ def write(label, options, benches, samples=0, tran=None):
         deck = folder / f"{bench}.sp"
         deck.write_text(variant((BENCHES / f"{bench}.sp").read_text(), options, tran=tran))
         config += ["[[bench]]", f'name = "{bench}_{label}"', f'deck = "{deck.relative_to(ROOT)}"',
-                   f'post = "python3 -m autora.measure {POSTS[bench]}"', "minutes = 60", ""]
+                   f'post = "python3 -m autora.measure {bench}"', "minutes = 60", ""]
         for figure in SEEDED.get(bench, ()) if samples else ():
             config += ["[[spec]]", f'name = "study_{bench}_{figure}_{label}"', f'figure = "{bench}_{label}.{figure}"',
                        "min = -1e9", 'corners = ["tt"]', 'reason = "a step-study figure over the seeds, not a limit"',
@@ -147,21 +146,15 @@ def windows_main(argv):
 def main(argv):
     if len(argv) > 1 and argv[1] == "windows":
         return windows_main(argv[2:])
-    args = list(argv[1:])
-    samples, tran = 0, None
-    if "--samples" in args:
-        k = args.index("--samples")
-        samples = int(args[k + 1])
-        del args[k:k + 2]
-    if "--tran" in args:
-        k = args.index("--tran")
-        tran = args[k + 1]
-        del args[k:k + 2]
-    if len(args) < 3:
-        print(__doc__.strip().splitlines()[2], file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m autora.study")
+    parser.add_argument("label")
+    parser.add_argument("options", help="the step control, as in an .option line")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--samples", type=int, default=0, help="seeds of the mismatch rows")
+    parser.add_argument("--tran", help="the tran line in place of the deck's first one")
+    args = parser.parse_args(argv[1:])
     try:
-        path = write(args[0], args[1], args[2:], samples, tran)
+        path = write(args.label, args.options, args.benches, args.samples, args.tran)
     except (StudyError, OSError, ValueError) as error:
         print(f"error: study: {error}", file=sys.stderr)
         return 2
