@@ -3,7 +3,7 @@ CONFIG := signoff/autora.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INSTALLED := build/installed
 
-.PHONY: setup tables sizing layout antenna model run test pytest signoff crossings mismatch linearity plots step-reference clean
+.PHONY: setup tables sizing layout antenna model run test pytest signoff crossings lobuf-crossings mismatch linearity plots step-reference clean
 
 setup: $(INSTALLED) tables layout model
 
@@ -77,6 +77,16 @@ crossings:
 	-$(CROSSINGS_RUN)
 	$(PYTHON) -m autora.records crossings build/crossings --command "$(CROSSINGS_RUN)" --commit $(RUN_COMMIT)
 
+# the lo buffer's bench at its own crossings, outside ci: about 5 minutes on 4 cores
+LOBUF_CROSSINGS := ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs,ff_cold_bcs,sf,fs
+LOBUF_CROSSINGS_RUN := signoff sim crossings/autora_lobuf_crossings.toml lobuf --corner $(LOBUF_CROSSINGS) \
+	--samples 0 -j 4 --out build/lobuf_crossings
+
+lobuf-crossings:
+	-$(LOBUF_CROSSINGS_RUN)
+	$(PYTHON) -m autora.records lobuf_crossings build/lobuf_crossings --command "$(LOBUF_CROSSINGS_RUN)" \
+	  --commit $(RUN_COMMIT) --doc doc/lobuf_crossings.md
+
 MISMATCH_RUN := signoff sim $(CONFIG) lo_only --corner tt -j 4 --out build/mismatch
 
 mismatch:
@@ -99,7 +109,7 @@ plots: $(INSTALLED) layout
 
 # the step study's reference (doc/step_study.md): every whole-circuit bench with its own step control set back to
 # reltol=1e-4 on the default solver, three seeds of lo_only, at every corner: about 3 hours of one core
-STUDY_BENCHES := conv comp lo_only ifbw nf startup supply stb vref_stb
+STUDY_BENCHES := conv comp lo_only ifbw startup supply stb vref_stb
 STUDY_RUN := signoff sim build/study/reference.toml $(addsuffix _reference,$(STUDY_BENCHES)) --corner tt,slow,fast \
 	--samples 3 -j 4 --out build/study/reference/run
 

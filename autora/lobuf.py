@@ -98,6 +98,16 @@ def ripple(t, y, start):
     return float(held.max() - held.min())
 
 
+def rest_share(t, loa, lob, start, vdd):
+    """How far apart LOA and LOB rest from start to the end, as a share of VDD: near 1 when the latch holds them
+    at opposite rails, near 0 when both sit mid-rail."""
+    t = np.asarray(t, float)
+    if start < t[0] or start >= t[-1]:
+        raise MeasureError(f"the rest window from {start:.4g} s lies outside the data")
+    held = t >= start
+    return float(abs(np.mean(np.asarray(loa, float)[held]) - np.mean(np.asarray(lob, float)[held])) / vdd)
+
+
 def resonance(freq, impedance):
     """Peak |Z| of the supply and its frequency, which must lie inside the sweep."""
     freq, magnitude = np.asarray(np.real(freq), float), np.abs(np.asarray(impedance))
@@ -148,9 +158,12 @@ def figures(folder, vdd):
     results["edge_ps"] = worst(fast) * 1e12
     results["edge_1090_ps"] = worst(slow) * 1e12
 
-    results["power_mw"] = -vdd * float(np.mean(window(t, plot["i(v.xu0.vsup)"], start, start + PERIODS / F_LO,
-                                                      1 / (F_LO * POINTS))[1])) * 1e3
+    currents = [float(np.mean(window(t, plot[f"i(v.xu0.{source})"], start, start + PERIODS / F_LO,
+                                      1 / (F_LO * POINTS))[1])) for source in ("vsup", "vdda")]
+    results["front_power_mw"] = -vdd * currents[1] * 1e3
+    results["power_mw"] = -vdd * sum(currents) * 1e3
     results["lo_off_swing_mv"] = worst([ripple(t, plot[f"v(xoff.lo{phase})"], start) for phase in "ab"]) * 1e3
+    results["lo_off_rest_share"] = rest_share(t, plot["v(xoff.loa)"], plot["v(xoff.lob)"], start, vdd)
     results["ripple_mv"] = worst([ripple(t, plot[f"v({copy}.vddlo)"], start) for copy in ("xu0", "xu3")]) * 1e3
     peak, freq = resonance(sweep[0]["frequency"], sweep[0]["v(xu0.vddlo)"])
     results["supply_peak_ohm"], results["supply_res_mhz"] = peak, freq / 1e6

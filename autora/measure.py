@@ -315,8 +315,9 @@ def conv(folder, vdd):
     start = end - FIT_PERIODS / F_IF
     figures = {"if_mhz": tone.freq / 1e6, "gain_db": gain, "if_amplitude_mv": known.amplitude * 1e3,
                "rf_port_mv": port * 1e3, "tone_snr_db": known.snr_db}
-    figures["lobuf_power_mw"] = -vdd * average(t, plot["i(vddlo)"], start, end) * 1e3
-    figures["power_mw"] = -vdd * average(t, plot["i(vdd)"], start, end) * 1e3 + figures["lobuf_power_mw"]
+    # the lo buffer's own pin; its class a front draws from vdd
+    figures["vddlo_power_mw"] = -vdd * average(t, plot["i(vddlo)"], start, end) * 1e3
+    figures["power_mw"] = -vdd * average(t, plot["i(vdd)"], start, end) * 1e3 + figures["vddlo_power_mw"]
     figures["vref_v"] = average(t, plot["v(vref)"], start, end)
     figures["if_offset_mv"] = 1e3 * (known.offset - figures["vref_v"])
     return figures

@@ -39,13 +39,14 @@ NOISE_VALUES = ("mean_n_on", "mean_p_on", "mean_n_off", "mean_p_off", "req_src",
 # running ngspice
 
 def write_spiceinit(folder, osdi=OSDI):
-    """The kit's compiled models and the project's own, for ngspice runs in folder."""
-    if not Path(osdi).is_file():
+    """The kit's compiled models and, unless osdi is None, the project's own, for ngspice runs in folder."""
+    if osdi is not None and not Path(osdi).is_file():
         raise MeasureError(f"{osdi}: the compiled model is missing (make model)")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi '{kit / name}'" for name in KIT_OSDI]
-    lines.append(f"osdi '{Path(osdi).resolve()}'")
+    if osdi is not None:
+        lines.append(f"osdi '{Path(osdi).resolve()}'")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

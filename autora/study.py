@@ -25,7 +25,7 @@ BENCHES = ROOT / "benches"
 STUDY = ROOT / "build" / "study"
 # the benches whose figures the study compares, each read by the measurement of its own name, and the rows
 # that give a mismatch run its seeds
-STUDIED = ("conv", "comp", "lo_only", "ifbw", "nf", "startup", "supply", "stb", "vref_stb")
+STUDIED = ("conv", "comp", "lo_only", "ifbw", "startup", "supply", "stb", "vref_stb")
 SEEDED = {"lo_only": ("lo_rf_iso_db", "if_offset_mv")}
 
 

@@ -4,7 +4,7 @@
 .subckt live_quad vdd
 iref vdd iref 10u
 xlo loip loin lo_port
-xbuf loip loin loa lob vdd 0 autora_lobuf
+xbuf loip loin loa lob vdd vdd 0 autora_lobuf
 xbias iref vbna vbnb vbpa vbpb vref vref itia vdd 0 autora_bias
 xquad vref vref vref loa lob lob loa vbna vbnb vbpa vbpb vdd 0 autora_quad
 xtune vref vref 0 autora_rftune

@@ -19,7 +19,7 @@ xoff lobuf_legs amp=0 delta=10m kick=60m
 * 50 ns for the couplings and the supply to settle, then 10 ns of lo periods
 .control
 set num_threads=1
-save i(v.xu0.vpa) i(v.xd0.vpa) i(v.xu3.vpa) i(v.xd3.vpa) i(v.xu0.vsup) v(xu0.vddlo) v(xu3.vddlo)
+save i(v.xu0.vpa) i(v.xd0.vpa) i(v.xu3.vpa) i(v.xd3.vpa) i(v.xu0.vsup) i(v.xu0.vdda) v(xu0.vddlo) v(xu3.vddlo)
 + v(xu0.loa) v(xu0.lob) v(xoff.loa) v(xoff.lob) v(xu0.xquad.gna1) v(xu0.xquad.gpa1) v(xu0.xquad.gnb1) v(xu0.xquad.gpb1)
 tran 4p 60n 0 4p
 write lobuf.raw

@@ -11,7 +11,9 @@ vsup sup 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.5n {vdd+kick} 6.5n {vdd+kick} 7n {vdd
 lwire sup wire 1n
 rwire wire vddlo 0.2
 iprobe 0 vddlo dc 0 ac 0
-xbuf loip loin loa lob vddlo 0 autora_lobuf
+* the class a front on the analog rail, through a source of its own for the buffer's power
+vdda vdda 0 {vdd}
+xbuf loip loin loa lob vddlo vdda 0 autora_lobuf
 
 * about 100 um of metal5 a phase from the buffer's pins to the quad's sheets: 20 ff and 10 ohm
 cwa1 loa 0 10f

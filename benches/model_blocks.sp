@@ -7,7 +7,7 @@ iref vdd iref 10u
 xlo los_p los_n lo_port
 vlop los_p loip 0
 vlon los_n loin 0
-xbuf loip loin loa lob vdd 0 autora_lobuf
+xbuf loip loin loa lob vdd vdd 0 autora_lobuf
 xbias iref vbna vbnb vbpa vbpb vref vref itia vdd 0 autora_bias
 xquad rfp vref if loa lob lob loa vbna vbnb vbpa vbpb vdd 0 autora_quad
 xtune rfp vref 0 autora_rftune
@@ -20,7 +20,7 @@ xitia itia itia vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 .subckt live_port vdd port
 iref vdd iref 10u
 xlo loip loin lo_port
-xbuf loip loin loa lob vdd 0 autora_lobuf
+xbuf loip loin loa lob vdd vdd 0 autora_lobuf
 xbias iref vbna vbnb vbpa vbpb vref vref itia vdd 0 autora_bias
 xrf port rfp rfn vref rf_quiet
 xquad rfp rfn if loa lob lob loa vbna vbnb vbpa vbpb vdd 0 autora_quad

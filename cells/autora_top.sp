@@ -1,8 +1,9 @@
 * autora_top: the downconverter as wired; not a signoff leaf, the benches include it
-* the lo buffer has its own supply pin so that its switching stays off the analog rail
+* the lo buffer has its own supply pin so that its switching stays off the analog rail; its class a front
+* takes the analog rail, away from the drivers' current
 
 .subckt autora_top RFP RFN LOIP LOIN IFOUT VREF IREF VDD VDDLO VSS
-xlobuf LOIP LOIN loa lob VDDLO VSS autora_lobuf
+xlobuf LOIP LOIN loa lob VDDLO VDD VSS autora_lobuf
 * 50 % mode: the a legs' nmos and the b legs' pmos on loa, the other two gate groups on lob
 xquad RFP RFN if loa lob lob loa vbna vbnb vbpa vbpb VDD VSS autora_quad
 xtune RFP RFN VSS autora_rftune

@@ -1,5 +1,7 @@
 """Layout of autora_lobuf: two five-stage chains mirrored about x = 0, the supply decoupling between them.
 
+The chains differ only in the latch pmos, which has two fingers in phase b and one in phase a.
+
 python3 layout/autora_lobuf.py writes build/gds/autora_lobuf.gds.
 """
 
@@ -20,7 +22,7 @@ VARIANTS = {"cmim": ("cmim", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"}),
             "cmim_d": ("cmim", {"w": f"{DECAP_W:g}u", "l": f"{DECAP_L:g}u"}),
             "rppd": ("rppd", {"w": "0.5u", "l": "40u", "b": "0"}),
             "rppd_h": ("rppd", {"w": "0.5u", "l": "20u", "b": "0"}),
-            "rppd_r": ("rppd", {"w": "0.5u", "l": "24.7u", "b": "0"}),
+            "rppd_r": ("rppd", {"w": "0.5u", "l": "27.5u", "b": "0"}),
             "rppd_s": ("rppd", {"w": "40u", "l": "0.6u", "b": "0"}),
             "diode": ("dpantenna", {"w": "0.78u", "l": "0.78u"}),
             "replica": ("pmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
@@ -32,13 +34,15 @@ for fingers, _ in STAGES:
 
 VARIANTS["nk"] = ("nmos", {"w": f"{FN * LATCH:g}u", "l": "0.13u", "ng": "1"})
 VARIANTS["pk"] = ("pmos", {"w": f"{FP * LATCH:g}u", "l": "0.13u", "ng": "1"})
+VARIANTS["pk2"] = ("pmos", {"w": f"{2 * FP * LATCH:g}u", "l": "0.13u", "ng": "2"})
 
 drawing = Drawing("autora_lobuf", VARIANTS)
 box, place, label, via, stack = drawing.box, drawing.place, drawing.label, drawing.via, drawing.stack
 
 # chain geometry in the b frame: x' from the chain's inner edge, which sits XD from the axis
 XD = DECAP_W + 0.6 + 0.6 + 0.5
-SPINE_VSS, SPINE_VDD = 0.8, 2.2
+SPINE_VSS, SPINE_VDD = 0.8, 2.2       # metal2
+SPINE_VDDA = 3.4                      # metal3, clear of the other spines' stacks to the plates
 BIAS = (3.3, 4.8, 6.3)                # inner resistors' left edges: the replica's, the second and first pmos gates'
 INNER = 7.8                           # oa4
 COLUMN = 9.0                          # the devices' inner edge
@@ -54,6 +58,8 @@ BAND, SPLIT = 1.0, 2.6                # the gate bar between the devices; two ba
 TAP_W = 5.0
 DECAP_Y = 4.0                         # the mims' lower edge, over the supply resistor
 WELL_DIODE = 12.5                     # antenna diodes beside the class a pmos, in its well
+PLATES_VSS = (6.0, 16.0, 30.0)        # spine stacks to the decoupling's top plate
+PLATES_VDD = (14.0, 24.0, 40.0)       # and to its bottom plate
 
 
 def x(side, offset):
@@ -84,53 +90,61 @@ def bar(left, fingers, y1, y2, contact):
     box("M1", left + 0.275, contact - 0.135, left + 0.535 + PITCH * (fingers - 1), contact + 0.135)
 
 
-def drains(side, left, fingers, y_from, y_to):
-    """Drains up on metal2 from y_from to y_to, a via1 at each end. Roles counted from the inner edge."""
+def stripe(side, role):
+    """The x of a device's stripe counted from the inner edge, every device's inner edge at x' = COLUMN."""
+    return x(side, COLUMN + 0.15 + PITCH * role)
+
+
+def drains(side, low, high, y_low, y_high, out):
+    """Drains up on metal2, a via1 at y_low on the lower device's (low fingers) and at y_high on the upper's
+    (high fingers), each run reaching the output bar at out where one device has no such stripe."""
     found = []
-    for k in range(fingers + 1):
-        xk = left + 0.15 + PITCH * k
-        if (k if side > 0 else fingers - k) % 2:
-            found.append(xk)
-            for yc in (y_from, y_to):
-                box("M1", xk - 0.145, yc - 0.15, xk + 0.145, yc + 0.15)
-                box("V1", xk - 0.095, yc - 0.095, xk + 0.095, yc + 0.095)
-            box("M2", xk - 0.15, y_from - 0.3, xk + 0.15, y_to + 0.3)
+    for role in range(1, max(low, high) + 1, 2):
+        xk = stripe(side, role)
+        found.append(xk)
+        ends = [yc for yc, fingers in ((y_low, low), (y_high, high)) if role <= fingers]
+        for yc in ends:
+            box("M1", xk - 0.145, yc - 0.15, xk + 0.145, yc + 0.15)
+            box("V1", xk - 0.095, yc - 0.095, xk + 0.095, yc + 0.095)
+        box("M2", xk - 0.15, min(ends + [out]) - 0.3, xk + 0.15, max(ends + [out]) + 0.3)
     return found
 
 
-def sources(side, left, fingers, y_low, y_high):
-    """Metal1 from each source stripe down to the tap below y_low and, unless y_high is None, up to the one above."""
-    for k in range(fingers + 1):
-        xk = left + 0.15 + PITCH * k
-        if not (k if side > 0 else fingers - k) % 2:
-            box("M1", xk - 0.08, y_low - GAP - 0.1, xk + 0.08, y_low)
-            if y_high is not None:
-                box("M1", xk - 0.08, y_high, xk + 0.08, y_high + GAP + 0.1)
+def sources(side, fingers, y_from, y_to):
+    """Metal1 from each source stripe of a device of that many fingers, from height y_from to y_to."""
+    for role in range(0, fingers + 1, 2):
+        xk = stripe(side, role)
+        box("M1", xk - 0.08, y_from, xk + 0.08, y_to)
 
 
 def stage(side, y, fingers, flipped, split, small=False):
-    """One inverter: lower device at y, gate bar or bars, upper device.
+    """One inverter: lower device at y, gate bar or bars, upper device; fingers is {"n": count, "p": count}.
 
     Returns the lower device's gate height, the upper device's (the same unless split), the output bar's height,
     the top and the drains.
     """
     lower, upper = ("p", "n") if flipped else ("n", "p")
     height = {"n": FN * LATCH, "p": FP * LATCH} if small else {"n": FN, "p": FP}
-    size = "k" if small else fingers
+    names = {kind: (f"{kind}k{count if count > 1 else ''}" if small else f"{kind}{count}")
+             for kind, count in fingers.items()}
     low_top = y + height[lower]
     high = low_top + (SPLIT if split else BAND)
-    left = drawn(f"{lower}{size}", 0.3 + PITCH * fingers, y, side, COLUMN)
-    place(f"{upper}{size}", left, high)
+    top = high + height[upper]
+    left = {lower: drawn(names[lower], 0.3 + PITCH * fingers[lower], y, side, COLUMN),
+            upper: drawn(names[upper], 0.3 + PITCH * fingers[upper], high, side, COLUMN)}
+    centre = (low_top + high) / 2
     if split:
-        bar(left, fingers, low_top + 0.1, low_top + 0.55, low_top + 0.315)
-        bar(left, fingers, high - 0.55, high - 0.1, high - 0.315)
+        bar(left[lower], fingers[lower], low_top + 0.1, low_top + 0.55, low_top + 0.315)
+        bar(left[upper], fingers[upper], high - 0.55, high - 0.1, high - 0.315)
         gates = (low_top + 0.315, high - 0.315)
     else:
-        bar(left, fingers, low_top + 0.1, high - 0.1, (low_top + high) / 2)
-        gates = ((low_top + high) / 2,) * 2
-    found = drains(side, left, fingers, y + height[lower] / 2, high + height[upper] / 2)
-    sources(side, left, fingers, y, high + height[upper])
-    return gates[0], gates[1], (low_top + high) / 2, high + height[upper], found
+        wide = max(fingers, key=fingers.get)
+        bar(left[wide], fingers[wide], low_top + 0.1, high - 0.1, centre)
+        gates = (centre,) * 2
+    found = drains(side, fingers[lower], fingers[upper], y + height[lower] / 2, high + height[upper] / 2, centre)
+    sources(side, fingers[lower], y - GAP - 0.1, y)
+    sources(side, fingers[upper], top, top + GAP + 0.1)
+    return gates[0], gates[1], centre, top, found
 
 
 def gate_to(side, y, target, half=0.135):
@@ -199,16 +213,19 @@ def class_a(side, out, feedback, found, row, gate_n, gate_half, well, gate_p, bi
 
 
 def chain(side):
-    # taps and inverters from the bottom, each tap row shared by the stages either side of it
+    # taps and inverters from the bottom, each tap row shared by the stages either side of it; the first two
+    # stages' pmos share a well on vdda, away from the drivers' supply current
     y = 1.0
     taps, bands, nwells, wells = [], [], [], []
     for index, (fingers, kind) in enumerate(STAGES):
         tap = "ntap" if index % 2 else "ptap"
+        spine = SPINE_VSS if tap == "ptap" else SPINE_VDDA if index == 1 else SPINE_VDD
         drawn(tap, TAP_W, y, side, COLUMN - 0.3)
-        taps.append((tap, y))
+        taps.append((tap, y, spine))
         y += 1.0 + GAP
         flipped = index % 2 == 1
-        low_gate, high_gate, centre, y_top, found = stage(side, y, fingers, flipped, kind == "split")
+        low_gate, high_gate, centre, y_top, found = stage(side, y, {"n": fingers, "p": fingers}, flipped,
+                                                          kind == "split")
         bands.append((low_gate, high_gate, centre, found))
         wells.append(y + FP / 2 if flipped else y_top - FP / 2)
         if flipped:
@@ -217,40 +234,47 @@ def chain(side):
             nwells.append((y_top - FP - 0.31, y_top + GAP + 1.0 + 0.24))
         y = y_top + GAP
     drawn("ntap", TAP_W, y, side, COLUMN - 0.3)
-    taps.append(("ntap", y))
+    taps.append(("ntap", y, SPINE_VDD))
 
-    # the pmos bias replica over the last tap row, its drain up to its own gate bar
-    y_replica = y + 1.0 + GAP
-    left = drawn("replica", 0.81, y_replica, side, COLUMN)
-    gate_replica = y_replica + FP + BAND / 2
-    bar(left, 1, y_replica + FP + 0.1, y_replica + FP + BAND - 0.1, gate_replica)
-    drains(side, left, 1, y_replica + FP / 2, gate_replica)
-    sources(side, left, 1, y_replica, None)
-    nwells.append((y - 0.24, y_replica + FP + 0.31))
-
-    # this phase's half of the latch over the replica, pmos below, in the same well, a substrate tap row over it
-    y = y_replica + FP + BAND + GAP
-    drawn("ntap", TAP_W, y, side, COLUMN - 0.3)
-    taps.append(("ntap", y))
+    # this phase's half of the latch over the driver's n-tap, pmos below in the driver's well, then a substrate
+    # tap row
     y_latch = y + 1.0 + GAP
-    latch, _, _, y, latch_found = stage(side, y_latch, 1, True, False, small=True)
-    nwells.append((y_replica + FP, y_latch + FP * LATCH + 0.31))
-    y += GAP
+    latch, _, _, y_top, latch_found = stage(side, y_latch, {"n": 1, "p": 2 if side > 0 else 1}, True, False,
+                                            small=True)
+    nwells.append((y - 0.24, y_latch + FP * LATCH + 0.31))
+    y = y_top + GAP
     drawn("ptap", TAP_W, y, side, COLUMN - 0.3)
-    taps.append(("ptap", y))
+    taps.append(("ptap", y, SPINE_VSS))
+
+    # the pmos bias replica in a vdda well of its own, its gate bar below it and its drain down to the bar;
+    # the well keeps the 1.8 um the kit asks between wells on different nets
+    y_replica = y + 1.0 + GAP + BAND
+    left = drawn("replica", 0.81, y_replica, side, COLUMN)
+    gate_replica = y_replica - BAND / 2
+    bar(left, 1, y_replica - BAND + 0.1, y_replica - 0.1, gate_replica)
+    drains(side, 1, 1, gate_replica, y_replica + FP / 2, gate_replica)
+    sources(side, 1, y_replica + FP, y_replica + FP + GAP + 0.1)
+    y = y_replica + FP + GAP
+    drawn("ntap", TAP_W, y, side, COLUMN - 0.3)
+    taps.append(("ntap", y, SPINE_VDDA))
+    nwells.append((y_replica - 0.31, y + 1.0 + 0.24))
     top = y + 1.0 + 1.5
     cross = (y + 0.3, y + 1.5)
+    rail = (cross[0] + cross[1]) / 2
     for low, high in nwells:
         box("NWell", x(side, COLUMN - 0.55), low, x(side, COLUMN + TAP_W - 0.05), high)
 
-    # supply spines on metal2 at the inner edge, the tap rows out to them
-    for tap, y0 in taps:
-        spine = SPINE_VSS if tap == "ptap" else SPINE_VDD
+    # supply spines at the inner edge, the tap rows out to them: vss and vdd on metal2, vdda on metal3 up to
+    # its run over the axis, which passes between the latch's two metal4 crossings
+    for _, y0, spine in taps:
         box("M1", x(side, spine - 0.4), y0 + 0.03, x(side, COLUMN), y0 + 0.97)
-        via(0, x(side, spine), y0 + 0.5)
-    for spine, rows in ((SPINE_VSS, "ptap"), (SPINE_VDD, "ntap")):
-        ys = [y0 + 0.5 for tap, y0 in taps if tap == rows]
+        stack(x(side, spine), y0 + 0.5, "M1", "M3" if spine == SPINE_VDDA else "M2")
+    for spine, plates in ((SPINE_VSS, PLATES_VSS), (SPINE_VDD, PLATES_VDD)):
+        ys = [y0 + 0.5 for _, y0, tied in taps if tied == spine] + list(plates)
         box("M2", x(side, spine) - 0.5, min(ys) - 0.3, x(side, spine) + 0.5, max(ys) + 0.3)
+    ys = [y0 + 0.5 for _, y0, tied in taps if tied == SPINE_VDDA]
+    box("M3", x(side, SPINE_VDDA) - 0.4, min(ys) - 0.3, x(side, SPINE_VDDA) + 0.4, rail + 0.25)
+    box("M3", x(side, SPINE_VDDA + 0.4), rail - 0.25, 0.0, rail + 0.25)
 
     (n1, p1, out1, s1), (p2, n2, out2, s2), (g3, _, out3, s3), (g4, _, out4, s4), (g5, _, out5, s5) = bands
     t1, t2 = TRACK
@@ -275,7 +299,7 @@ def chain(side):
     b1, top_b1 = resistor(side, "rppd", BIAS[2], p1, 40.0)
     b2, top_b2 = resistor(side, "rppd", BIAS[1], p2 - 1.0, 40.0)
     vss_tap = taps[2][1] + 0.5
-    r_bias, top_bias = resistor(side, "rppd_r", BIAS[0], vss_tap, 24.7)
+    r_bias, top_bias = resistor(side, "rppd_r", BIAS[0], vss_tap, 27.5)
 
     class_a(side, out1, f1, s1, ROWS[1], n1, g1, wells[0], p1, b1)
     class_a(side, out2, f2, s2, ROWS[2], n2, g2, wells[1], p2, b2, bias_below=1.0)
@@ -329,22 +353,25 @@ def chain(side):
     # pmos bias: the replica's gate in to a metal2 spine that joins the far ends of the three inner resistors
     gate_to(side, gate_replica, b2, 0.14)
     stack(x(side, b2), gate_replica, "M1", "M2")
-    box("M2", x(side, b2) - 0.15, top_bias, x(side, b2) + 0.15, top_b2)
+    ends = (top_bias, top_b1, top_b2)
+    box("M2", x(side, b2) - 0.15, min(ends), x(side, b2) + 0.15, max(ends))
     for end, column in ((top_bias, r_bias), (top_b1, b1), (top_b2, b2)):
         stack(x(side, column), end, "M1", "M2")
         across(side, "M2", column, b2, end)
 
     # spines to the decoupling plates: vss to the top plate, vdd to the bottom plate
-    for y0 in (6.0, 16.0, 30.0):
+    for y0 in PLATES_VSS:
         stack(x(side, SPINE_VSS), y0, "M2", "TM1")
         box("TM1", x(side, SPINE_VSS), y0 - 0.82, x(side, -2.0), y0 + 0.82)
-    for y0 in (14.0, 24.0, 40.0):
+    for y0 in PLATES_VDD:
         stack(x(side, SPINE_VDD), y0, "M2", "M5")
         box("M5", x(side, SPINE_VDD), y0 - 0.5, x(side, -1.0), y0 + 0.5)
+    return rail
 
 
 for side in (-1, 1):
-    chain(side)
+    rail = chain(side)
+label("M3", "VDDA", 0.0, rail)
 
 # decoupling between the chains, top plates on vss, bottom plates joined on metal5
 for left in (-DECAP_W - 0.6, 0.6):

@@ -38,7 +38,7 @@ def supply(freq, inductance=1e-9, resistance=0.2, capacitance=10e-12, parallel=3
 
 
 def bench(tmp_path, full=(4e-3, 4e-3), weak=(3e-3, 2.8e-3), edges=None, swing=VDD, ripples=(10e-3, 4e-3),
-          current=-2e-3, drop=(), off=(0.0, 0.0)):
+          current=-2e-3, drop=(), off=(0.0, 0.0), rest=(VDD, 0.0), front=-0.5e-3):
     """A lobuf.raw with known conductances, gate edges (rise, fall) per gate, LO swing, ripple and supply current."""
     t = np.arange(0, END + STEP / 2, STEP)
     edges = edges or {gate: (70e-12, 60e-12) for gate in lobuf.GATES}
@@ -47,12 +47,13 @@ def bench(tmp_path, full=(4e-3, 4e-3), weak=(3e-3, 2.8e-3), edges=None, swing=VD
         up, down = legs(t, *level)
         vectors[f"i(v.{copies[0]}.vpa)"], vectors[f"i(v.{copies[1]}.vpa)"] = up, down
     vectors["i(v.xu0.vsup)"] = np.full_like(t, current)
+    vectors["i(v.xu0.vdda)"] = np.full_like(t, front)
     for copy, ripple in zip(("xu0", "xu3"), ripples):
         vectors[f"v({copy}.vddlo)"] = VDD + ripple / 2 * np.sin(2 * OMEGA * t)
     vectors["v(xu0.loa)"] = trapezoid(t, 60e-12, 60e-12, high=swing)
     vectors["v(xu0.lob)"] = trapezoid(t + 0.5 / F_LO, 60e-12, 60e-12, high=swing)
-    for phase, level in zip("ab", off):
-        vectors[f"v(xoff.lo{phase})"] = VDD / 2 + level * (np.mod(t * 340e6, 1.0) < 0.5)
+    for phase, level, held in zip("ab", off, rest):
+        vectors[f"v(xoff.lo{phase})"] = held + level * (np.mod(t * 340e6, 1.0) < 0.5)
     for gate, (rise, fall) in edges.items():
         vectors[f"v(xu0.xquad.{gate})"] = trapezoid(t, rise, fall, low=-0.5, high=0.6)
     for name in drop:
@@ -126,9 +127,20 @@ def test_oscillation_with_no_lo_in_either_phase(tmp_path, off):
     assert lobuf.figures(bench(tmp_path, off=off), VDD)["lo_off_swing_mv"] == pytest.approx(1200.0, rel=1e-6)
 
 
-def test_power_and_supply_resonance(tmp_path):
+@pytest.mark.parametrize("rest", [(VDD, 0.0), (0.0, VDD)])
+def test_latched_phases_at_rest_in_either_order(tmp_path, rest):
+    assert lobuf.figures(bench(tmp_path, rest=rest), VDD)["lo_off_rest_share"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_phases_resting_mid_rail(tmp_path):
+    results = lobuf.figures(bench(tmp_path, rest=(VDD / 2, VDD / 2 + 0.012)), VDD)
+    assert results["lo_off_rest_share"] == pytest.approx(0.01, abs=1e-9)
+
+
+def test_power_of_both_rails_and_supply_resonance(tmp_path):
     results = lobuf.figures(bench(tmp_path), VDD)
-    assert results["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert results["power_mw"] == pytest.approx(3.0, rel=1e-6)
+    assert results["front_power_mw"] == pytest.approx(0.6, rel=1e-6)
     assert results["supply_res_mhz"] == pytest.approx(1e-6 / (2 * math.pi * math.sqrt(1e-9 * 10e-12)), rel=0.01)
     assert results["supply_peak_ohm"] > 50
 
@@ -138,7 +150,7 @@ def test_weak_lo_at_the_pins_fails(tmp_path):
         lobuf.figures(bench(tmp_path, swing=0.5 * VDD), VDD)
 
 
-@pytest.mark.parametrize("name", ["i(v.xd3.vpa)", "v(xu0.xquad.gpb1)", "v(xu3.vddlo)", "v(xoff.lob)"])
+@pytest.mark.parametrize("name", ["i(v.xd3.vpa)", "v(xu0.xquad.gpb1)", "v(xu3.vddlo)", "v(xoff.lob)", "i(v.xu0.vdda)"])
 def test_missing_vector_fails(tmp_path, name):
     with pytest.raises(raw.RawError):
         lobuf.figures(bench(tmp_path, drop=(name,)), VDD)

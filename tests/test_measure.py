@@ -36,7 +36,7 @@ def test_known_tone_gives_known_gain(tmp_path):
     assert figures["if_mhz"] == pytest.approx(2.0, abs=0.001)
     assert figures["if_amplitude_mv"] == pytest.approx(20.0, rel=0.005)
     assert figures["power_mw"] == pytest.approx(4.2, rel=1e-3)
-    assert figures["lobuf_power_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["vddlo_power_mw"] == pytest.approx(1.2, rel=1e-3)
     assert figures["if_offset_mv"] == pytest.approx(10.0, abs=0.2)
 
 

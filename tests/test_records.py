@@ -94,7 +94,7 @@ def write_crossings(out, change=None):
     good = {"conv": {"gain_db": 14.0, "if_mhz": 2.0}, "comp": {"gain_dev_db": 0.1}, "stb": {"pm_deg": 70.0},
             "vref_stb": {"pm_deg": 60.0}, "startup": {"settle_us": 4.0},
             "lo_only": {"lo_rf_iso_db": 50.0, "if_offset_mv": 3.0}}
-    corners = [corner["name"] for corner in records.read_config(records.CROSSINGS_CONFIG)["corner"]][:4]
+    corners = [corner["name"] for corner in records.read_config(records.CROSSING_SETS["crossings"].config)["corner"]][:4]
     rows = ["row,where,value,unit,netlist"]
     for corner in corners:
         for bench, figures in good.items():
@@ -149,6 +149,24 @@ def test_crossing_missing_figure_fails(tmp_path):
     write_crossings(tmp_path, ("conv", "ss_cold_bcs", "if_mhz", None))
     with pytest.raises(RecordError, match="no figure if_mhz"):
         records.crossings(tmp_path, "make crossings", "0c4b8bf")
+
+
+@pytest.mark.parametrize("swing", [0.2, 40.0])
+def test_lobuf_crossings_judge_the_buffer_rows(tmp_path, swing):
+    corners = [corner["name"] for corner in
+               records.read_config(records.CROSSING_SETS["lobuf_crossings"].config)["corner"]][:7]
+    for corner in corners:
+        folder = tmp_path / "spec" / "lobuf" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench lobuf\n* autora_lobuf\n")
+        value = swing if corner == corners[-1] else 0.2
+        (folder / "post.log").write_text(f"gain_lost_db = 0.01\nlo_off_swing_mv = {value:g}\nlo_off_rest_share = 0.99\n")
+    rows = [f"lobuf_lo_margin,{corner},0.01,dB,schematic" for corner in corners]
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(["row,where,value,unit,netlist"] + rows) + "\n")
+    text, failed = records.crossings(tmp_path, "make lobuf-crossings", "0c4b8bf", kind="lobuf_crossings")
+    assert text.startswith("# Corner crossings of the LO buffer")
+    assert text.count("| met |") == 3 * 7 - len(failed)
+    assert len(failed) == (swing > 10) and (not failed or f"lobuf at {corners[-1]}: lo_off_swing_mv" in failed[0])
 
 
 def test_run_names_its_commit(mismatch_run):

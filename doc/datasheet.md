@@ -16,7 +16,9 @@ The legs' gates are AC-coupled to LOA and LOB through MIM capacitors and biased 
 resistors by a replica bias generator, which tracks each device's threshold over process and temperature. Each
 phase of the LO buffer is two AC-coupled class A stages, whose pMOS gates a small replica biases, then an
 AC-coupled resistive-feedback inverter and a two-stage taper, and it drives its quad gates rail to rail from a
-0 dBm LO. A weak latch between the two predrivers holds the phases at opposite rails when no LO is applied. The TIA is a two-stage Miller op-amp with a pMOS input
+0 dBm LO. The class A front runs from VDD and the rest from VDDLO, so the drivers' supply current cannot reach
+the front's pMOS, whose gates are held to the quiet input. A weak latch between the two predrivers, one half
+twice as strong as the other, holds the phases at opposite rails when no LO is applied. The TIA is a two-stage Miller op-amp with a pMOS input
 pair, a 0.9 kohm poly feedback resistor and 4 pF across it. The bias block also buffers VREF (about 0.42 VDD)
 and sinks 20 uA for the TIA's bias from the 10 uA reference.
 
@@ -51,8 +53,8 @@ and sinks 20 uA for the TIA's bias from the 10 uA reference.
 | IFOUT | out | IF output, DC level VREF, drives 1 pF |
 | VREF | out | buffered reference, about 0.42 VDD; returns the IF current |
 | IREF | in | 10 uA reference current into the pin |
-| VDD | supply | analog supply: quad bias, bias block and TIA |
-| VDDLO | supply | LO buffer supply, kept apart so its switching stays off the analog rail |
+| VDD | supply | analog supply: quad bias, bias block, TIA and the LO buffer's class A front |
+| VDDLO | supply | supply of the LO buffer's inverters, predrivers and drivers, kept apart so that their switching stays off the analog rail |
 | VSS | supply | ground |
 
 ## Operating conditions

@@ -69,7 +69,7 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | the latch does not hold the buffer at fast with the LO off and a 60 mV step on the bonded supply: LOA and LOB oscillate in phase at about 2.1 GHz, 1.29 V peak to peak (`lobuf_lo_off_quiet`) | not found; the step starts a common-mode oscillation, which a latch between the phases does not oppose; latches of 1.0/2.0 and 1.5/3.0 um read 1285 and 1279 mV, and a 0.75/1.5 um keeper in each phase 1301 mV | open in `signoff/pending` |
 | the class A buffer's antenna diodes to the substrate (dantenna) stalled the supply ramp (0.5 us not done in 6 minutes, 1.1 s without them) | the kit's diode model is made for reverse bias only and stalls the simulator near zero bias, as pg's did in the bias block | dpantenna diodes in the class A pMOS's well to the buffer's rail: the 3 us ramp in 4.3 s |
 | the class A buffer of 0f76756 without its latch oscillated with no LO (earlier work, not rerun here) | the chain has no rest state of its own, as in 39015e1 | the latch between the predrivers |
-| design review W1: with no LO, LOA and LOB grew in phase to 1.29 V peak to peak near 2.1 GHz at fast, at ff 85 C with wcs passives and at ff -20 C 1.32 V (`lobuf_lo_off_quiet`; 1293 mV on the schematic too) | each class A pMOS gate is held by its 0.15 pF cap to the quiet input (LOIP, or oa1) while its source rides vddi, so oa1 follows vddi with a gain near 1.5; the chain is non-inverting in common mode, the drivers' current returns into vddi (about 16 ohm at -64 deg above the bond wire's resonance with the 8.8 pF), and the latch sees only common mode | open: the attempts below, each a schematic run of the bench (`signoff sim signoff/autora_lobuf.toml lobuf --schematic`) unless it says extracted; the best is on branch `lobuf-w1-wip` |
+| design review W1: with no LO, LOA and LOB grew in phase to 1.29 V peak to peak near 2.1 GHz at fast, at ff 85 C with wcs passives and at ff -20 C 1.32 V (`lobuf_lo_off_quiet`; 1293 mV on the schematic too) | each class A pMOS gate is held by its 0.15 pF cap to the quiet input (LOIP, or oa1) while its source rides vddi, so oa1 follows vddi with a gain near 1.5; the chain is non-inverting in common mode, the drivers' current returns into vddi (about 16 ohm at -64 deg above the bond wire's resonance with the 8.8 pF), and the latch sees only common mode | fixed by the class A front on the analog rail (the rows after the crossing below); before it, the attempts below, each a schematic run of the bench (`signoff sim signoff/autora_lobuf.toml lobuf --schematic`) unless it says extracted; the best is on branch `lobuf-w1-wip` |
 | all four class A pMOS caps' far plates on vddi (the review's fix): quiet at fast (0.20 mV), but at slow LOA swung 19 mV at 0 dBm | a pMOS held as a current source makes each class A stage single-sided: 1.33 and 0.68 at slow against 1.85 and 1.39 split | not kept |
 | only the second stage's pMOS caps on vddi | the first stage still senses the rail: 1287 mV at fast | not kept |
 | only the first stage's pMOS caps on vddi (the second keeps its split gates) | quiet at every fast and slow crossing and at 1.45 V (at most 0.6 mV), and 0.50 dB lost at slow; an nMOS of 6 um (4 fingers) 0.17 dB, and one pMOS replica for both phases gives back 0.05 mW at tt (2.81 mW) | the branch's design, with the two rows below |
@@ -83,7 +83,11 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | a single split stage as the front (the first stage left out, the inputs swapped to keep LOA's polarity) | the first stage senses the rail again: 1311 mV at fast | not kept |
 | the planted open latch with the rail path gone | the chain then rests mid-rail without oscillating (0.3 mV at fast, 1.0 mV at tt, 11 to 13 mV at slow only from a slow settle), so `lobuf_lo_off_quiet` no longer catches it robustly; the open latch's cost is the drivers' crowbar current at rest (3.9 mA against 2.4 mA at fast) | a row on the rest current or on LOA and LOB at a rail would catch it |
 | a self-biased inverter as the third stage replaced by a class A split stage | 0.24 dB at slow and no less power at tt (2.84 mW), and with no LO both phases rested at the same rail | not kept |
-| at the crossing ff, 1.32 V, 85 C, wcs passives, `startup` did not settle within 10 us (`make crossings` at 15f1a82) | with the LO off the LO buffer oscillates rail to rail there (LOA and LOB 0.004 to 1.299 V from 3 us on, in a run of the same deck that saved them) and moves the quad's gate biases by 40 to 70 mV: the rest-state fault of design review W1, here without the bond wire | open with W1 in `signoff/pending` |
+| at the crossing ff, 1.32 V, 85 C, wcs passives, `startup` did not settle within 10 us (`make crossings` at 15f1a82) | with the LO off the LO buffer oscillates rail to rail there (LOA and LOB 0.004 to 1.299 V from 3 us on, in a run of the same deck that saved them) and moves the quad's gate biases by 40 to 70 mV: the rest-state fault of design review W1, here without the bond wire | the front on the analog rail, below |
+| the fix kept: both class A stages and their replicas moved to VDD through a new port VDDA, the rest left on vddi; with matched latch halves the schematic rested at fast, tt and slow (0.21, 0.20 and 2.2 mV) and at six crossings, but at ss -20 C bcs the phases sat at the latch's symmetric point and swung 77 mV 50 ns after the step | the pMOS's source no longer rides the rail that carries the drivers' current, so the common-mode loop is open; at the symmetric point the latch's loop gain is near one | phase b's latch pMOS twice phase a's: 0.18 mV at ss -20 C bcs on the schematic, and on the extraction 0.0004, 0.0007 and 0.005 mV at tt, slow and fast with the phases 0.99 VDD apart |
+| on that extraction the buffer took 3.11 mW at tt in its own bench (3.04 before), and the whole circuit 5.84 mW against 5.77 | the front now sits at the full 1.2 V instead of vddi, and the wiring of its new rail | the replicas' resistors from 24.7 to 27.5 um (13 to 14.5 kohm); see the figures of the CI run |
+| the planted open latch on the repaired buffer | the chain rests mid-rail without oscillating (0.13 mV at fast, 1.1 mV at tt, 13 mV at slow on the extraction), so the LO-off row catches it at slow only, from a slow settle | a project row, `lobuf_lo_off_rest`: LOA and LOB at least 0.9 VDD apart 50 ns after the step; the open latch reads at most 0.0013 of VDD at every corner |
+| with the skewed latch the 60 ns bench reads the LO-on copies' edges about 0.8 ps slow (42.70 ps at tt against 41.91 ps in a 120 ns variant of the bench on the extraction) | the operating point now holds the phases at opposite rails, and the quad's gate bias takes tens of ns (about 33 ns) to reach its level with the LO running | the bench stays at 60 ns, since its rows compare two copies under the same settle or read the LO-off copy; the settled edge (41.9 ps, 0.3 ps over the repaired buffer's 41.6) is in `signoff/pending` under `lobuf_edges`; a weaker latch (phase a's pMOS 0.75 um, phase b's 1.5 um) read 41.91 ps too and was not drawn |
 
 ## Whole circuit
 

@@ -15,7 +15,7 @@ the window that its figures need, and the Newton tolerance (reltol) is loosened 
 | `comp` | 100 ns, one IF period at -40 dBm, the step, 100 ns, one IF period at -20 dBm (1.2 us) | 20 ps | 1e-4 | KLU | compression 0.01 dB |
 | `lo_only` | 108 ns, then two windows of 100 LO periods (190 ns) | 6 ps | 1e-3 | KLU | isolation 0.5 dB, offset 0.2 mV |
 | `ifbw` | 100 ns, then one period of the 2 MHz tone (600 ns) | 20 ps | 1e-3 | KLU | stretch bandwidth 2 % |
-| `nf` | 100 ns, then one IF period (600 ns) | 20 ps | 3e-4 in the transient, 1e-4 for `.noise` | default | gain 0.05 dB |
+| `nf` | 100 ns, then one IF period (600 ns) | 20 ps | 3e-4 in the transient, 1e-4 for `.noise` | KLU in the transient, default for `.noise` | gain 0.05 dB |
 | `startup` | supply ramp 10 us at 1 ns; LO start 300 ns | 1 ns; 20 ps | 1e-3; 3e-4 | KLU | settle 2 % |
 | `supply` | 110 ns, then 40 ns | 20 ps | 1e-4 | KLU | ripple 2 % |
 | `lobuf` (own configuration) | 60 ns | 4 ps | 1e-4 | KLU | the rows as before |
@@ -25,8 +25,11 @@ the window that its figures need, and the Newton tolerance (reltol) is loosened 
 
 A deck's own `.option` line follows signoff's header in the run's netlist and overrides the configuration's
 reltol, and an `option` command in a deck's control block sets it for the analyses that follow. ngspice runs no
-`.noise` on KLU and cannot leave KLU within a run, so `nf` keeps the default solver and the model's noise at the
-frozen levels is a deck of its own (`benches/model_noise.sp`).
+`.noise` on KLU and cannot leave KLU within a run, so the model's noise at the frozen levels is a deck of its own
+(`benches/model_noise.sp`), and `nf` is a command bench (`autora/nf.py`) that runs its transient on KLU
+(`benches/nf_tran.sp`) and then its noise on the default solver (`benches/nf_noise.sp`), the gate levels passed as
+parameters. The study tool makes deck variants only, so `make step-reference` leaves `nf` out since that split;
+its transient is conv's circuit at -40 dBm, and its reference is the 1e-4 row below.
 
 ## Reference and runs
 
@@ -123,6 +126,7 @@ The stretch row gates nothing and reads 2.4 MHz over its limit, so its bandwidth
 | `nf` | CI run of c4d19f7 | tt | nf_dsb_db 10.58, fc_khz 280 |
 | `nf` | 600 ns, reltol=1e-4 | tt | nf_dsb_db 10.560, gain_tran_db 17.604, gain_gap_db 0.857, fc_khz 280.03; 1136 s |
 | `nf` | 600 ns, transient at reltol=3e-4 (chosen) | tt | nf_dsb_db 10.585, gain_tran_db 17.589, gain_gap_db 0.880, fc_khz 280.05; 725 s |
+| `nf` | the same on KLU, in `nf_tran.sp`, noise in `nf_noise.sp` (chosen; `signoff sim signoff/autora.toml nf --corner tt --samples 0` on the extracted core of d8e4e26, 2026-12-24) | tt | nf_dsb_db 10.583, gain_tran_db 17.589, gain_gap_db 0.876, fc_khz 280.07; transient 155 s, noise 4 s on a quiet machine |
 | `startup` | CI run of c4d19f7 | tt / slow / fast | settle_us 6.36 / 6.27 / 5.94 |
 | `startup` | ramp at reltol=1e-3, LO start 20 ps at 1e-4, KLU | tt / slow / fast | settle_us 6.3575 / 6.2735 / 5.9395; lo_settle_us 0.228 / 0.257 / 0.224 |
 | `startup` | ramp at reltol=1e-3, LO start 20 ps at 3e-4, KLU (chosen) | tt / slow / fast | settle_us 6.3575 / 6.2735 / 5.9395; lo_settle_us 0.239 / 0.256 / 0.237 |
