@@ -200,11 +200,11 @@ def netlist_word(netlists):
     if len(netlists) != 1:
         raise RecordError(f"the runs simulated {sorted(netlists) or 'no netlist that values.csv names'}, not one kind")
     netlist, extracted = netlists.pop()
-    if not extracted or netlist not in ("schematic", "configured"):
+    if not extracted or netlist not in ("schematic", "configured", "layout"):
         return netlist
     layout = f"extracted layout of {', '.join(sorted(extracted))} (capacitance only)"
-    # signoff calls a run configured when every cell it lists has its layout
-    return layout if netlist == "configured" else f"{layout}, with the other blocks as schematics"
+    # signoff calls a run configured when every cell it lists has its layout, and a block's own run layout
+    return layout if netlist in ("configured", "layout") else f"{layout}, with the other blocks as schematics"
 
 
 def corner_text(corner):

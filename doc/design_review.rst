@@ -172,16 +172,20 @@ it. The current result of each run is in ``doc/review.md``.
        class A pMOS gate was held to the quiet input by its coupling capacitor while its source rode
        the buffer's rail, and the drivers' current closed the loop through that rail.
      - High
-     - The rail-sensing path is removed, not filtered (see ``doc/failures.md``, autora_lobuf).
-     - ``lobuf_lo_off_quiet`` at every corner and at the crossings (``make lobuf-crossings``); the
-       planted open latch and a patch that restores the rail-sensing path, both caught by that row.
+     - The rail-sensing path is removed, not filtered: the class A front and its replicas run from the
+       analog rail through a new port VDDA, and only the inverters, predrivers and drivers stay on the
+       buffer's own rail. Phase b's latch pMOS is twice phase a's, so the latch has no symmetric rest.
+     - ``lobuf_lo_off_quiet`` at every corner and at the crossings (``make lobuf-crossings``,
+       ``doc/lobuf_crossings.md``); a patch that puts the front back on the buffer's rail, caught by that
+       row; the planted open latch, caught by the project's rest-level row ``lobuf_lo_off_rest``, since
+       with the loop gone an open latch rests mid-rail without oscillating.
    * - W2
      - Sign-off took about 25 000 core-seconds and 66 to 70 minutes on 8 cores, so it could not take
        the quadrature mode.
      - High
-     - Each bench simulates only the window its figures need, KLU where no ``.noise`` runs, a step
-       setting per bench from a study against reltol=1e-4, the model bench split, and core counts that
-       sum to ``nproc``.
+     - Each bench simulates only the window its figures need, KLU where no ``.noise`` runs (``nf``'s
+       transient in a deck of its own), a step setting per bench from a study against reltol=1e-4, the
+       model bench split, and core counts that sum to ``nproc``.
      - ``doc/step_study.md``; the core-seconds table ``doc/core_seconds.md`` and the wall time of
        ``.ci/run``.
    * - W4

@@ -158,13 +158,14 @@ def test_lobuf_crossings_judge_the_buffer_rows(tmp_path, swing):
     for corner in corners:
         folder = tmp_path / "spec" / "lobuf" / corner
         folder.mkdir(parents=True)
-        (folder / "cells.spice").write_text("* The cells of bench lobuf\n* autora_lobuf\n")
+        (folder / "cells.spice").write_text("* The cells of bench lobuf\n* autora_lobuf, extracted by the project\n")
         value = swing if corner == corners[-1] else 0.2
         (folder / "post.log").write_text(f"gain_lost_db = 0.01\nlo_off_swing_mv = {value:g}\nlo_off_rest_share = 0.99\n")
-    rows = [f"lobuf_lo_margin,{corner},0.01,dB,schematic" for corner in corners]
+    rows = [f"lobuf_lo_margin,{corner},0.01,dB,layout" for corner in corners]
     (tmp_path / "spec" / "values.csv").write_text("\n".join(["row,where,value,unit,netlist"] + rows) + "\n")
     text, failed = records.crossings(tmp_path, "make lobuf-crossings", "0c4b8bf", kind="lobuf_crossings")
     assert text.startswith("# Corner crossings of the LO buffer")
+    assert "Every figure is from the extracted layout of autora_lobuf (capacitance only)." in text
     assert text.count("| met |") == 3 * 7 - len(failed)
     assert len(failed) == (swing > 10) and (not failed or f"lobuf at {corners[-1]}: lo_off_swing_mv" in failed[0])
 

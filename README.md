@@ -121,7 +121,9 @@ their legs. The RF tuning capacitors left the quad for `autora_rftune`.
 
 The LO buffer's two chains are mirrored about its vertical axis with equal wire from each driver to its
 pin, the latch between the predrivers crosses the axis on Metal4 over the decoupling, and its VDDLO
-decoupling is inside the block. The TIA's input pair is common-centroid in two rows
+decoupling is inside the block. Its class A front sits in n-wells of its own on VDDA (a Metal3 spine in
+each chain, joined over the decoupling), so that the drivers' current on VDDLO cannot reach the front's
+pMOS sources. The TIA's input pair is common-centroid in two rows
 with dummies, the mirror and cascodes are matched the same way, and Rf, Cf and C_IF sit at the input
 node. The bias block's VREF divider is interleaved from equal rppd units, its buffer's pair is
 common-centroid, and its filter, decoupling and 29.4 pF of VDD decoupling are MIM arrays that no other
@@ -206,7 +208,8 @@ applies to a copy:
 | a quad gate capacitor wired to the wrong phase | `autora_quad.toml` | LVS |
 | the tuning cell's RFN pin labelled on the RFP capacitor, shorting the pins | `autora_rftune.toml` | LVS |
 | the strap between the halves of the LO buffer's first feedback resistor left out | `autora_lobuf.toml` | LVS |
-| the LO buffer's latch left open | `autora_lobuf.toml` | the rest-state row, which fails at fast on the clean buffer too, so the fault is in `signoff/pending` |
+| the LO buffer's latch left open | `autora_lobuf.toml` | the project's rest-level row `lobuf_lo_off_rest`: with no LO the phases rest mid-rail instead of at opposite rails |
+| the LO buffer's class A front put back on the buffer's own rail vddi | `autora_lobuf.toml` | the LO-off row `lobuf_lo_off_quiet`: the chain oscillates at fast with no LO |
 | the TIA mirror's D1 trunk stopped short of the upper cascode row | `autora_tia.toml` | LVS |
 | the ESR in series with the VREF decoupling drawn shorted | `autora_bias.toml` | LVS |
 
@@ -232,7 +235,7 @@ run again. The specification has no logic block, so the project has no OpenROAD 
 | `autora/` | the measurement module that reads each deck's raw file and prints its figures, the model bench, and the records of the long runs |
 | `tests/` | pytest on the measurement and record code; inputs written by the project are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the signoff configurations, the locked limits and the pending list |
-| `crossings/` | the configuration of the corner crossings that `make crossings` runs |
+| `crossings/` | the configurations of the corner crossings that `make crossings` and `make lobuf-crossings` run |
 | `doc/` | the datasheet and its curves, design failures, the design review and its results, the step study, the records of the long runs, the layout pictures and the floorplan |
 
 ## Ports of the top level
@@ -244,4 +247,4 @@ run again. The specification has no logic block, so the project has no OpenROAD 
 | IFOUT | out | IF output, DC level VREF, drives 1 pF |
 | VREF | out | buffered reference, about 0.42 VDD; returns the IF current |
 | IREF | in | 10 uA reference current into the pin |
-| VDD, VDDLO, VSS | supply | analog supply, LO buffer supply, ground |
+| VDD, VDDLO, VSS | supply | analog supply (also the LO buffer's class A front), the supply of the LO buffer's inverters and drivers, ground |

@@ -6,9 +6,10 @@ The corners that CI runs pair slow MOS with the low supply, the cold end and wcs
 the high supply, the hot end and bcs passives. The crossings below pair them the other ways that the
 specification's ranges (1.08 to 1.32 V, -20 to 85 C) allow, and set the passives against the MOS.
 Each block's shortest bench is run once at each crossing, without mismatch, and each row that bears on it is
-judged with the specification's limit. Every figure is from the extracted layout of autora_bias, autora_lobuf, autora_quad, autora_rftune, autora_tia (capacitance only).
+judged with the specification's limit.
+Every figure is from the extracted layout of autora_bias, autora_lobuf, autora_quad, autora_rftune, autora_tia (capacitance only).
 
-Run: `signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only --corner ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs --samples 0 -j 4 --out build/crossings`, run on 2026-12-24 (UTC) at commit 15f1a82. The run folders are build/crossings/spec/BENCH/CROSSING.
+Run: `signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only --corner ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs --samples 0 -j 4 --out build/crossings`, run on 2026-12-24 (UTC) at commit 2baa005. The run folders are build/crossings/spec/BENCH/CROSSING.
 
 ## Results
 
@@ -18,14 +19,14 @@ ss MOS, 1.08 V, -20 C, bcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| conv | gain_db | 14.288 dB | at least 12 | met |
-| conv | if_mhz | 1.9968 MHz | at least 1.98, at most 2.02 | met |
-| comp | gain_dev_db | 0.0224 dB | at most 1 | met |
+| conv | gain_db | 14.313 dB | at least 12 | met |
+| conv | if_mhz | 1.9918 MHz | at least 1.98, at most 2.02 | met |
+| comp | gain_dev_db | 0.0389 dB | at most 1 | met |
 | stb | pm_deg | 83.521 deg | at least 55 | met |
 | vref_stb | pm_deg | 65.172 deg | at least 55 | met |
 | startup | settle_us | 4.4725 us | at most 10 | met |
-| lo_only | lo_rf_iso_db | 63.425 dB | at least 30 | met |
-| lo_only | if_offset_mv | 0.1680 mV | at most 60 | met |
+| lo_only | lo_rf_iso_db | 65.647 dB | at least 30 | met |
+| lo_only | if_offset_mv | 0.0779 mV | at most 60 | met |
 
 ### ss_hot_wcs
 
@@ -33,14 +34,14 @@ ss MOS, 1.08 V, 85 C, wcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| conv | gain_db | 15.798 dB | at least 12 | met |
-| conv | if_mhz | 1.9956 MHz | at least 1.98, at most 2.02 | met |
-| comp | gain_dev_db | 0.0462 dB | at most 1 | met |
+| conv | gain_db | 15.799 dB | at least 12 | met |
+| conv | if_mhz | 1.9847 MHz | at least 1.98, at most 2.02 | met |
+| comp | gain_dev_db | 0.0443 dB | at most 1 | met |
 | stb | pm_deg | 90.944 deg | at least 55 | met |
 | vref_stb | pm_deg | 69.914 deg | at least 55 | met |
 | startup | settle_us | 6.3565 us | at most 10 | met |
-| lo_only | lo_rf_iso_db | 54.466 dB | at least 30 | met |
-| lo_only | if_offset_mv | 0.2506 mV | at most 60 | met |
+| lo_only | lo_rf_iso_db | 54.537 dB | at least 30 | met |
+| lo_only | if_offset_mv | 0.1205 mV | at most 60 | met |
 
 ### ff_hot_low_bcs
 
@@ -48,14 +49,14 @@ ff MOS, 1.08 V, 85 C, bcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| conv | gain_db | 15.595 dB | at least 12 | met |
-| conv | if_mhz | 1.9981 MHz | at least 1.98, at most 2.02 | met |
-| comp | gain_dev_db | 0.0479 dB | at most 1 | met |
+| conv | gain_db | 15.606 dB | at least 12 | met |
+| conv | if_mhz | 2.0002 MHz | at least 1.98, at most 2.02 | met |
+| comp | gain_dev_db | 0.0505 dB | at most 1 | met |
 | stb | pm_deg | 77.765 deg | at least 55 | met |
 | vref_stb | pm_deg | 66.533 deg | at least 55 | met |
 | startup | settle_us | 5.6355 us | at most 10 | met |
-| lo_only | lo_rf_iso_db | 51.988 dB | at least 30 | met |
-| lo_only | if_offset_mv | 2.0389 mV | at most 60 | met |
+| lo_only | lo_rf_iso_db | 51.834 dB | at least 30 | met |
+| lo_only | if_offset_mv | 1.9393 mV | at most 60 | met |
 
 ### ff_hot_wcs
 
@@ -63,15 +64,15 @@ ff MOS, 1.32 V, 85 C, wcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| conv | gain_db | 18.993 dB | at least 12 | met |
-| conv | if_mhz | 1.9984 MHz | at least 1.98, at most 2.02 | met |
-| comp | gain_dev_db | 0.0633 dB | at most 1 | met |
+| conv | gain_db | 19.001 dB | at least 12 | met |
+| conv | if_mhz | 2.0060 MHz | at least 1.98, at most 2.02 | met |
+| comp | gain_dev_db | 0.0611 dB | at most 1 | met |
 | stb | pm_deg | 95.910 deg | at least 55 | met |
 | vref_stb | pm_deg | 67.050 deg | at least 55 | met |
-| startup | settle_us | run failed | at most 10 | missed |
-| lo_only | lo_rf_iso_db | 64.380 dB | at least 30 | met |
-| lo_only | if_offset_mv | 1.7451 mV | at most 60 | met |
+| startup | settle_us | 8.1045 us | at most 10 | met |
+| lo_only | lo_rf_iso_db | 62.830 dB | at least 30 | met |
+| lo_only | if_offset_mv | 1.6503 mV | at most 60 | met |
 
 ## Misses
 
-- startup at ff_hot_wcs: build/crossings/spec/startup/ff_hot_wcs/post.log: error: startup: not settled within 1% by the end of the run (1e-05 s)
+Every figure met its limit at every crossing.
