@@ -13,6 +13,11 @@ xd0 lobuf_legs amp=0.63246 delta=-10m
 xu3 lobuf_legs amp=0.44774 delta=10m
 xd3 lobuf_legs amp=0.44774 delta=-10m
 
+* the lo copies' operating point holds loa and lob mid-rail, their mean with the lo running, and the transient
+* then lets them go: from the latched rest the quad's gate bias takes tens of ns to reach its level with the lo
+.ic v(xu0.loa)={vdd/2} v(xu0.lob)={vdd/2} v(xd0.loa)={vdd/2} v(xd0.lob)={vdd/2}
++ v(xu3.loa)={vdd/2} v(xu3.lob)={vdd/2} v(xd3.loa)={vdd/2} v(xd3.lob)={vdd/2}
+
 * no lo, and a supply step to start any oscillation: the chain must rest
 xoff lobuf_legs amp=0 delta=10m kick=60m
 

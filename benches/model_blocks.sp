@@ -46,6 +46,11 @@ xf ifout vbna vbnb vbpa vbpb vdd frozen_tia
 xp vbna vbnb vbpa vbpb vdd leg_probe
 iinj 0 xf.if dc 0 ac 0
 
+* the operating point holds loa and lob mid-rail, their mean with the lo running, and the transient then lets
+* them go: from the latched rest the quad's gate bias took over 100 ns at slow to reach its level with the lo
+.ic v(xup.loa)={vdd/2} v(xup.lob)={vdd/2} v(xdown.loa)={vdd/2} v(xdown.lob)={vdd/2}
++ v(xleak.loa)={vdd/2} v(xleak.lob)={vdd/2}
+
 .control
 set num_threads=1
 
