@@ -22,8 +22,8 @@ from the LO.
 
 Every row is judged on the whole extracted core: the quad, the tuning cell, the LO buffer, the TIA and the
 bias block are each simulated from their layout's capacitance extraction. The extracted columns are from
-the whole `signoff run` of every configuration in `.ci/run` on a clean clone of commit d4ad087
-(2026-12-24, 1168 s on 8 cores, 8551 core-seconds in `doc/core_seconds.md`), where `signoff/autora.toml`
+the whole `signoff run` of every configuration in `.ci/run` on a clean clone of commit 1f31727
+(2026-12-24, 1102 s on 8 cores, 8170 core-seconds in `doc/core_seconds.md`), where `signoff/autora.toml`
 reads 14 of 14 rows met. Each bench's window and step are those of `doc/step_study.md`, which compares them
 with the longer runs at reltol=1e-4 that earlier CI runs made. The schematic column is the same
 benches with every block as its schematic, before those windows: `signoff sim signoff/autora.toml conv comp stb vref_stb
@@ -36,35 +36,38 @@ seeds) that the row names.
 
 | row | limit | unit | schematic: worst (where) | whole extracted core: worst (where) | extracted: range | status |
 |---|---|---|---|---|---|---|
-| IF tone at typical (`downconverts_tt`) | 1.98 to 2.02 | MHz | 1.9998 (tt) | 1.9965 (tt) |  | met |
-| IF tone at every corner | 1.98 to 2.02 | MHz | 1.9998 (tt) | 1.9965 (tt) | 1.9965 to 2.0005 | met |
-| conversion gain, -40 dBm, referred to the RF port | at least 12 | dB | 16.63 (slow) | 16.41 (slow) | 16.41 to 17.53 | met |
-| the same row in `signoff/autora_quad.toml` (`quad_extracted_gain`, only the quad extracted, reltol=3e-4) | at least 12 | dB | | 16.65 (slow) | 16.65 to 17.57 | met |
-| gain change from -40 to -20 dBm | at most 1 | dB | 0.077 (fast) | 0.080 (fast) | 0.020 to 0.080 | met |
-| DSB noise figure at 2 MHz (estimate, frozen switches, T1 figure) | at most 12 | dB | 10.53 (tt) | 10.59 (tt) |  | met |
-| LO-to-RF isolation, 20 seeds | at least 30 | dB | 45.77 (seed 8) | 50.85 (seed 5) | 50.85 to 66.46 | met |
-| IF offset, 20 seeds | at most 60 | mV | 3.01 (seed 5) | 2.56 (seed 5) | 0.12 to 2.56 | met |
+| IF tone at typical (`downconverts_tt`) | 1.98 to 2.02 | MHz | 1.9998 (tt) | 2.0039 (tt) |  | met |
+| IF tone at every corner | 1.98 to 2.02 | MHz | 1.9998 (tt) | 1.9876 (slow) | 1.9876 to 2.0039 | met |
+| conversion gain, -40 dBm, referred to the RF port | at least 12 | dB | 16.63 (slow) | 16.43 (slow) | 16.43 to 17.53 | met |
+| the same row in `signoff/autora_quad.toml` (`quad_extracted_gain`, only the quad extracted, reltol=3e-4) | at least 12 | dB | | 16.68 (slow) | 16.68 to 17.60 | met |
+| gain change from -40 to -20 dBm | at most 1 | dB | 0.077 (fast) | 0.087 (fast) | 0.015 to 0.087 | met |
+| DSB noise figure at 2 MHz (estimate, frozen switches, T1 figure) | at most 12 | dB | 10.53 (tt) | 10.61 (tt) |  | met |
+| LO-to-RF isolation, 20 seeds | at least 30 | dB | 45.77 (seed 8) | 54.38 (seed 5) | 54.38 to 76.35 | met |
+| IF offset, 20 seeds | at most 60 | mV | 3.01 (seed 5) | 1.82 (seed 5) | 0.09 to 1.82 | met |
 | TIA phase margin, states A, B and LO stopped | at least 55 | deg | 74.8 (slow) | 68.1 (slow) | 68.1 to 91.4 | met |
-| total power | at most 6 at tt | mW | 4.91 (tt) | 5.77 (tt) |  | met |
-| supply ripple on VDD and VDDLO through bond wires (the project's row `supply_ripple`) | at most 30 | mV | | 25.4 (fast) | 6.8 to 25.4 | met |
+| total power | at most 6 at tt | mW | 4.91 (tt) | 5.81 (tt) |  | met |
+| supply ripple on VDD and VDDLO through bond wires (the project's row `supply_ripple`) | at most 30 | mV | | 27.2 (fast) | 5.8 to 27.2 | met |
 | start-up settle | at most 10 | us | 6.33 (tt) | 6.36 (tt) | 5.94 to 6.36 | met |
-| model gain against transistors (`model_gain`) | at most 1 | dB | | 0.77 (slow) | 0.22 to 0.77 | met |
-| model's own gain (the project's row `model_conv_gain`, bench `model_fit`) | at least 12 | dB | | 15.73 (slow) | 15.73 to 17.14 | met |
-| IF -3 dB bandwidth, two tones through the switching circuit (stretch) | at least 10 | MHz | 13.06 (slow) | 12.63 (tt) | 12.63 to 13.33 | met |
+| model gain against transistors (`model_gain`) | at most 1 | dB | | 0.59 (slow) | 0.19 to 0.59 | met |
+| model's own gain (the project's row `model_conv_gain`, bench `model_fit`) | at least 12 | dB | | 15.92 (slow) | 15.92 to 17.20 | met |
+| IF -3 dB bandwidth, two tones through the switching circuit (stretch) | at least 10 | MHz | 13.06 (slow) | 12.78 (tt) | 12.78 to 13.31 | met |
 | flicker corner (stretch) | at most 100 | kHz | 279 (tt) | 280 (tt) |  | missed |
 | VREF buffer phase margin (the project's own row) | at least 55 | deg | 62.1 (fast) | 64.6 (fast) | 64.6 to 67.5 | met |
 
-At tt the LO buffer takes 2.96 mW of the chip's 5.77 mW. Each block's own row is in the Layout table
-below; the LO buffer's row for a 3 dB weaker LO reads 0.075 dB at slow, and its row for a buffer at rest
-with no LO is missed at fast (`signoff/pending`).
+At tt the chip takes 5.81 mW, of which the LO buffer takes about 3.005 mW (2.38 mW on VDDLO and its class A
+front on VDD; the figure is the total less the other blocks' 2.805 mW in the run of d4ad087), 0.2 % over its
+3.0 mW (`signoff/pending`). Each block's own row is in the Layout table below. The LO buffer's row for a 3 dB
+weaker LO reads 0.072 dB at slow, and with no LO its phases rest at opposite rails (0.99 VDD apart at worst)
+and swing at most 0.0044 mV 50 ns after a 60 mV supply step.
 
 The noise figure is an estimate from `.noise` with the switches frozen in each LO state, referred to
 a 290 K source and scaled down by the gap between the switching circuit's conversion gain and the
 frozen network's, both measured in the same deck (design review T1). Offset and isolation over the
 seeds, as mean and 3 sigma, are in `doc/mismatch.md` (the 20 seeds of the same CI run). The corner crossings
 (ss and ff against the supply, the temperature and the passives) are in `doc/crossings.md`, from
-`make crossings` at commit 15f1a82 on the whole extracted core: every row holds at every crossing but the
-start-up at ff, 1.32 V, 85 C with wcs passives, where the LO buffer oscillates with no LO (design review W1).
+`make crossings` at commit 2baa005 on the whole extracted core: every row holds at every crossing, the start-up
+at ff, 1.32 V, 85 C with wcs passives included (8.1 us). The LO buffer's own rows at seven crossings are in
+`doc/lobuf_crossings.md` (`make lobuf-crossings`, same commit), every one met.
 `doc/crossings_schematic_1c9ac3f.md` keeps
 the same run on the schematics of commit 1c9ac3f. `signoff/pending` lists everything not met.
 
@@ -86,13 +89,14 @@ Python module through `layout/kit.py`), is DRC-clean in the kit's KLayout deck, 
 LVS, has no violation in the kit's antenna deck (`layout/antenna.py`), and is extracted for capacitance
 only (`make layout`). Each has a configuration of its own in `signoff/` with one row on that block alone.
 The areas and the wiring capacitance of each extraction (the `Cw` lines of
-`build/extracted/autora_<block>.joined.spice`, `make layout` at commit 0f76756) are:
+`build/extracted/autora_<block>.joined.spice`, `make layout` at commit 0f76756, and at 1f31727 for the LO
+buffer) are:
 
 | block | configuration and its row | bounding box (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|
 | `autora_quad` | `autora_quad.toml`: conversion gain at every corner (locked) | 99.90 x 65.71 | 6564 | 251.8 |
 | `autora_rftune` | `autora_rftune.toml`: the half-winding's \|X/R\| at 2.44 GHz at most 0.25 | 33.40 x 15.20 | 508 | 12.1 |
-| `autora_lobuf` | `autora_lobuf.toml`: gain lost with a 3 dB weaker LO at most 0.5 dB; LOA and LOB at rest with no LO | 213.80 x 58.25 | 12454 | 350.3 |
+| `autora_lobuf` | `autora_lobuf.toml`: gain lost with a 3 dB weaker LO at most 0.5 dB; LOA and LOB quiet with no LO, and (the project's row) at opposite rails | 213.80 x 58.25 | 12454 | 378.4 |
 | `autora_tia` | `autora_tia.toml`: TIA loop phase margin at least 55 deg | 272.22 x 171.00 | 46550 | 1682.1 |
 | `autora_bias` | `autora_bias.toml`: VREF buffer loop phase margin at least 55 deg | 368.80 x 356.00 | 131293 | 911.7 |
 | all five | | core box 649.0 x 445.5 | 197368 in the blocks, 289106 in the box | |
@@ -128,7 +132,7 @@ with dummies, the mirror and cascodes are matched the same way, and Rf, Cf and C
 node. The bias block's VREF divider is interleaved from equal rppd units, its buffer's pair is
 common-centroid, and its filter, decoupling and 29.4 pF of VDD decoupling are MIM arrays that no other
 net crosses. `layout/plot.py` draws every picture from `build/gds/<block>.gds` (`make layout` at commit
-39015e1, after a568df3 for the bias block, and at 0f76756 for the LO buffer).
+39015e1, after a568df3 for the bias block, and at 1f31727 for the LO buffer).
 
 ### Application notes
 
@@ -177,6 +181,7 @@ time. Each bench's window, step and solver come from a study against reltol=1e-4
 whose reference `make step-reference` runs again. Runs too long for CI are make targets whose results are
 recorded in `doc/`, failures too:
 `make crossings` (each block's shortest bench at four corner crossings, `doc/crossings.md`),
+`make lobuf-crossings` (the LO buffer's own bench at seven crossings, `doc/lobuf_crossings.md`),
 `make mismatch` (the 20-seed `lo_only` run at tt, mean and 3 sigma of offset and isolation,
 `doc/mismatch.md`), `make linearity` (the model's gain against RF power and two tones at each corner,
 `doc/linearity.md` and two of the datasheet's curves) and `make plots` (the datasheet's transistor
@@ -187,14 +192,14 @@ curves at tt, `doc/datasheet_*.png`).
 `signoff` is a tool that this project needs and does not contain: it is the project's sign-off, and
 `make test` runs it whole on every configuration in `signoff/`. Its last line decides. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints
-with the reason for each row. In the CI run that the results name (clean clone of d4ad087, 1168 s on 8 cores), the configurations read:
+with the reason for each row. In the CI run that the results name (clean clone of 1f31727, 1102 s on 8 cores), the configurations read:
 
 | configuration | kind | what it judges | verdict |
 |---|---|---|---|
 | `autora.toml` | models | the whole circuit with every block extracted: every row of the specification, the VREF loop, the model's own gain and the supply ripple | SIGNOFF PASS |
 | `autora_quad.toml` | analog | the quad: DRC, LVS, extraction and the locked conversion gain at every corner with the quad extracted | SIGNOFF PASS |
 | `autora_rftune.toml` | analog | the tuning cell: DRC, LVS, extraction and the half-winding's \|X/R\| | SIGNOFF PASS |
-| `autora_lobuf.toml` | analog | the LO buffer: DRC, LVS, extraction, the 3 dB LO margin and the rest state with no LO | SIGNOFF OPEN: the rest-state row at fast and its planted fault |
+| `autora_lobuf.toml` | analog | the LO buffer: DRC, LVS, extraction, the 3 dB LO margin and the rest state with no LO | SIGNOFF PASS |
 | `autora_tia.toml` | analog | the TIA: DRC, LVS, extraction and its loop's phase margin | SIGNOFF PASS |
 | `autora_bias.toml` | analog | the bias block: DRC, LVS, extraction and the VREF loop's phase margin | SIGNOFF PASS |
 
@@ -213,10 +218,10 @@ applies to a copy:
 | the TIA mirror's D1 trunk stopped short of the upper cascode row | `autora_tia.toml` | LVS |
 | the ESR in series with the VREF decoupling drawn shorted | `autora_bias.toml` | LVS |
 
-`signoff/pending` holds the rows not met: the stretch flicker corner and the plan's 40 ps LO edges, each out
-of reach with its best figure and records named; the LO buffer's rest state at fast and its planted fault
-(design review W1, with the attempts in `doc/failures.md`); sign-off's core-seconds over their budget; and the
-specification's quadrature pair, not built yet.
+`signoff/pending` holds the rows not met: the stretch flicker corner and the plan's 40 ps LO edges (41.8 ps),
+each out of reach with its best figure and records named; the LO buffer's 3.0 mW budget, over by 0.2 %;
+sign-off's core-seconds, 8170 against 8000; and the specification's quadrature pair, not built yet. Every
+configuration reads SIGNOFF PASS and every planted fault is caught.
 
 `signoff/autora.limits.toml` and `signoff/autora_quad.limits.toml` are exact copies of the specification's
 locked rows; the other limits files are the project's own. The release bars were last run on commit c778d5b

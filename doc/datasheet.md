@@ -51,7 +51,7 @@ and sinks 20 uA for the TIA's bias from the 10 uA reference.
 | RFP, RFN | in | RF balun secondary; its centre tap goes to VREF |
 | LOIP, LOIN | in | LO balun secondary, AC-coupled and unterminated inside |
 | IFOUT | out | IF output, DC level VREF, drives 1 pF |
-| VREF | out | buffered reference, about 0.42 VDD; returns the IF current |
+| VREF | 0.511 | 0.461 | 0.560 | | V |
 | IREF | in | 10 uA reference current into the pin |
 | VDD | supply | analog supply: quad bias, bias block, TIA and the LO buffer's class A front |
 | VDDLO | supply | supply of the LO buffer's inverters, predrivers and drivers, kept apart so that their switching stays off the analog rail |
@@ -78,29 +78,29 @@ supply, temperature and passives) are recorded in `doc/crossings.md`.
 
 Unless a line says otherwise, every figure below is from the transistors with every block's capacitance-only
 extraction, from the whole `signoff run` of `signoff/autora.toml` in `.ci/run` on a clean clone of commit
-d4ad087 (2026-12-24), with each bench's window and step from `doc/step_study.md`. Gain is the IF amplitude over the RF port voltage
+1f31727 (2026-12-24), with each bench's window and step from `doc/step_study.md`. Gain is the IF amplitude over the RF port voltage
 (the balun primary), at -40 dBm and 2.442 GHz with 0 dBm of LO at 2.440 GHz and 1 pF on IFOUT. The
 specification's limit is given where it has one.
 
 | parameter | tt | slow | fast | limit | unit |
 |---|---|---|---|---|---|
-| IF frequency | 1.9965 | 2.0005 | 1.9991 | 1.98 to 2.02 | MHz |
-| conversion gain | 17.53 | 16.41 | 17.15 | at least 12 | dB |
-| gain change, -40 to -20 dBm | 0.020 | 0.022 | 0.080 | at most 1 | dB |
-| DSB noise figure at 2 MHz (estimate, see below) | 10.59 | | | at most 12, tt | dB |
-| IF output noise at 2 MHz (estimate) | 15.1 | | | | nV/rtHz |
+| IF frequency | 2.0039 | 1.9876 | 2.0028 | 1.98 to 2.02 | MHz |
+| conversion gain | 17.53 | 16.43 | 17.17 | at least 12 | dB |
+| gain change, -40 to -20 dBm | 0.015 | 0.030 | 0.087 | at most 1 | dB |
+| DSB noise figure at 2 MHz (estimate, see below) | 10.61 | | | at most 12, tt | dB |
+| IF output noise at 2 MHz (estimate) | 15.2 | | | | nV/rtHz |
 | flicker corner of the IF output noise (estimate) | 280 | | | at most 100 (stretch) | kHz |
-| IF -3 dB bandwidth, two tones through the switching circuit | 12.6 | 12.9 | 13.3 | at least 10 (stretch) | MHz |
-| IF offset with the LO running, nominal devices | 0.5 | -0.7 | 2.2 | | mV |
-| total power with the LO running | 5.77 | 4.41 | 7.24 | at most 6, tt | mW |
-| of which the LO buffer (VDDLO) | 2.96 | 2.16 | 3.90 | | mW |
+| IF -3 dB bandwidth, two tones through the switching circuit | 12.8 | 13.0 | 13.3 | at least 10 (stretch) | MHz |
+| IF offset with the LO running, nominal devices | 0.4 | -0.7 | 1.9 | | mV |
+| total power with the LO running | 5.81 | 4.44 | 7.29 | at most 6, tt | mW |
+| of which on VDDLO (the LO buffer's inverters and drivers; its class A front is on VDD) | 2.38 | 1.79 | 3.02 | | mW |
 | TIA phase margin, worst of LO states A, B and LO stopped | 91.4 | 68.1 | 80.1 | at least 55 | deg |
 | VREF buffer phase margin, worst of state A and LO stopped | 65.9 | 67.5 | 64.6 | at least 55 | deg |
 | VREF | 0.511 | 0.461 | 0.560 | | V |
 | VREF ripple at -20 dBm, peak to peak | 4.8 | 4.4 | 5.1 | | mV |
-| supply ripple, each supply through 1 nH and 0.2 ohm, peak to peak | 14.5 | 6.8 | 25.4 | at most 30 (project) | mV |
+| supply ripple, each supply through 1 nH and 0.2 ohm, peak to peak | 16.1 | 5.8 | 27.2 | at most 30 (project) | mV |
 | start-up: supply ramp (LO off) or LO start, to within 1% | 6.36 | 6.27 | 5.94 | at most 10 | us |
-| LO edges at the quad gates, 10-90%, the LO buffer's own bench (see below) | 65 | 90 | 50 | | ps |
+| LO edges at the quad gates, 10-90%, the LO buffer's own bench (see below) | 65 | 89 | 51 | | ps |
 
 The noise figure and the output noise are estimates. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the `nf` bench freezes the quad in each LO state at the gates' mean levels, runs
@@ -121,8 +121,8 @@ sample standard deviation over the seeds.
 
 | parameter | mean | 3 sigma | worst (seed) | limit | unit |
 |---|---|---|---|---|---|
-| IF offset, IFOUT - VREF, before any trim | 0.78 | 2.68 | 2.56 (5) | at most 60 in magnitude | mV |
-| LO-to-RF isolation, LO available power over LO power at the RF port | 60.2 | 10.4 | 50.9 (5) | at least 30 | dB |
+| IF offset, IFOUT - VREF, before any trim | 0.79 | 1.62 | 1.82 (5) | at most 60 in magnitude | mV |
+| LO-to-RF isolation, LO available power over LO power at the RF port | 62.3 | 15.4 | 54.4 (5) | at least 30 | dB |
 
 ### Schematic and extracted
 
@@ -130,8 +130,8 @@ With every block as its schematic (`signoff sim signoff/autora.toml conv comp st
 tt,slow,fast --schematic --samples 0` and `... nf --corner tt --schematic` at commit 3b454be, and the 20-seed
 `lo_only` at 66ceeb0, whose cells and decks are the same), the worst figures were: gain 16.63 dB (slow), gain
 change 0.077 dB (fast), noise figure 10.53 dB, isolation 45.8 dB (seed 8), offset 3.01 mV (seed 5), TIA margin
-74.8 deg (slow), power 4.91 mW (tt). The extraction costs 0.3 dB of gain at slow, 6.8 dB of worst-seed
-isolation and about 5 mV of offset; the neutralisers were sized on the schematic.
+74.8 deg (slow), power 4.91 mW (tt). Against them the whole extracted core of the CI run reads 0.2 dB less
+gain at slow, 8.6 dB more worst-seed isolation and 1.2 mV less worst-seed offset, and takes 0.9 mW more at tt.
 
 ### Linearity
 
@@ -147,7 +147,7 @@ transistors' own compression at -20 dBm is in the table above.
 ## Typical performance curves
 
 Each transistor curve is at tt with every block extracted, from one `make plots` run at commit 15f1a82 that
-`doc/plots.py` draws. `autora/linearity.py` draws the model's two from `make linearity`, which was not run again
+`doc/plots.py` draws, before the LO buffer's class A front moved to VDD; they were not drawn again. `autora/linearity.py` draws the model's two from `make linearity`, which was not run again
 on the whole extracted core. Each picture names its run in its footnote.
 
 ![gain against RF power](datasheet_gain_vs_rf_power.png)
@@ -195,7 +195,7 @@ reltol=1e-3), and fits the sharpness of the model's swing limit (n_lim) to the t
 -12 dBm. The `model_fit` bench makes the same block runs and the same model run without the transistors' run,
 its swing limit at a fixed n_lim of 4, and gives the model's own gain row (`model_conv_gain`). The parameters
 below are from an earlier run of the model bench, before every block was extracted, and were not updated; the
-figures after them are from the CI run of d4ad087, whose `model` folders hold the parameters of the drawn core.
+figures after them are from the CI run of 1f31727, whose `model` folders hold the parameters of the drawn core.
 
 | parameter | tt | slow | fast | unit |
 |---|---|---|---|---|
@@ -215,16 +215,16 @@ figures after them are from the CI run of d4ad087, whose `model` folders hold th
 
 | figure | tt | slow | fast | limit | unit |
 |---|---|---|---|---|---|
-| model's conversion gain | 17.14 | 15.73 | 16.82 | at least 12 | dB |
-| transistors' conversion gain, same bench | 17.53 | 16.49 | 17.04 | | dB |
-| difference (`model_gain`) | 0.39 | 0.77 | 0.22 | at most 1 | dB |
-| model's gain change, -40 to -20 dBm | 0.019 | 0.031 | 0.014 | | dB |
-| model's isolation, nominal devices | 65.5 | 52.6 | 50.2 | | dB |
-| model's IF offset, nominal devices | 0.72 | 0.76 | 1.23 | | mV |
-| model's noise figure estimate | 11.6 | 11.3 | 12.6 | | dB |
-| model's input noise, referred to the RF port | 2.10 | 2.20 | 2.33 | | nV/rtHz |
+| model's conversion gain | 17.20 | 15.92 | 16.87 | at least 12 | dB |
+| transistors' conversion gain, same bench | 17.53 | 16.51 | 17.06 | | dB |
+| difference (`model_gain`) | 0.33 | 0.59 | 0.19 | at most 1 | dB |
+| model's gain change, -40 to -20 dBm | 0.019 | 0.017 | 0.015 | | dB |
+| model's isolation, nominal devices | 61.7 | 53.1 | 49.6 | | dB |
+| model's IF offset, nominal devices | 0.71 | 0.79 | 1.25 | | mV |
+| model's noise figure estimate | 11.6 | 11.2 | 12.6 | | dB |
+| model's input noise, referred to the RF port | 2.09 | 2.17 | 2.32 | | nV/rtHz |
 
-The model reads 0.22 to 0.77 dB under the transistors because it loads the RF balun a little more than the
+The model reads 0.19 to 0.59 dB under the transistors because it loads the RF balun a little more than the
 switching quad does; its gain from the source EMF is about 1.1 dB under, so its noise figure reads about 1.1 dB
 above the `nf` bench's estimate, which remains the figure of record. The model has no mismatch, so its offset
 is the TIA's own offset and the self-mixing of its nominal LO leakage, and its isolation is the nominal
@@ -238,14 +238,14 @@ corner's block runs. To use it:
 ## Layout
 
 Every block is drawn, DRC-clean in the kit's KLayout deck, LVS-matched, free of antenna violations in the
-kit's antenna deck, and extracted for capacitance only (`make layout` at commit 39015e1, and 0f76756 for the LO
+kit's antenna deck, and extracted for capacitance only (`make layout` at commit 39015e1, and 1f31727 for the LO
 buffer).
 
 | block | bounding box (um) | area (um2) | extraction's wiring (fF) |
 |---|---|---|---|
 | autora_quad | 99.90 x 65.71 | 6564 | 251.8 |
 | autora_rftune | 33.40 x 15.20 | 508 | 12.1 |
-| autora_lobuf | 213.80 x 58.25 | 12454 | 350.3 |
+| autora_lobuf | 213.80 x 58.25 | 12454 | 378.4 |
 | autora_tia | 272.22 x 171.00 | 46550 | 1682.1 |
 | autora_bias | 368.80 x 356.00 | 131293 | 911.7 |
 | core (floorplan box) | 649.0 x 445.5 | 289106 | |

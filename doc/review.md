@@ -28,7 +28,7 @@ and the other blocks as schematics, unless the line names another run.
 | U5 IF bandwidth on the switching circuit | `ifbw`: two RF tones (2 and 10 MHz of IF) in one transient of the whole circuit, and a one-pole fit through their gains; pytest on known gains and a known pole | the stretch row is judged on this figure in the CI run; the frozen quad's AC response stays as `ifresp`, for the datasheet curve |
 | V3 RF tuning out of the quad | LVS of `autora_quad` and `autora_rftune`; the tuning cell's row on `tune` | both match; the half-winding's \|X/R\| is 0.051 at tt, 0.100 at slow and 0.202 at fast (limit 0.25); `conv` at tt read 17.503 dB with the four-port quad and the tuning cell (17.514 dB before) |
 | V5 LO wiring in the budget | `layout/floorplan.py` puts 7.7 fF on each LO phase in `autora_top`; `conv.lobuf_power_mw` at tt | the LO buffer takes 2.96 mW and the chip 5.77 mW at tt in `conv` on the whole extracted core (`signoff sim signoff/autora.toml conv --corner tt` at 0f76756), under the 6 mW limit and over the buffer's 2.6 mW share |
-| W1 LO buffer at rest | `lobuf_lo_off_quiet` and `lobuf_lo_off_rest` on the LO buffer's own bench at every corner; `make lobuf-crossings` (`doc/lobuf_crossings.md`); `make crossings` (`doc/crossings.md`); the planted faults `lobuf_rail_path` and `lobuf_latch_open` | fixed: the class A front runs from the analog rail (port VDDA), so the drivers' current no longer reaches its pMOS. With the LO off the extracted buffer swings at most 0.18 mV 50 ns after the step at every corner and at the seven crossings, with the phases at least 0.99 VDD apart; start-up at ff, 1.32 V, 85 C, wcs settles in 8.1 us. The patch that puts the front back on vddi oscillates at fast (1288 mV) and is caught by the LO-off row; the open latch rests mid-rail and is caught by the rest-level row. Settled edges are 41.9 ps at tt, 0.3 ps slower than before, in `signoff/pending` under `lobuf_edges` |
-| W2 sign-off inside its budget | the core-seconds table of the clean-clone CI run (`doc/core_seconds.md`), the step study (`doc/step_study.md`), `.ci/run`'s wall time | 8551 core-seconds and 1168 s on 8 cores at d4ad087 (about 25 000 and 3951 s at c4d19f7): the wall time is inside the 25 minutes, the core-seconds 7 % over the 8 000, in `signoff/pending`. Every row, corner, seed and fault stays, and each bench's setting holds its figures within the study's tolerances |
-| W4 records on the drawn core | README and `doc/datasheet.md` against the CI run of d4ad087; `doc/mismatch.md` from its 20 seeds; `make crossings` and `make plots` at 15f1a82 | done; `make linearity` was not run again, so `doc/linearity.md` and the model's parameter table in the datasheet are from before every block was drawn |
-| X1 the CPU budget by bench | `doc/core_seconds.md`, made by `autora/cost.py` from the CI run's folders | comp 1233, lo_only 900, nf 774, conv 665 and the quad's conv 600 core-seconds are the largest runs; the model bench 995 and `model_fit` 346 (316 more under its fault) |
+| W1 LO buffer at rest | `lobuf_lo_off_quiet` and `lobuf_lo_off_rest` on the LO buffer's own bench at every corner; `make lobuf-crossings` (`doc/lobuf_crossings.md`); `make crossings` (`doc/crossings.md`); the planted faults `lobuf_rail_path` and `lobuf_latch_open` | fixed: the class A front runs from the analog rail (port VDDA), so the drivers' current no longer reaches its pMOS. With the LO off the extracted buffer swings at most 0.18 mV 50 ns after the step at every corner and at the seven crossings, with the phases at least 0.99 VDD apart; start-up at ff, 1.32 V, 85 C, wcs settles in 8.1 us. The patch that puts the front back on vddi oscillates at fast (1288 mV) and is caught by the LO-off row; the open latch rests mid-rail and is caught by the rest-level row. Edges are 41.8 ps at tt, 0.2 ps slower than before, in `signoff/pending` under `lobuf_edges` |
+| W2 sign-off inside its budget | the core-seconds table of the clean-clone CI run (`doc/core_seconds.md`), the step study (`doc/step_study.md`), `.ci/run`'s wall time | 8170 core-seconds and 1102 s on 8 cores at 1f31727 (about 25 000 and 3951 s at c4d19f7): the wall time is inside the 25 minutes, the core-seconds 2 % over the 8 000 after three recorded attempts, in `signoff/pending`. Every row, corner, seed and fault stays, and each bench's setting holds its figures within the study's tolerances |
+| W4 records on the drawn core | README and `doc/datasheet.md` against the CI run of 1f31727; `doc/mismatch.md` from its 20 seeds; `make crossings` and `make lobuf-crossings` at 2baa005 | done; `make plots` was run at 15f1a82, before the LO buffer's front moved to VDD, and `make linearity` was not run again, so the datasheet's curves, `doc/linearity.md` and the model's parameter table say which run they come from |
+| X1 the CPU budget by bench | `doc/core_seconds.md`, made by `autora/cost.py` from the CI run's folders | comp 1211, the model bench 1239, lo_only 874 and conv 648 core-seconds are the largest runs; nf fell from 774 to 153 with its transient on KLU; the LO buffer's two planted faults rerun its bench for 530 and 496 |

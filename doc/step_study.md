@@ -18,10 +18,10 @@ the window that its figures need, and the Newton tolerance (reltol) is loosened 
 | `nf` | 100 ns, then one IF period (600 ns) | 20 ps | 3e-4 in the transient, 1e-4 for `.noise` | KLU in the transient, default for `.noise` | gain 0.05 dB |
 | `startup` | supply ramp 10 us at 1 ns; LO start 300 ns | 1 ns; 20 ps | 1e-3; 3e-4 | KLU | settle 2 % |
 | `supply` | 110 ns, then 40 ns | 20 ps | 1e-4 | KLU | ripple 2 % |
-| `lobuf` (own configuration) | 60 ns | 4 ps | 1e-4 | KLU | the rows as before |
+| `lobuf` (own configuration) | 60 ns, the LO copies from LOA and LOB held mid-rail in the operating point | 4 ps | 1e-4 | KLU | the rows as before |
 | `stb`, `vref_stb` | gate levels 40 ns | 20 ps | 1e-3 in the transient, 1e-4 for the AC runs | KLU | phase margin 0.5 deg |
 | `model` (transistor runs) | 100 ns, then one IF period (600 ns) | 20 ps | 1e-3 | KLU | the agreement row's 1 dB |
-| `model`, `model_fit` (block run) | LO path 60 ns | 4 ps | 1e-3 in the transient | KLU, default for `.noise` | the model's gain 1 dB |
+| `model`, `model_fit` (block run) | LO path 60 ns, from LOA and LOB held mid-rail in the operating point | 4 ps | 1e-3 in the transient | KLU, default for `.noise` | the model's gain 1 dB |
 
 A deck's own `.option` line follows signoff's header in the run's netlist and overrides the configuration's
 reltol, and an `option` command in a deck's control block sets it for the analyses that follow. ngspice runs no
@@ -84,6 +84,10 @@ period read 1.0 dB low at slow and fast and was not taken.
 reltol=3e-4 moves the compression by +0.024 dB at slow, over the 0.01 dB of this study, so `comp` stays at 1e-4.
 The shorter windows move it by -0.008, -0.014 and +0.001 dB against the CI run's longer ones.
 
+Half an IF period a level was read from the `comp` raw files of the clean-clone CI run of d4ad087, by the same
+fit over the last half period before each level's end (and over the first half period after each settle): the
+gains moved by 0.07 to 1.5 dB, and two fits failed (no tone, or not settled), so `comp` keeps one period a level.
+
 ### lo_only
 
 Three seeds (1 to 3) of the kit's mismatch at tt. The reference is the previous deck: 100 ns, then two windows of
@@ -108,6 +112,11 @@ The chosen setting is within 0.32 dB and 0.06 mV of the reference. At reltol=1e-
 stay capped: the 20 ps cap lost 1.1 dB of isolation on seed 1. Every `lo_only` run reads its offset in mV with a
 good seed under a thirtieth of the 60 mV limit, which signoff takes for a missing prefix unless the bench lists
 it in `as_printed`, as `signoff/autora.toml` now does.
+
+Windows of 50 LO periods, cut at 149 ns by `python3 -m autora.study windows lo_only --set LO_ONLY_PERIODS=50`
+from the 20 seeds of the clean-clone CI run of d4ad087, moved the isolation by -0.84 to +0.10 dB and the offset
+by -0.11 to +0.19 mV against that run's own 100-period windows at 190 ns: over this study's 0.5 dB, so `lo_only`
+keeps them.
 
 ### ifbw
 
