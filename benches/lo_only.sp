@@ -15,6 +15,10 @@ cload ifout 0 1p
 * 108 ns to settle, then two windows of 100 lo periods; loa and lob prove that the quad switches.
 * the 6 ps cap holds the small lo residue at the rf port, and with it the newton tolerance can be loose
 .option reltol=1e-3 klu
+* the operating point holds loa and lob mid-rail, their mean with the lo running: from the latched rest the
+* quad's gate bias was still moving after the settle at slow
+.ic v(xdut.loa)={vdd/2} v(xdut.lob)={vdd/2}
+
 .control
 set num_threads=1
 save v(ifout) v(vref) v(rfport) v(xdut.loa) v(xdut.lob)

@@ -13,6 +13,10 @@ cload ifout 0 1p
 * by 0.09 db against reltol=1e-4 (doc/step_study.md)
 .option reltol=1e-3 klu
 
+* the operating point holds loa and lob mid-rail, their mean with the lo running: from the latched rest the
+* quad's gate bias was still moving after the settle at slow
+.ic v(xdut.loa)={vdd/2} v(xdut.lob)={vdd/2}
+
 .control
 set num_threads=1
 save v(ifout) v(rfport)
