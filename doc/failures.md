@@ -88,7 +88,7 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | on that extraction the buffer took 3.11 mW at tt in its own bench (3.04 before), and the whole circuit 5.84 mW against 5.77 | the front now sits at the full 1.2 V instead of vddi, and the wiring of its new rail | the replicas' resistors from 24.7 to 27.5 um (13 to 14.5 kohm); see the figures of the CI run |
 | with the 14.5 kohm replica resistors the whole circuit took 5.810 mW at tt in the clean-clone CI run of d1fbe24, so the buffer takes about 3.005 mW (5.810 less the other blocks' 2.805 mW of the d4ad087 run), against its 3.0 mW | the front's current at the full 1.2 V and the skewed latch | a longer replica resistor does not fit its column: at 28.5 um its upper contact met the p-tap row above it (LVS), at 28 um its metal1 came 0.18 um from that row's (M1.b); left at 27.5 um, in `signoff/pending` |
 | the planted open latch on the repaired buffer | the chain rests mid-rail without oscillating (0.13 mV at fast, 1.1 mV at tt, 13 mV at slow on the extraction), so the LO-off row catches it at slow only, from a slow settle | a project row, `lobuf_lo_off_rest`: LOA and LOB at least 0.9 VDD apart 50 ns after the step; the open latch reads at most 0.0013 of VDD at every corner |
-| in the clean-clone CI run of 1f31727 conv's one-period fit read the IF at 1.9876 MHz at slow (1.9965 to 2.0005 MHz over the corners before the repair), inside the row's 1.98 to 2.02 MHz, and 1.9847 MHz at ss 85 C wcs in `make crossings` | not traced; the likely cause is the quad's gate bias still moving after conv's 100 ns settle, as in the LO buffer's own bench, now that the operating point latches the phases, which the fit takes as drift; the gain moved 0.02 dB | open: the whole-circuit benches still start from the latched rest; holding LOA and LOB mid-rail in their operating point, as the LO buffer's bench and the model's block run do, was not tried there |
+| in the clean-clone CI run of 1f31727 conv's one-period fit read the IF at 1.9876 MHz at slow (1.9965 to 2.0005 MHz over the corners before the repair), inside the row's 1.98 to 2.02 MHz, and 1.9847 MHz at ss 85 C wcs in `make crossings` at 2baa005 | the quad's gate bias was still moving after conv's 100 ns settle, as in the LO buffer's own bench, now that the operating point latches the phases, and the fit took it as drift | every whole-circuit bench that runs the LO from the start (conv, comp, ifbw, lo_only, nf's transient, the model's transistor runs) holds LOA and LOB at VDD/2 in its operating point: 1.9958 MHz at slow and 1.9924 MHz at ss 85 C wcs, the gain 0.006 dB higher at slow (`signoff sim` of conv at 1f31727 with the change) |
 | with the skewed latch the 60 ns bench read the LO-on copies' edges about 0.8 ps slow (42.70 ps at tt against 41.91 ps in a 120 ns variant of the bench on the extraction), and in the clean-clone CI run of d1fbe24 the model's agreement read 2.23 dB at slow (at most 1) | the operating point now holds the phases at opposite rails, and the quad's gate bias then takes tens of ns (over 100 ns at slow) to reach its level with the LO running; the model's block run reads the LO path from 50 ns, and 100 ns still left 1.03 dB; a .nodeset at the latch's balance point did not hold it there | the LO copies of both benches start from an operating point with LOA and LOB held at VDD/2 (.ic), their mean with the LO running: agreement 0.33, 0.59 and 0.19 dB at tt, slow and fast, and 41.8 ps at tt in the 60 ns bench; the settled edge is 0.2 ps over the 41.6 ps before the repair, in `signoff/pending` under `lobuf_edges`; a weaker latch (phase a's pMOS 0.75 um, phase b's 1.5 um) read the same edges in the 120 ns variant and was not drawn |
 
 ## Whole circuit
