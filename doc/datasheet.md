@@ -78,20 +78,20 @@ supply, temperature and passives) are recorded in `doc/crossings.md`.
 
 Unless a line says otherwise, every figure below is from the transistors with every block's capacitance-only
 extraction, from the whole `signoff run` of `signoff/autora.toml` in `.ci/run` on a clean clone of commit
-1f31727 (2026-12-24), with each bench's window and step from `doc/step_study.md`. Gain is the IF amplitude over the RF port voltage
+66fb871 (2026-12-24), with each bench's window and step from `doc/step_study.md`. Gain is the IF amplitude over the RF port voltage
 (the balun primary), at -40 dBm and 2.442 GHz with 0 dBm of LO at 2.440 GHz and 1 pF on IFOUT. The
 specification's limit is given where it has one.
 
 | parameter | tt | slow | fast | limit | unit |
 |---|---|---|---|---|---|
-| IF frequency | 2.0039 | 1.9876 | 2.0028 | 1.98 to 2.02 | MHz |
-| conversion gain | 17.53 | 16.43 | 17.17 | at least 12 | dB |
-| gain change, -40 to -20 dBm | 0.015 | 0.030 | 0.087 | at most 1 | dB |
-| DSB noise figure at 2 MHz (estimate, see below) | 10.61 | | | at most 12, tt | dB |
+| IF frequency | 1.9965 | 1.9958 | 2.0006 | 1.98 to 2.02 | MHz |
+| conversion gain | 17.55 | 16.43 | 17.18 | at least 12 | dB |
+| gain change, -40 to -20 dBm | 0.033 | 0.035 | 0.094 | at most 1 | dB |
+| DSB noise figure at 2 MHz (estimate, see below) | 10.59 | | | at most 12, tt | dB |
 | IF output noise at 2 MHz (estimate) | 15.2 | | | | nV/rtHz |
 | flicker corner of the IF output noise (estimate) | 280 | | | at most 100 (stretch) | kHz |
-| IF -3 dB bandwidth, two tones through the switching circuit | 12.8 | 13.0 | 13.3 | at least 10 (stretch) | MHz |
-| IF offset with the LO running, nominal devices | 0.4 | -0.7 | 1.9 | | mV |
+| IF -3 dB bandwidth, two tones through the switching circuit | 12.7 | 13.0 | 13.3 | at least 10 (stretch) | MHz |
+| IF offset with the LO running, nominal devices | 0.3 | -0.7 | 1.9 | | mV |
 | total power with the LO running | 5.81 | 4.44 | 7.29 | at most 6, tt | mW |
 | of which on VDDLO (the LO buffer's inverters and drivers; its class A front is on VDD) | 2.38 | 1.79 | 3.02 | | mW |
 | TIA phase margin, worst of LO states A, B and LO stopped | 91.4 | 68.1 | 80.1 | at least 55 | deg |
@@ -121,8 +121,8 @@ sample standard deviation over the seeds.
 
 | parameter | mean | 3 sigma | worst (seed) | limit | unit |
 |---|---|---|---|---|---|
-| IF offset, IFOUT - VREF, before any trim | 0.79 | 1.62 | 1.82 (5) | at most 60 in magnitude | mV |
-| LO-to-RF isolation, LO available power over LO power at the RF port | 62.3 | 15.4 | 54.4 (5) | at least 30 | dB |
+| IF offset, IFOUT - VREF, before any trim | 0.78 | 1.61 | 1.77 (5) | at most 60 in magnitude | mV |
+| LO-to-RF isolation, LO available power over LO power at the RF port | 62.3 | 15.7 | 54.4 (5) | at least 30 | dB |
 
 ### Schematic and extracted
 
@@ -195,7 +195,7 @@ reltol=1e-3), and fits the sharpness of the model's swing limit (n_lim) to the t
 -12 dBm. The `model_fit` bench makes the same block runs and the same model run without the transistors' run,
 its swing limit at a fixed n_lim of 4, and gives the model's own gain row (`model_conv_gain`). The parameters
 below are from an earlier run of the model bench, before every block was extracted, and were not updated; the
-figures after them are from the CI run of 1f31727, whose `model` folders hold the parameters of the drawn core.
+figures after them are from the CI run of 66fb871, whose `model` folders hold the parameters of the drawn core.
 
 | parameter | tt | slow | fast | unit |
 |---|---|---|---|---|
@@ -216,15 +216,15 @@ figures after them are from the CI run of 1f31727, whose `model` folders hold th
 | figure | tt | slow | fast | limit | unit |
 |---|---|---|---|---|---|
 | model's conversion gain | 17.20 | 15.92 | 16.87 | at least 12 | dB |
-| transistors' conversion gain, same bench | 17.53 | 16.51 | 17.06 | | dB |
-| difference (`model_gain`) | 0.33 | 0.59 | 0.19 | at most 1 | dB |
-| model's gain change, -40 to -20 dBm | 0.019 | 0.017 | 0.015 | | dB |
+| transistors' conversion gain, same bench | 17.54 | 16.51 | 17.07 | | dB |
+| difference (`model_gain`) | 0.34 | 0.59 | 0.20 | at most 1 | dB |
+| model's gain change, -40 to -20 dBm | 0.020 | 0.017 | 0.015 | | dB |
 | model's isolation, nominal devices | 61.7 | 53.1 | 49.6 | | dB |
 | model's IF offset, nominal devices | 0.71 | 0.79 | 1.25 | | mV |
 | model's noise figure estimate | 11.6 | 11.2 | 12.6 | | dB |
 | model's input noise, referred to the RF port | 2.09 | 2.17 | 2.32 | | nV/rtHz |
 
-The model reads 0.19 to 0.59 dB under the transistors because it loads the RF balun a little more than the
+The model reads 0.20 to 0.59 dB under the transistors because it loads the RF balun a little more than the
 switching quad does; its gain from the source EMF is about 1.1 dB under, so its noise figure reads about 1.1 dB
 above the `nf` bench's estimate, which remains the figure of record. The model has no mismatch, so its offset
 is the TIA's own offset and the self-mixing of its nominal LO leakage, and its isolation is the nominal

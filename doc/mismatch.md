@@ -7,12 +7,12 @@ balance of the quad's gate capacitances against its neutralisers, so both are se
 measured by `lo_only` (LO running, RF port terminated) at typical over 20 fixed seeds of the PDK's
 mismatch models. The offset is the IF output minus VREF. Every figure is from the extracted layout of autora_bias, autora_lobuf, autora_quad, autora_rftune, autora_tia (capacitance only).
 
-Run: `signoff run signoff/autora.toml`, run on 2026-12-24 (UTC) at commit 1f31727.
+Run: `signoff run signoff/autora.toml`, run on 2026-12-24 (UTC) at commit 66fb871.
 
 | figure | mean | 3 sigma | worst | worst seed | limit |
 |---|---|---|---|---|---|
-| IF offset, signed (mV) | 0.5885 | 2.2871 | 1.8151 | 5 | none |
-| IF offset, absolute (mV) | 0.7877 | 1.6227 | 1.8151 | 5 | at most 60 |
-| LO-to-RF isolation (dB) | 62.271 | 15.373 | 54.385 | 5 | at least 30 |
+| IF offset, signed (mV) | 0.5693 | 2.2842 | 1.7745 | 5 | none |
+| IF offset, absolute (mV) | 0.7757 | 1.6083 | 1.7745 | 5 | at most 60 |
+| LO-to-RF isolation (dB) | 62.299 | 15.682 | 54.441 | 5 | at least 30 |
 
 Sigma is the sample standard deviation over the seeds. The worst signed offset is the one furthest from zero.

@@ -29,6 +29,6 @@ and the other blocks as schematics, unless the line names another run.
 | V3 RF tuning out of the quad | LVS of `autora_quad` and `autora_rftune`; the tuning cell's row on `tune` | both match; the half-winding's \|X/R\| is 0.051 at tt, 0.100 at slow and 0.202 at fast (limit 0.25); `conv` at tt read 17.503 dB with the four-port quad and the tuning cell (17.514 dB before) |
 | V5 LO wiring in the budget | `layout/floorplan.py` puts 7.7 fF on each LO phase in `autora_top`; `conv.lobuf_power_mw` at tt | the LO buffer takes 2.96 mW and the chip 5.77 mW at tt in `conv` on the whole extracted core (`signoff sim signoff/autora.toml conv --corner tt` at 0f76756), under the 6 mW limit and over the buffer's 2.6 mW share |
 | W1 LO buffer at rest | `lobuf_lo_off_quiet` and `lobuf_lo_off_rest` on the LO buffer's own bench at every corner; `make lobuf-crossings` (`doc/lobuf_crossings.md`); `make crossings` (`doc/crossings.md`); the planted faults `lobuf_rail_path` and `lobuf_latch_open` | fixed: the class A front runs from the analog rail (port VDDA), so the drivers' current no longer reaches its pMOS. With the LO off the extracted buffer swings at most 0.18 mV 50 ns after the step at every corner and at the seven crossings, with the phases at least 0.99 VDD apart; start-up at ff, 1.32 V, 85 C, wcs settles in 8.1 us. The patch that puts the front back on vddi oscillates at fast (1288 mV) and is caught by the LO-off row; the open latch rests mid-rail and is caught by the rest-level row. Edges are 41.8 ps at tt, 0.2 ps slower than before, in `signoff/pending` under `lobuf_edges` |
-| W2 sign-off inside its budget | the core-seconds table of the clean-clone CI run (`doc/core_seconds.md`), the step study (`doc/step_study.md`), `.ci/run`'s wall time | 8170 core-seconds and 1102 s on 8 cores at 1f31727 (about 25 000 and 3951 s at c4d19f7): the wall time is inside the 25 minutes, the core-seconds 2 % over the 8 000 after three recorded attempts, in `signoff/pending`. Every row, corner, seed and fault stays, and each bench's setting holds its figures within the study's tolerances |
-| W4 records on the drawn core | README and `doc/datasheet.md` against the CI run of 1f31727; `doc/mismatch.md` from its 20 seeds; `make crossings` and `make lobuf-crossings` at 2baa005 | done; `make plots` was run at 15f1a82, before the LO buffer's front moved to VDD, and `make linearity` was not run again, so the datasheet's curves, `doc/linearity.md` and the model's parameter table say which run they come from |
-| X1 the CPU budget by bench | `doc/core_seconds.md`, made by `autora/cost.py` from the CI run's folders | comp 1211, the model bench 1239, lo_only 874 and conv 648 core-seconds are the largest runs; nf fell from 774 to 153 with its transient on KLU; the LO buffer's two planted faults rerun its bench for 530 and 496 |
+| W2 sign-off inside its budget | the core-seconds table of the clean-clone CI run (`doc/core_seconds.md`), the step study (`doc/step_study.md`), `.ci/run`'s wall time | 8170 core-seconds and 1102 s on 8 cores at 1f31727 (about 25 000 and 3951 s at c4d19f7), 2 % over the 8 000 after three recorded attempts, in `signoff/pending`. The final run at 66fb871, whose only change to the runs is the mid-rail start of six whole-circuit benches, took 1499 s and 10 788 core-seconds, with the benches that it did not change 22 to 60 % slower than at 1f31727, so the machine was slower; its wall time is 1 s inside the 25 minutes. Every row, corner, seed and fault stays |
+| W4 records on the drawn core | README and `doc/datasheet.md` against the CI run of 66fb871; `doc/mismatch.md` from its 20 seeds; `make crossings` and `make lobuf-crossings` (see the records for their commit) | done; `make plots` was run at 15f1a82, before the LO buffer's front moved to VDD, and `make linearity` was not run again, so the datasheet's curves, `doc/linearity.md` and the model's parameter table say which run they come from |
+| X1 the CPU budget by bench | `doc/core_seconds.md`, made by `autora/cost.py` from the CI run's folders | at 1f31727 comp 1211, the model bench 1239, lo_only 874 and conv 648 core-seconds were the largest runs; nf fell from 774 to 153 with its transient on KLU; the LO buffer's two planted faults rerun its bench for 530 and 496. The table in `doc/` is the final run's, on the slower machine |
