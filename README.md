@@ -66,9 +66,9 @@ a 290 K source and scaled down by the gap between the switching circuit's conver
 frozen network's, both measured in the same deck (design review T1). Offset and isolation over the
 seeds, as mean and 3 sigma, are in `doc/mismatch.md` (the 20 seeds of the same CI run). The corner crossings
 (ss and ff against the supply, the temperature and the passives) are in `doc/crossings.md`, from
-`make crossings` at commit 2baa005 on the whole extracted core: every row holds at every crossing, the start-up
-at ff, 1.32 V, 85 C with wcs passives included (8.1 us). The LO buffer's own rows at seven crossings are in
-`doc/lobuf_crossings.md` (`make lobuf-crossings`, same commit), every one met.
+`make crossings` at commit 951069e (the benches of 66fb871) on the whole extracted core: every row holds at every
+crossing, the start-up at ff, 1.32 V, 85 C with wcs passives included (8.1 us). The LO buffer's own rows at seven
+crossings are in `doc/lobuf_crossings.md` (`make lobuf-crossings`, same commit), every one met.
 `doc/crossings_schematic_1c9ac3f.md` keeps
 the same run on the schematics of commit 1c9ac3f. `signoff/pending` lists everything not met.
 

@@ -9,7 +9,7 @@ Each block's shortest bench is run once at each crossing, without mismatch, and 
 judged with the specification's limit.
 Every figure is from the extracted layout of autora_bias, autora_lobuf, autora_quad, autora_rftune, autora_tia (capacitance only).
 
-Run: `signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only --corner ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs --samples 0 -j 4 --out build/crossings`, run on 2026-12-24 (UTC) at commit 2baa005. The run folders are build/crossings/spec/BENCH/CROSSING.
+Run: `signoff sim crossings/autora_crossings.toml conv comp stb vref_stb startup lo_only --corner ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs --samples 0 -j 4 --out build/crossings`, run on 2026-12-24 (UTC) at commit 951069e. The run folders are build/crossings/spec/BENCH/CROSSING.
 
 ## Results
 
@@ -19,14 +19,14 @@ ss MOS, 1.08 V, -20 C, bcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| conv | gain_db | 14.313 dB | at least 12 | met |
-| conv | if_mhz | 1.9918 MHz | at least 1.98, at most 2.02 | met |
-| comp | gain_dev_db | 0.0389 dB | at most 1 | met |
+| conv | gain_db | 14.315 dB | at least 12 | met |
+| conv | if_mhz | 1.9941 MHz | at least 1.98, at most 2.02 | met |
+| comp | gain_dev_db | 0.0406 dB | at most 1 | met |
 | stb | pm_deg | 83.521 deg | at least 55 | met |
 | vref_stb | pm_deg | 65.172 deg | at least 55 | met |
 | startup | settle_us | 4.4725 us | at most 10 | met |
-| lo_only | lo_rf_iso_db | 65.647 dB | at least 30 | met |
-| lo_only | if_offset_mv | 0.0779 mV | at most 60 | met |
+| lo_only | lo_rf_iso_db | 65.648 dB | at least 30 | met |
+| lo_only | if_offset_mv | 0.0851 mV | at most 60 | met |
 
 ### ss_hot_wcs
 
@@ -34,14 +34,14 @@ ss MOS, 1.08 V, 85 C, wcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| conv | gain_db | 15.799 dB | at least 12 | met |
-| conv | if_mhz | 1.9847 MHz | at least 1.98, at most 2.02 | met |
-| comp | gain_dev_db | 0.0443 dB | at most 1 | met |
+| conv | gain_db | 15.805 dB | at least 12 | met |
+| conv | if_mhz | 1.9924 MHz | at least 1.98, at most 2.02 | met |
+| comp | gain_dev_db | 0.0500 dB | at most 1 | met |
 | stb | pm_deg | 90.944 deg | at least 55 | met |
 | vref_stb | pm_deg | 69.914 deg | at least 55 | met |
 | startup | settle_us | 6.3565 us | at most 10 | met |
-| lo_only | lo_rf_iso_db | 54.537 dB | at least 30 | met |
-| lo_only | if_offset_mv | 0.1205 mV | at most 60 | met |
+| lo_only | lo_rf_iso_db | 54.538 dB | at least 30 | met |
+| lo_only | if_offset_mv | 0.1776 mV | at most 60 | met |
 
 ### ff_hot_low_bcs
 
@@ -49,14 +49,14 @@ ff MOS, 1.08 V, 85 C, bcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| conv | gain_db | 15.606 dB | at least 12 | met |
-| conv | if_mhz | 2.0002 MHz | at least 1.98, at most 2.02 | met |
-| comp | gain_dev_db | 0.0505 dB | at most 1 | met |
+| conv | gain_db | 15.614 dB | at least 12 | met |
+| conv | if_mhz | 1.9969 MHz | at least 1.98, at most 2.02 | met |
+| comp | gain_dev_db | 0.0584 dB | at most 1 | met |
 | stb | pm_deg | 77.765 deg | at least 55 | met |
 | vref_stb | pm_deg | 66.533 deg | at least 55 | met |
 | startup | settle_us | 5.6355 us | at most 10 | met |
-| lo_only | lo_rf_iso_db | 51.834 dB | at least 30 | met |
-| lo_only | if_offset_mv | 1.9393 mV | at most 60 | met |
+| lo_only | lo_rf_iso_db | 51.826 dB | at least 30 | met |
+| lo_only | if_offset_mv | 1.9328 mV | at most 60 | met |
 
 ### ff_hot_wcs
 
@@ -64,14 +64,14 @@ ff MOS, 1.32 V, 85 C, wcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| conv | gain_db | 19.001 dB | at least 12 | met |
-| conv | if_mhz | 2.0060 MHz | at least 1.98, at most 2.02 | met |
-| comp | gain_dev_db | 0.0611 dB | at most 1 | met |
+| conv | gain_db | 19.022 dB | at least 12 | met |
+| conv | if_mhz | 2.0004 MHz | at least 1.98, at most 2.02 | met |
+| comp | gain_dev_db | 0.0815 dB | at most 1 | met |
 | stb | pm_deg | 95.910 deg | at least 55 | met |
 | vref_stb | pm_deg | 67.050 deg | at least 55 | met |
 | startup | settle_us | 8.1045 us | at most 10 | met |
-| lo_only | lo_rf_iso_db | 62.830 dB | at least 30 | met |
-| lo_only | if_offset_mv | 1.6503 mV | at most 60 | met |
+| lo_only | lo_rf_iso_db | 62.731 dB | at least 30 | met |
+| lo_only | if_offset_mv | 1.6015 mV | at most 60 | met |
 
 ## Misses
 

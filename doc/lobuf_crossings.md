@@ -9,7 +9,7 @@ The LO buffer's bench is run once at each crossing, and at sf and fs, and each o
 its limit.
 Every figure is from the extracted layout of autora_lobuf (capacitance only).
 
-Run: `signoff sim crossings/autora_lobuf_crossings.toml lobuf --corner ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs,ff_cold_bcs,sf,fs --samples 0 -j 4 --out build/lobuf_crossings`, run on 2026-12-24 (UTC) at commit 2baa005. The run folders are build/lobuf_crossings/spec/BENCH/CROSSING.
+Run: `signoff sim crossings/autora_lobuf_crossings.toml lobuf --corner ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_hot_wcs,ff_cold_bcs,sf,fs --samples 0 -j 4 --out build/lobuf_crossings`, run on 2026-12-24 (UTC) at commit 951069e. The run folders are build/lobuf_crossings/spec/BENCH/CROSSING.
 
 ## Results
 
@@ -19,7 +19,7 @@ ss MOS, 1.08 V, -20 C, bcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| lobuf | gain_lost_db | 0.0910 dB | at most 0.5 | met |
+| lobuf | gain_lost_db | 0.0719 dB | at most 0.5 | met |
 | lobuf | lo_off_swing_mv | 0.1775 mV | at most 10 | met |
 | lobuf | lo_off_rest_share | 0.9989  | at least 0.9 | met |
 
@@ -29,7 +29,7 @@ ss MOS, 1.08 V, 85 C, wcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| lobuf | gain_lost_db | 0.0349 dB | at most 0.5 | met |
+| lobuf | gain_lost_db | 0.0494 dB | at most 0.5 | met |
 | lobuf | lo_off_swing_mv | 0.0009 mV | at most 10 | met |
 | lobuf | lo_off_rest_share | 0.9988  | at least 0.9 | met |
 
@@ -39,7 +39,7 @@ ff MOS, 1.08 V, 85 C, bcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| lobuf | gain_lost_db | -0.0010 dB | at most 0.5 | met |
+| lobuf | gain_lost_db | -0.0007 dB | at most 0.5 | met |
 | lobuf | lo_off_swing_mv | 0.0001 mV | at most 10 | met |
 | lobuf | lo_off_rest_share | 0.9962  | at least 0.9 | met |
 
@@ -49,7 +49,7 @@ ff MOS, 1.32 V, 85 C, wcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| lobuf | gain_lost_db | -0.0003 dB | at most 0.5 | met |
+| lobuf | gain_lost_db | -0.0009 dB | at most 0.5 | met |
 | lobuf | lo_off_swing_mv | 0.0129 mV | at most 10 | met |
 | lobuf | lo_off_rest_share | 0.9908  | at least 0.9 | met |
 
@@ -59,7 +59,7 @@ ff MOS, 1.32 V, -20 C, bcs passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| lobuf | gain_lost_db | 0.0001 dB | at most 0.5 | met |
+| lobuf | gain_lost_db | -0.0025 dB | at most 0.5 | met |
 | lobuf | lo_off_swing_mv | 0.0006 mV | at most 10 | met |
 | lobuf | lo_off_rest_share | 0.9945  | at least 0.9 | met |
 
@@ -69,7 +69,7 @@ sf MOS, 1.2 V, 27 C, typ passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| lobuf | gain_lost_db | -0.0011 dB | at most 0.5 | met |
+| lobuf | gain_lost_db | -0.0008 dB | at most 0.5 | met |
 | lobuf | lo_off_swing_mv | 0.0004 mV | at most 10 | met |
 | lobuf | lo_off_rest_share | 0.9972  | at least 0.9 | met |
 
@@ -79,7 +79,7 @@ fs MOS, 1.2 V, 27 C, typ passives (res, cap, hbt).
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| lobuf | gain_lost_db | -0.0005 dB | at most 0.5 | met |
+| lobuf | gain_lost_db | 0.0004 dB | at most 0.5 | met |
 | lobuf | lo_off_swing_mv | 0.0005 mV | at most 10 | met |
 | lobuf | lo_off_rest_share | 0.9973  | at least 0.9 | met |
 
