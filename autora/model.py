@@ -59,6 +59,11 @@ def write_deck(folder, deck, includes, extra=""):
     return path
 
 
+def parameter_cards(values):
+    """.param lines for a deck's netlist and .csparam lines for its control block, one pair a value."""
+    return "".join(f".param {name}={value:.9g}\n.csparam {name}={{{name}}}\n" for name, value in values.items())
+
+
 def start(deck):
     """ngspice in batch mode in the deck's folder, in the background, its output in the deck's log."""
     with open(deck.parent / (deck.stem + ".log"), "w") as stream:
@@ -377,8 +382,7 @@ def fit_blocks(folder, header, netlist, vdd):
     text = simulate(write_deck(folder, benches / "model_blocks.sp", (header, netlist) + PIECES))
     values = printed(text, BLOCK_VALUES)
     levels = printed(text, NOISE_VALUES)
-    cards = "".join(f".param {name}={value:.9g}\n.csparam {name}={{{name}}}\n" for name, value in levels.items())
-    simulate(write_deck(folder, benches / "model_noise.sp", (header, netlist) + PIECES, cards))
+    simulate(write_deck(folder, benches / "model_noise.sp", (header, netlist) + PIECES, parameter_cards(levels)))
     lo_plot = raw.read(folder / "model_lo.raw")[0]
     live = live_conductance(lo_plot)
     zt_plot = raw.read(folder / "model_zt.raw")[0]

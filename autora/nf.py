@@ -1,13 +1,10 @@
 """The nf bench: the switching circuit's transient on KLU, then the frozen network's noise on the default solver,
 since ngspice runs no .noise on KLU and keeps one solver for a circuit's whole session."""
 
-import os
 import sys
-from pathlib import Path
 
-from . import measure, raw
-from .measure import MeasureError
-from .model import ROOT, PIECES, TOP, corner_files, printed, simulate, write_deck, write_spiceinit
+from . import measure
+from .model import ROOT, PIECES, TOP, corner_files, parameter_cards, printed, simulate, write_deck, write_spiceinit
 
 LEVELS = ("on_n", "on_p", "off_n", "off_p")
 
@@ -18,8 +15,7 @@ def figures(folder, vdd):
     benches = ROOT / "benches"
     text = simulate(write_deck(folder, benches / "nf_tran.sp", (header, netlist, PIECES[0], TOP)))
     levels = printed(text, LEVELS)
-    cards = "".join(f".param {name}={value:.9g}\n.csparam {name}={{{name}}}\n" for name, value in levels.items())
-    simulate(write_deck(folder, benches / "nf_noise.sp", (header, netlist) + PIECES, cards))
+    simulate(write_deck(folder, benches / "nf_noise.sp", (header, netlist) + PIECES, parameter_cards(levels)))
     return measure.nf(folder, vdd)
 
 

@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+MAIN_CONFIG = "signoff/autora.toml"
 
 
 @dataclass
@@ -30,7 +31,7 @@ class CrossingSet:
 
 CROSSING_SETS = {
     "crossings": CrossingSet(
-        "crossings/autora_crossings.toml", "signoff/autora.toml",
+        "crossings/autora_crossings.toml", MAIN_CONFIG,
         {"conv": ("gain_db", "if_mhz"), "comp": ("gain_dev_db",), "stb": ("pm_deg",), "vref_stb": ("pm_deg",),
          "startup": ("settle_us",), "lo_only": ("lo_rf_iso_db", "if_offset_mv")},
         "Corner crossings",
@@ -293,7 +294,7 @@ def read_samples(out):
     if len(runs) < 2:
         raise RecordError(f"{out}/spec/{MISMATCH_BENCH}: {len(runs)} sample runs, too few for a spread")
     values = read_values(out / "spec" / "values.csv")
-    specs = read_config(CROSSING_SETS["crossings"].main)["spec"]
+    specs = read_config(MAIN_CONFIG)["spec"]
     samples, netlists = [], set()
     for folder in runs:
         figures = read_figures(folder / "post.log")
@@ -324,7 +325,7 @@ def spread(samples):
 def mismatch(out, command, commit):
     """doc/mismatch.md as text. Fails on any failed run or missing figure."""
     samples, word = read_samples(out)
-    bounds = limits(read_config(CROSSING_SETS["crossings"].main)["spec"])
+    bounds = limits(read_config(MAIN_CONFIG)["spec"])
     figures = spread(samples)
     rows = []
     for name, label, unit, _ in MISMATCH_FIGURES:

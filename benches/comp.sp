@@ -13,11 +13,11 @@ xrf rfport rfp rfn vref rf_step step=599.918n
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* the step time is measure.COMP_STEP: 1465 rf periods
 * the operating point holds loa and lob mid-rail, their mean with the lo running: from the latched rest the
 * quad's gate bias was still moving after the settle at slow
 .ic v(xdut.loa)={vdd/2} v(xdut.lob)={vdd/2}
 
+* the step time is measure.COMP_STEP: 1465 rf periods
 .control
 set num_threads=1
 save v(ifout) v(vref) v(rfport)

@@ -13,11 +13,11 @@ xrf rfport rfp rfn vref rf_port dbm=-40
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* 100 ns to settle, then one if period for the fit
 * the operating point holds loa and lob mid-rail, their mean with the lo running: from the latched rest the
 * quad's gate bias was still moving after the settle at slow
 .ic v(xdut.loa)={vdd/2} v(xdut.lob)={vdd/2}
 
+* 100 ns to settle, then one if period for the fit
 .control
 set num_threads=1
 save v(ifout) v(vref) v(rfport) i(vdd) i(vddlo)

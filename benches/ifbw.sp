@@ -14,11 +14,11 @@ xrf rfport rfp rfn vref rf_two dbm=-43
 xdut rfp rfn loip loin ifout vref iref vdd vddlo 0 autora_top
 cload ifout 0 1p
 
-* 100 ns to settle, then one period of the 2 mhz tone, which holds five of the 10 mhz one
 * the operating point holds loa and lob mid-rail, their mean with the lo running: from the latched rest the
 * quad's gate bias was still moving after the settle at slow
 .ic v(xdut.loa)={vdd/2} v(xdut.lob)={vdd/2}
 
+* 100 ns to settle, then one period of the 2 mhz tone, which holds five of the 10 mhz one
 .control
 set num_threads=1
 save v(ifout) v(rfport)
