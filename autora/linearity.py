@@ -222,6 +222,8 @@ def markdown(tables, failures, command, commit):
         lines += ["## Failures", ""] + [f"- {text}" for text in failures] + [""]
     if tables:
         lines += ["## Summary", "",
+                  "The model's two-tone products understate the transistors', which read higher IM3 at tt, slow and fast, so",
+                  "none is given in the datasheet. The IM3 and IIP3 figures here are the model's alone.", "",
                   f"| corner | gain at {SINGLE_DBM[0]} dBm (dB) | input 1 dB point (dBm) | compression at {model.COMP_DBM:g} dBm, "
                   f"model / transistors (dB) | transistors' 1 dB point, estimate (dBm) | IM3 at {SUMMARY_DBM} dBm a tone (dBc) "
                   f"| IIP3 read there (dBm) | TIA swing up / down (V) |", "|---|---|---|---|---|---|---|---|"]

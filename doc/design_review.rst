@@ -5,8 +5,8 @@ The plan was reviewed twice by reading, before any circuit existed. The first ro
 and the plan was fixed before design. The second round found S1 and S2, which were taken into the
 first circuit. A third round read the first whole circuit's netlists, benches and measurement code
 and found T1 to T3. Later reviews of the drawn quad and the model (U), of plan v4 (V), of the whole drawn
-core (W) and of plan v5 (X) are kept the same way. Each case is kept here with the test or run that covers
-it. The current result of each run is in ``doc/review.md``.
+core (W), of plan v5 (X) and of the documents (Y) are kept the same way. Each case is kept here with
+the test or run that covers it. The current result of each run is in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +200,9 @@ it. The current result of each run is in ``doc/review.md``.
      - High
      - The budget is set bench by bench from a measured table, with the step study part of it.
      - ``doc/core_seconds.md`` from the final CI run, at most 8 000 core-seconds for the 50 % mode.
+   * - Y1
+     - The documents gave the LO buffer's quiet rest with no LO, which holds only with an ideal ground,
+       and the model's IM3, below the transistors'.
+     - Low
+     - Both statements name their limits; the datasheet gives no IM3.
+     - README and ``doc/datasheet.md``.

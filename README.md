@@ -59,7 +59,8 @@ At tt the chip takes 5.81 mW, of which the LO buffer takes about 3.005 mW (2.38 
 front on VDD; the figure is the total less the other blocks' 2.805 mW in the run of d4ad087), 0.2 % over its
 3.0 mW (`signoff/pending`). Each block's own row is in the Layout table below. The LO buffer's row for a 3 dB
 weaker LO reads 0.072 dB at slow, and with no LO its phases rest at opposite rails (0.99 VDD apart at worst)
-and swing at most 0.0044 mV 50 ns after a 60 mV supply step.
+and swing at most 0.0044 mV 50 ns after a 60 mV supply step with an ideal ground; with VSS through a 1 nH
+bond wire they oscillate rail to rail at ff and 1.32 V.
 
 The noise figure is an estimate from `.noise` with the switches frozen in each LO state, referred to
 a 290 K source and scaled down by the gap between the switching circuit's conversion gain and the
@@ -79,9 +80,10 @@ the same run on the schematics of commit 1c9ac3f. `signoff/pending` lists everyt
 with the LO buffer driving the extracted quad, the TIA with the frozen quad as its source, the RF and LO
 pins' loads, the LO leakage) and compares its conversion gain with the transistors' in the same run:
 0.26 to 0.54 dB under them, against the 1 dB limit. Gain against RF power to past the 1 dB point
-(about -11.7 dBm at the RF port's available power) and two-tone products come from the model,
-`make linearity`, recorded in `doc/linearity.md`. The datasheet, `doc/datasheet.md`, has the figures at
-each corner, the model's parameters, the main curves and the application notes.
+(about -11.7 dBm at the RF port's available power) comes from the model; the model's two-tone products
+understate the transistors' and are not given (`make linearity`, recorded in `doc/linearity.md`). The
+datasheet, `doc/datasheet.md`, has the figures at each corner, the model's parameters, the main curves and
+the application notes.
 
 ### Layout
 
@@ -185,7 +187,7 @@ recorded in `doc/`, failures too:
 `make lobuf-crossings` (the LO buffer's own bench at seven crossings, `doc/lobuf_crossings.md`),
 `make mismatch` (the 20-seed `lo_only` run at tt, mean and 3 sigma of offset and isolation,
 `doc/mismatch.md`), `make linearity` (the model's gain against RF power and two tones at each corner,
-`doc/linearity.md` and two of the datasheet's curves) and `make plots` (the datasheet's transistor
+`doc/linearity.md` and one of the datasheet's curves) and `make plots` (the datasheet's transistor
 curves at tt, `doc/datasheet_*.png`).
 
 ## Sign-off

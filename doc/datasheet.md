@@ -18,9 +18,12 @@ phase of the LO buffer is two AC-coupled class A stages, whose pMOS gates a smal
 AC-coupled resistive-feedback inverter and a two-stage taper, and it drives its quad gates rail to rail from a
 0 dBm LO. The class A front runs from VDD and the rest from VDDLO, so the drivers' supply current cannot reach
 the front's pMOS, whose gates are held to the quiet input. A weak latch between the two predrivers, one half
-twice as strong as the other, holds the phases at opposite rails when no LO is applied. The TIA is a two-stage Miller op-amp with a pMOS input
-pair, a 0.9 kohm poly feedback resistor and 4 pF across it. The bias block also buffers VREF (about 0.42 VDD)
-and sinks 20 uA for the TIA's bias from the 10 uA reference.
+twice as strong as the other, holds the phases at opposite rails when no LO is applied, with an ideal
+ground. With the ground through a 1 nH, 0.2 ohm bond wire, LOA and LOB oscillate rail to rail at ff and
+1.32 V when the LO stops, after a 60 mV supply step, or after a 10 ns supply ramp with no LO, until an LO
+is applied. The TIA is a two-stage Miller op-amp with a pMOS input pair, a 0.9 kohm poly feedback resistor
+and 4 pF across it. The bias block also buffers VREF (about 0.42 VDD) and sinks 20 uA for the TIA's bias
+from the 10 uA reference.
 
 ## Block diagram
 
@@ -135,19 +138,20 @@ gain at slow, 8.6 dB more worst-seed isolation and 1.2 mV less worst-seed offset
 
 ### Linearity
 
-The gain against RF power past compression and the two-tone products come from the behavioural model, with
-its parameters fitted at each corner (`make linearity`, recorded in `doc/linearity.md` with its run). The
-transistors' own compression at -20 dBm is in the table above.
+The gain against RF power past compression comes from the behavioural model, with its parameters fitted at
+each corner (`make linearity`, recorded in `doc/linearity.md` with its run). The transistors' own
+compression at -20 dBm is in the table above. The model's two-tone products understate the transistors',
+which read higher IM3 at tt, slow and fast, so none is given.
 
 | parameter (model) | tt | slow | fast | unit |
 |---|---|---|---|---|
 | input 1 dB compression point, RF available power | -11.8 | -11.5 | -11.7 | dBm |
-| IM3 at -25 dBm a tone, tones 1 MHz apart | -63.6 | -70.6 | -60.4 | dBc |
 
 ## Typical performance curves
 
 Each transistor curve is at tt with every block extracted, from one `make plots` run at commit 15f1a82 that
-`doc/plots.py` draws, before the LO buffer's class A front moved to VDD; they were not drawn again. `autora/linearity.py` draws the model's two from `make linearity`, which was not run again
+`doc/plots.py` draws, before the LO buffer's class A front moved to VDD; they were not drawn again.
+`autora/linearity.py` draws the model's gain against RF power from `make linearity`, which was not run again
 on the whole extracted core. Each picture names its run in its footnote.
 
 ![gain against RF power](datasheet_gain_vs_rf_power.png)
@@ -155,8 +159,6 @@ on the whole extracted core. Each picture names its run in its footnote.
 ![IF response](datasheet_if_response.png)
 
 ![IF output noise](datasheet_output_noise.png)
-
-![two-tone IF spectrum](datasheet_two_tone.png)
 
 ![TIA loop gain](datasheet_tia_loop.png)
 

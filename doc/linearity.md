@@ -11,6 +11,9 @@ Run: `signoff sim signoff/autora.toml model --corner tt,slow,fast --samples 0 -j
 
 ## Summary
 
+The model's two-tone products understate the transistors', which read higher IM3 at tt, slow and fast, so
+none is given in the datasheet. The IM3 and IIP3 figures here are the model's alone.
+
 | corner | gain at -50 dBm (dB) | input 1 dB point (dBm) | IM3 at -25 dBm a tone (dBc) | IIP3 read there (dBm) | TIA swing up / down (V) |
 |---|---|---|---|---|---|
 | tt | 17.16 | -11.8 | -63.6 | 6.8 | 0.456 / 0.502 |
