@@ -33,6 +33,7 @@ VARIANTS = {
     "ptap_wide": ("ptap1", {"w": "30u", "l": "1u"}),
     "ptap": ("ptap1", {"w": "6u", "l": "1u"}),
     "ptap_side": ("ptap1", {"w": "1u", "l": "8u"}),
+    "ptap_replica": ("ptap1", {"w": "1u", "l": "2u"}),  # the nmos replica's own tie (LU.b)
     "ntap_tail": ("ntap1", {"w": "32u", "l": "1u"}),
     "ntap_pair": ("ntap1", {"w": "42u", "l": "1u"}),
     "ntap": ("ntap1", {"w": "8u", "l": "1u"}),
@@ -289,6 +290,11 @@ mrns.bar(up=False)
 mcs.bar(up=False)
 mrp.bar(up=False, diode=1)
 mrn.bar(diode=1)
+# a substrate tie beside the nmos replica, which sits more than 20 um above the mirror's (LU.b), to vss on Metal2
+place("ptap_replica", 18.0, 179.0)
+cut(18.5, 180.0)
+wire("M2", 18.5, 180.0, VSS_X, 180.0)
+stack(VSS_X, 180.0, "M2", "M4")
 for device in (mpd, mrns, mcs):
     device.strap(195.0, [0], x1=2.9, x2=9.3)
 cut(2.9, 195.0)

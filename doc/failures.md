@@ -39,6 +39,7 @@ that were run while sizing; whole-circuit figures name their signoff run.
 | ITIA ran 8 to 27% above 20 uA over the corners | the TIA's diode set the mirror's VDS (0.57 to 0.96 V) against the reference diode's 0.29 to 0.41 V; L = 4 um at the same density still gave +14% at tt | cascode on the mirror, its gate from a 10 uA replica stack of the reference diode and half the cascode: -0.9 to +2.9% over the corners (`startup`, which reads xm8's current) |
 | the first cascode stack, with 2 um devices at 5 uA, still read +4 to +8% | the stack's own devices did not match the reference | full-size copies of the reference diode at 10 uA |
 | latch-up tie distance (LU.a), 9 errors in the first drawing | the 20 um pMOS fingers were over 20 um from a single row of well ties | well ties beside the tail and the pMOS sources and between the pair halves |
+| latch-up tie distance (LU.b): the far 3 um of the nMOS switch replica (xmrn) more than 20 um from a substrate tie, seen by a check of each part of N+ Activ outside NWell; the kit's deck and signoff's DRC passed it | the replica stands above the mirror row, 18 to 23 um from the mirror's p-tap, and the kit's deck flags only a device that no tie's reach touches at all | a 1 x 2 um p-tap beside the replica, joined to VSS on Metal2: the replica is now within 3 um of a tie, and no part of N+ Activ in the block is over 20 um from one |
 | antenna rule Ant.b on the output pMOS's gate (pg) at Metal5, TopMetal1 and TopMetal2 | pg reaches only gates and xcob's 37 um Metal5 plate, about 350 times the gate area against 200, and the deck counts the area cumulatively | a protection diode on pg |
 | the start-up ramp stalled at 0.3 us (VDD near 0.36 V) with that diode to VSS (dantenna) | pg dips under ground in the ramp, and the diode's model, made for reverse bias, stalls the simulator there | the diode is a dpantenna to VDD in the output pMOS's own well: the same ramp runs 2 us in 8 s |
 | with the bias block's extraction in the whole circuit the start-up ramp crawled (about 1 us of the 10 us in 3 minutes at tt) | not the bias block: the LO buffer of 39015e1 oscillates rail to rail at about 337 MHz with the LO off once VDD is up, and the time step falls to about 1.5 ps; the bias schematic crawls the same way with that buffer, and the 8 s figure came from the earlier buffer | none in the bias block; with a buffer that is quiet with the LO off, the 10 us ramp takes 20 s on the extraction against 16 s on the schematic, and the whole circuit now simulates the bias block's extraction |
