@@ -94,8 +94,8 @@ Python module through `layout/kit.py`), is DRC-clean in the kit's KLayout deck, 
 LVS, has no violation in the kit's antenna deck (`layout/antenna.py`), and is extracted for capacitance
 only (`make layout`). Each has a configuration of its own in `signoff/` with one row on that block alone.
 The areas and the wiring capacitance of each extraction (the `Cw` lines of
-`build/extracted/autora_<block>.joined.spice`, `make layout` at commit 0f76756, and at 1f31727 for the LO
-buffer) are:
+`build/extracted/autora_<block>.joined.spice`, `make layout` at commit 0f76756, at 1f31727 for the LO
+buffer and at f97336b for the bias block) are:
 
 | block | configuration and its row | bounding box (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ buffer) are:
 | `autora_rftune` | `autora_rftune.toml`: the half-winding's \|X/R\| at 2.44 GHz at most 0.25 | 33.40 x 15.20 | 508 | 12.1 |
 | `autora_lobuf` | `autora_lobuf.toml`: gain lost with a 3 dB weaker LO at most 0.5 dB; LOA and LOB quiet with no LO, and (the project's row) at opposite rails | 213.80 x 58.25 | 12454 | 378.4 |
 | `autora_tia` | `autora_tia.toml`: TIA loop phase margin at least 55 deg | 272.22 x 171.00 | 46550 | 1682.1 |
-| `autora_bias` | `autora_bias.toml`: VREF buffer loop phase margin at least 55 deg | 368.80 x 356.00 | 131293 | 911.7 |
+| `autora_bias` | `autora_bias.toml`: VREF buffer loop phase margin at least 55 deg | 368.80 x 356.00 | 131293 | 912.3 |
 | all five | | core box 649.0 x 445.5 | 197368 in the blocks, 289106 in the box | |
 
 ![floorplan](doc/autora_floorplan.png)
@@ -137,7 +137,7 @@ with dummies, the mirror and cascodes are matched the same way, and Rf, Cf and C
 node. The bias block's VREF divider is interleaved from equal rppd units, its buffer's pair is
 common-centroid, and its filter, decoupling and 29.4 pF of VDD decoupling are MIM arrays that no other
 net crosses. `layout/plot.py` draws every picture from `build/gds/<block>.gds` (`make layout` at commit
-39015e1, after a568df3 for the bias block, and at 1f31727 for the LO buffer).
+39015e1, at f97336b for the bias block, and at 1f31727 for the LO buffer).
 
 ### Application notes
 

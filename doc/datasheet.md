@@ -240,8 +240,8 @@ corner's block runs. To use it:
 ## Layout
 
 Every block is drawn, DRC-clean in the kit's KLayout deck, LVS-matched, free of antenna violations in the
-kit's antenna deck, and extracted for capacitance only (`make layout` at commit 39015e1, and 1f31727 for the LO
-buffer).
+kit's antenna deck, and extracted for capacitance only (`make layout` at commit 39015e1, 1f31727 for the LO
+buffer and f97336b for the bias block).
 
 | block | bounding box (um) | area (um2) | extraction's wiring (fF) |
 |---|---|---|---|
@@ -249,7 +249,7 @@ buffer).
 | autora_rftune | 33.40 x 15.20 | 508 | 12.1 |
 | autora_lobuf | 213.80 x 58.25 | 12454 | 378.4 |
 | autora_tia | 272.22 x 171.00 | 46550 | 1682.1 |
-| autora_bias | 368.80 x 356.00 | 131293 | 911.7 |
+| autora_bias | 368.80 x 356.00 | 131293 | 912.3 |
 | core (floorplan box) | 649.0 x 445.5 | 289106 | |
 
 ![floorplan](autora_floorplan.png)
