@@ -290,7 +290,7 @@ mrns.bar(up=False)
 mcs.bar(up=False)
 mrp.bar(up=False, diode=1)
 mrn.bar(diode=1)
-# a substrate tie beside the nmos replica, which sits more than 20 um above the mirror's (LU.b), to vss on Metal2
+# a substrate tie beside the nmos replica, whose far end is over 20 um from the mirror's (LU.b), to vss on Metal2
 place("ptap_replica", 18.0, 179.0)
 cut(18.5, 180.0)
 wire("M2", 18.5, 180.0, VSS_X, 180.0)
