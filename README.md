@@ -26,9 +26,10 @@ the whole `signoff run` of every configuration in `.ci/run` on a clean clone of 
 (2026-12-24, 1499 s on 8 cores and 10 788 core-seconds, on a machine that ran the benches unchanged since
 1f31727 22 to 60 % slower than that commit's run of 1102 s and 8170 core-seconds), where
 `signoff/autora.toml` reads 14 of 14 rows met. The core-seconds table, `doc/core_seconds.md`, is from the
-clean-clone run of 711e273, whose benches are those of 66fb871: 1530 s on 8 cores and 11 562 core-seconds,
-every configuration SIGNOFF PASS. Each bench's window and step are those of `doc/step_study.md`, which
-compares them with the longer runs at reltol=1e-4 that earlier CI runs made. The schematic column is the same
+clean-clone run of 24b2792, whose benches are those of 66fb871 with the bias block's one added p-tap in its
+extraction: 1301 s on 8 cores and 9779 core-seconds, every configuration SIGNOFF PASS, with the
+gain, noise figure, power and model agreement of the 66fb871 run. Each bench's window and step are those
+of `doc/step_study.md`, which compares them with the longer runs at reltol=1e-4 that earlier CI runs made. The schematic column is the same
 benches with every block as its schematic, before those windows: `signoff sim signoff/autora.toml conv comp stb vref_stb
 startup ifbw --corner tt,slow,fast --schematic --samples 0` and `... nf --corner tt --schematic` at
 commit 3b454be, and `... lo_only --corner tt --schematic` (the 20 seeds) at commit 66ceeb0; the IF
